@@ -1,0 +1,36 @@
+# Umaveld builds and checks
+
+SIGNOFF ?= signoff
+PYTHON ?= python3
+CONFIG := signoff/umaveld.toml
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+CORNER ?= tt
+JOBS ?= $(shell nproc)
+
+.PHONY: test pytest signoff settle bench sweep clean
+
+test: pytest signoff
+
+pytest:
+	$(PYTHON) -m pytest -q tests
+
+# Every configuration, whole; SIGNOFF OPEN lists what is still pending
+signoff:
+	@for config in $(CONFIGS); do \
+		echo "== signoff run $$config"; \
+		$(SIGNOFF) run $$config -j $(JOBS) || exit 1; \
+	done
+	@echo "== signoff/pending"
+	@cat signoff/pending
+
+# The stage's main job at one corner, with a plot of both steps
+settle:
+	$(SIGNOFF) sim $(CONFIG) settling --corner $(CORNER)
+	$(PYTHON) tools/plot_settling.py build/signoff/umaveld.sim.settling/spec/settling/$(CORNER) doc/settling_$(CORNER).png
+
+# Any one bench while designing: make bench BENCH=openloop CORNER=ss_cold
+bench:
+	$(SIGNOFF) sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+clean:
+	rm -rf build
