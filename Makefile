@@ -1,13 +1,23 @@
 # Umaveld builds and checks
 
 SIGNOFF ?= signoff
+
+# The Python packages live in build/venv once .ci/run has made it
+ifneq ($(wildcard build/venv/bin/python3),)
+export PATH := $(CURDIR)/build/venv/bin:$(PATH)
+endif
 PYTHON ?= python3
 CONFIG := signoff/umaveld.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 JOBS ?= $(shell nproc)
 
-.PHONY: test pytest signoff settle bench sweep clean
+.PHONY: setup test pytest signoff settle bench sweep clean
+
+# Python packages, in a folder of the clone so that an empty HOME is enough
+setup:
+	python3 -m venv build/venv
+	build/venv/bin/pip install --quiet --disable-pip-version-check -r requirements.txt
 
 test: pytest signoff
 
@@ -31,6 +41,10 @@ settle:
 # Any one bench while designing: make bench BENCH=openloop CORNER=ss_cold
 bench:
 	$(SIGNOFF) sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+# One-device switch sweep at ss_cold, kept in doc/switch_sweep.rst
+sweep:
+	$(PYTHON) tools/switch_sweep.py
 
 clean:
 	rm -rf build

@@ -1,0 +1,143 @@
+Umaveld function: ten samples across the range at 20 MS/s
+.include ../cells/ota.sp
+.include ../cells/umaveld.sp
+
+* Supply and references
+Vdd vdd 0 {vdd}
+* The bias current comes from its own copy of the supply, so Vdd carries only the stage
+Vibias ibias_sup 0 {vdd}
+Ibias ibias_sup ibias 20u
+Ribias ibias_sup ibias 1Meg
+Vocm vocm_src 0 0.6
+Rocm vocm_src vocm 100
+Vicm vicm_src 0 0.8
+Ricm vicm_src vicm 100
+Ven en 0 {vdd}
+
+* Clocks, phase 1 first
+Vck1 ck1_src 0 PULSE({vdd} 0 24n 0.1n 0.1n 25.9n 50n)
+Rck1 ck1_src ck1 50
+Vck2 ck2_src 0 PULSE(0 {vdd} 25n 0.1n 0.1n 23.9n 50n)
+Rck2 ck2_src ck2 50
+
+* Input, 0.6 V common mode
+* Two warm-up periods on the first sample, then one sample a period, ends of the range first.
+* Each change falls inside a phase 2, while the input switches are open.
+Vinp inp_src 0 PWL(0 0.475000 130n 0.475000 130.1n 0.725000 180n 0.725000 180.1n 0.502780
++ 230n 0.502780 230.1n 0.697220 280n 0.697220 280.1n 0.530555 330n 0.530555 330.1n 0.669445
++ 380n 0.669445 380.1n 0.558335 430n 0.558335 430.1n 0.641665 480n 0.641665 480.1n 0.586110
++ 530n 0.586110 530.1n 0.613890)
+Vinn inn_src 0 PWL(0 0.725000 130n 0.725000 130.1n 0.475000 180n 0.475000 180.1n 0.697220
++ 230n 0.697220 230.1n 0.502780 280n 0.502780 280.1n 0.669445 330n 0.669445 330.1n 0.530555
++ 380n 0.530555 380.1n 0.641665 430n 0.641665 430.1n 0.558335 480n 0.558335 480.1n 0.613890
++ 530n 0.613890 530.1n 0.586110)
+Rinp inp_src inp 200
+Rinn inn_src inn 200
+
+Xdut inp inn outp outn vocm vicm ibias ck1 ck2 en vdd 0 umaveld
+
+* The phase generator's interlock is a latch, so the operating point gets a first guess in phase 1.
+.nodeset v(xdut.p1)={vdd} v(xdut.p1b)=0 v(xdut.p1d)={vdd} v(xdut.p1db)=0 v(xdut.p2)=0 v(xdut.p2b)={vdd}
+
+* ADC sampler
+* The gate is driven to v(out) + VDD while CK2 is high, as the ADC's bootstrapped switch does.
+* 8 um gives at most 120 ohm from 0.35 to 0.85 V at ss, 1.14 V, 0 to 100 C.
+Bgp gatep 0 V = v(ck2) * (1 + v(outp) / {vdd})
+Bgn gaten 0 V = v(ck2) * (1 + v(outn) / {vdd})
+Xswp outp gatep adcp 0 sg13_lv_nmos w=8u l=0.13u ad=2.72p as=2.72p pd=16.68u ps=16.68u
+Xswn outn gaten adcn 0 sg13_lv_nmos w=8u l=0.13u ad=2.72p as=2.72p pd=16.68u ps=16.68u
+Xcadcp adcp 0 cap_cmim w=25.8u l=25.8u
+Xcadcn adcn 0 cap_cmim w=25.8u l=25.8u
+* The held capacitors get a DC path for the operating point. It droops a held sample by microvolts.
+Rleakp outp adcp 1G
+Rleakn outn adcn 1G
+
+.csparam vsup={vdd}
+
+.control
+save v(adcp) v(adcn) v(ck2) v(xdut.p1d) v(xdut.p2) i(vdd)
+tran 20p 600n 0 50p
+
+* Samples at the end of each phase 2, after the ADC switch has opened
+let vdiff = v(adcp) - v(adcn)
+let vin = vector(10)
+let vin[0] = -0.25
+let vin[1] = 0.25
+let vin[2] = -0.19444
+let vin[3] = 0.19444
+let vin[4] = -0.13889
+let vin[5] = 0.13889
+let vin[6] = -0.08333
+let vin[7] = 0.08333
+let vin[8] = -0.02778
+let vin[9] = 0.02778
+let vadc = vector(10)
+let adc0 = 1e3
+meas tran adc0 find vdiff at=149.5n
+let vadc[0] = adc0
+let adc1 = 1e3
+meas tran adc1 find vdiff at=199.5n
+let vadc[1] = adc1
+let adc2 = 1e3
+meas tran adc2 find vdiff at=249.5n
+let vadc[2] = adc2
+let adc3 = 1e3
+meas tran adc3 find vdiff at=299.5n
+let vadc[3] = adc3
+let adc4 = 1e3
+meas tran adc4 find vdiff at=349.5n
+let vadc[4] = adc4
+let adc5 = 1e3
+meas tran adc5 find vdiff at=399.5n
+let vadc[5] = adc5
+let adc6 = 1e3
+meas tran adc6 find vdiff at=449.5n
+let vadc[6] = adc6
+let adc7 = 1e3
+meas tran adc7 find vdiff at=499.5n
+let vadc[7] = adc7
+let adc8 = 1e3
+meas tran adc8 find vdiff at=549.5n
+let vadc[8] = adc8
+let adc9 = 1e3
+meas tran adc9 find vdiff at=599.5n
+let vadc[9] = adc9
+let error = abs(vadc - 2 * vin)
+let error_pct = 100 * vecmax(error) / 1.0
+
+* Power over ten whole periods after the warm-up, plus the 20 uA bias current that
+* a chip would draw from the same supply
+let supply = 0
+meas tran supply avg i(vdd) from=100n to=600n
+let power_mw = 1e3 * (-supply + 20u) * vsup
+
+* P1D falling to P2 rising inside the stage, sixth period
+let half = vsup / 2
+let p1dfall = 0
+let p2rise = 0
+meas tran p1dfall when v(xdut.p1d)=$&half fall=6
+meas tran p2rise when v(xdut.p2)=$&half rise=6
+let gap_ns = 1e9 * (p2rise - p1dfall)
+
+* CK2 at the stage's pin to P2, same edge
+let ck2rise = 0
+meas tran ck2rise when v(ck2)=$&half rise=6
+let delay_ns = 1e9 * (p2rise - ck2rise)
+
+if vecmax(vadc) < 1e3
+  echo "error_pct = $&error_pct"
+else
+  echo "a sample was not found; error_pct not printed"
+end
+if supply < 0
+  echo "power_mw = $&power_mw"
+end
+if p1dfall > 0 & p2rise > p1dfall
+  echo "p1d_p2_gap_ns = $&gap_ns"
+end
+if ck2rise > 0 & p2rise > ck2rise
+  echo "ck2_p2_ns = $&delay_ns"
+end
+.endc
+
+.end
