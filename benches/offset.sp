@@ -1,0 +1,57 @@
+* Umaveld offset: zero differential input at 20 MS/s into the ADC sampler
+.include ../cells/ota.sp
+.include ../cells/umaveld.sp
+.param vdd=1.2
+
+* Supply and references
+Vdd vdd 0 {vdd}
+Ibias vdd ibias 20u
+Ribias vdd ibias 1Meg
+Vocm vocm_src 0 0.6
+Rocm vocm_src vocm 100
+Vicm vicm_src 0 0.8
+Ricm vicm_src vicm 100
+Ven en 0 {vdd}
+
+* Clocks, four periods starting in phase 1
+* The 50% points of CK2 rise at 25.05 ns plus whole periods and fall 24 ns later.
+Vck1 ck1_src 0 PULSE({vdd} 0 24n 100p 100p 25.9n 50n)
+Rck1 ck1_src ck1 50
+Vck2 ck2_src 0 PULSE(0 {vdd} 25n 100p 100p 23.9n 50n)
+Rck2 ck2_src ck2 50
+
+* Input, both sides at 0.6 V
+Vin in_src 0 0.6
+Rinp in_src inp 200
+Rinn in_src inn 200
+
+Xdut inp inn outp outn vocm vicm ibias ck1 ck2 en vdd 0 umaveld
+
+* The phase generator's interlock is a latch. Without a first guess in phase 1 the operating point
+* often fails and falls back to a transient one.
+.nodeset v(xdut.p1)={vdd} v(xdut.p1b)=0 v(xdut.p1d)={vdd} v(xdut.p1db)=0 v(xdut.p2)=0 v(xdut.p2b)={vdd}
+
+* ADC sampler, as in the settling testbench
+Bgp gatep 0 V = v(ck2) * (1 + v(outp) / {vdd})
+Bgn gaten 0 V = v(ck2) * (1 + v(outn) / {vdd})
+Xswp outp gatep adcp 0 sg13_lv_nmos w=8u l=0.13u ad=2.72p as=2.72p pd=16.68u ps=16.68u
+Xswn outn gaten adcn 0 sg13_lv_nmos w=8u l=0.13u ad=2.72p as=2.72p pd=16.68u ps=16.68u
+Xcadcp adcp 0 cap_cmim w=25.8u l=25.8u
+Xcadcn adcn 0 cap_cmim w=25.8u l=25.8u
+* The held capacitors leak to the outputs through 1 Gohm, so that the operating point finds a DC path.
+* That droops a held sample by microvolts.
+Rleakp outp adcp 1G
+Rleakn outn adcn 1G
+
+.tran 50p 200n 0 50p
+.save v(ck2) v(outp) v(outn) v(vocm)
+
+* Last phase 2, from its CK2 edge at 175.05 ns to 0.5 ns before CK2 falls, ahead of the ADC switch kick
+.meas tran vout find par('v(outp) - v(outn)') at=198.55n
+.meas tran vos_mv param='vout / 2 * 1000'
+.meas tran cm_start find par('(v(outp) + v(outn)) / 2 - v(vocm)') at=176.05n
+.meas tran cm_start_mv param='cm_start * 1000'
+.meas tran cm_worst max par('abs((v(outp) + v(outn)) / 2 - v(vocm))') from=175.05n to=198.55n
+.meas tran cm_worst_mv param='cm_worst * 1000'
+
+.end

@@ -1,0 +1,110 @@
+import importlib.util
+import math
+import os
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests" / "cases"
+SCRIPT = ROOT / "tools" / "settling.py"
+
+spec = importlib.util.spec_from_file_location("settling", SCRIPT)
+settling = importlib.util.module_from_spec(spec)
+spec.loader.exec_module(settling)
+
+# Linear interpolation of a 0.2 ns grid sits well inside this
+TOLERANCE_NS = 0.01
+
+
+def run(*arguments, env=None):
+    return subprocess.run([sys.executable, str(SCRIPT), *map(str, arguments)], capture_output=True, text=True,
+                          env=env, cwd=ROOT, timeout=30)
+
+
+def figures(stdout):
+    pairs = (line.split(" = ") for line in stdout.splitlines() if " = " in line)
+    return {name: float(value) for name, value in pairs}
+
+
+def measure(name):
+    steps = settling.measure(settling.read_record(CASES / name))
+    return max(step[0] for step in steps) * 1e9, max(step[1] for step in steps) * 1e3
+
+
+# Known answers
+
+def test_rc_step_settles_in_tau_ln_1000():
+    settle, common = measure("rc_tau2.dat")
+    assert settle == pytest.approx(2 * math.log(1000), abs=TOLERANCE_NS)
+    assert common == pytest.approx(20, abs=0.01)
+
+
+def test_band_is_relative_to_the_final_value():
+    settle, _ = measure("rc_full_swing.dat")
+    assert settle == pytest.approx(2 * math.log(2000), abs=TOLERANCE_NS)
+
+
+def test_final_value_is_taken_before_the_falling_edge():
+    settle, _ = measure("kick_at_fall.dat")
+    assert settle == pytest.approx(2 * math.log(1000), abs=TOLERANCE_NS)
+
+
+@pytest.mark.parametrize("name", ["slow_first.dat", "slow_second.dat"])
+def test_worse_step_is_taken_in_either_order(name):
+    settle, common = measure(name)
+    assert settle == pytest.approx(2.5 * math.log(1000), abs=TOLERANCE_NS)
+    assert common == pytest.approx(20, abs=0.01)
+
+
+def test_script_prints_figures():
+    done = run(CASES / "rc_tau2.dat")
+    assert done.returncode == 0, done.stderr
+    found = figures(done.stdout)
+    assert found["settle_ns"] == pytest.approx(2 * math.log(1000), abs=TOLERANCE_NS)
+    assert found["cm_error_mv"] == pytest.approx(20, abs=0.01)
+
+
+def test_script_reads_the_run_folder(tmp_path):
+    shutil.copy(CASES / "rc_tau2.dat", tmp_path / settling.DATA_NAME)
+    done = run(env=os.environ | {"SIGNOFF_DIR": str(tmp_path)})
+    assert done.returncode == 0, done.stderr
+    assert figures(done.stdout)["settle_ns"] == pytest.approx(2 * math.log(1000), abs=TOLERANCE_NS)
+
+
+# Records that must be refused
+
+@pytest.mark.parametrize("name, says", [
+    ("falling_edge.dat", "no rising CK2 edge"),
+    ("late_edge.dat", "began before the edge"),
+    ("wrong_sign.dat", "wrong sign"),
+    ("never_settles.dat", "never settles"),
+    ("garbled.dat", "garbled"),
+    ("truncated_line.dat", "truncated"),
+    ("truncated_record.dat", "truncated"),
+])
+def test_bad_record_is_refused(name, says):
+    with pytest.raises(settling.MeasureError, match=says):
+        measure(name)
+
+
+@pytest.mark.parametrize("path, says", [
+    (CASES / "absent.dat", "no data file"),
+    (CASES / "garbled.dat", "garbled"),
+    (CASES / "truncated_line.dat", "truncated"),
+])
+def test_script_fails_clearly(path, says):
+    done = run(path)
+    assert done.returncode != 0
+    assert "error" in done.stderr and says in done.stderr
+    assert "settle_ns" not in done.stdout
+
+
+def test_script_without_data_fails():
+    environment = {key: value for key, value in os.environ.items() if key != "SIGNOFF_DIR"}
+    done = run(env=environment)
+    assert done.returncode != 0
+    assert "SIGNOFF_DIR" in done.stderr

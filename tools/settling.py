@@ -1,0 +1,179 @@
+#!/usr/bin/env python3
+"""Settling time and output common-mode error of the held phase-2 steps of the settling testbench."""
+
+import argparse
+import math
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+DATA_NAME = "settling.dat"
+COLUMNS = ("time", "ck2", "outp", "outn", "vocm")
+
+# The bench steps to plus full scale first, then to minus full scale
+EXPECTED_SIGNS = (+1, -1)
+
+BAND = 1e-3
+HELD_MIN_S = 100e-9
+END_GUARD_S = 0.5e-9
+MIN_CLOCK_SWING_V = 0.3
+MIN_FINAL_V = 0.05
+
+# A step must stay inside its band for this share of its held phase, or its final value means nothing
+QUIET_SHARE = 0.2
+
+# At the CK2 edge the output must still be at least this share of the final value away from it.
+# Otherwise the step began before the edge.
+EDGE_SHARE = 0.5
+
+
+class MeasureError(Exception):
+    pass
+
+
+def read_record(path):
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"no data file {path}")
+    try:
+        lines = path.read_text().splitlines()
+    except (OSError, UnicodeDecodeError) as error:
+        raise MeasureError(f"cannot read {path}: {error}") from None
+
+    header, rows = None, []
+    for number, line in enumerate(lines, 1):
+        fields = line.split()
+        if not fields or fields[0].startswith("#"):
+            continue
+        if header is None:
+            header = [name.lower().removeprefix("v(").removesuffix(")") for name in fields]
+            missing = [name for name in COLUMNS if header.count(name) != 1]
+            if missing:
+                raise MeasureError(f"{path}:{number}: the header must name each of {', '.join(COLUMNS)} once "
+                                   f"(missing or repeated: {', '.join(missing)})")
+            continue
+        if len(fields) != len(header):
+            raise MeasureError(f"{path}:{number}: expected {len(header)} numbers, found {len(fields)} "
+                               "(the file is garbled or truncated)")
+        try:
+            values = [float(field) for field in fields]
+        except ValueError:
+            raise MeasureError(f"{path}:{number}: not a number in {line.strip()!r} (the file is garbled)") from None
+        if not all(map(math.isfinite, values)):
+            raise MeasureError(f"{path}:{number}: a value is not finite in {line.strip()!r}")
+        rows.append(values)
+
+    if header is None:
+        raise MeasureError(f"{path} holds no header line")
+    if len(rows) < 10:
+        raise MeasureError(f"{path} holds only {len(rows)} rows of data")
+    table = np.array(rows)
+    record = {name: table[:, header.index(name)] for name in COLUMNS}
+    if np.any(np.diff(record["time"]) < 0):
+        where = int(np.argmax(np.diff(record["time"]) < 0))
+        raise MeasureError(f"{path}: time runs backwards after {record['time'][where]:.6g} s")
+    return record
+
+
+def crossings(time, signal, level, rising):
+    above = signal > level
+    index = np.flatnonzero(~above[:-1] & above[1:]) if rising else np.flatnonzero(above[:-1] & ~above[1:])
+    fraction = (level - signal[index]) / (signal[index + 1] - signal[index])
+    return time[index] + fraction * (time[index + 1] - time[index])
+
+
+def held_phases(record):
+    """(start, end) of every CK2 high phase that lasts at least HELD_MIN_S.
+
+    A phase starts at the 50% point of its rising edge. It ends END_GUARD_S before the 50% point of its falling
+    edge, because the ADC switch that opens on that edge kicks the outputs as soon as the edge begins.
+    """
+    time, clock = record["time"], record["ck2"]
+    low, high = float(clock.min()), float(clock.max())
+    if high - low < MIN_CLOCK_SWING_V:
+        raise MeasureError(f"CK2 swings only {high - low:.3g} V, so it has no edges")
+    middle = (low + high) / 2
+    rises, falls = crossings(time, clock, middle, True), crossings(time, clock, middle, False)
+
+    phases = []
+    for rise in rises:
+        later = falls[falls > rise]
+        if later.size and later[0] - rise >= HELD_MIN_S:
+            phases.append((float(rise), float(later[0]) - END_GUARD_S))
+    return phases
+
+
+def settle_step(record, rise, end, sign, label):
+    time = record["time"]
+    differential = record["outp"] - record["outn"]
+    common = (record["outp"] + record["outn"]) / 2 - record["vocm"]
+
+    # Amplification runs from the 50% point of the CK2 edge to the end of the held phase
+    inside = (time > rise) & (time < end)
+    window = np.concatenate(([rise], time[inside], [end]))
+    output = np.concatenate(([np.interp(rise, time, differential)], differential[inside], [np.interp(end, time, differential)]))
+    error = np.concatenate(([np.interp(rise, time, common)], common[inside], [np.interp(end, time, common)]))
+
+    start, final = output[0], output[-1]
+    if abs(final) < MIN_FINAL_V:
+        raise MeasureError(f"{label}: the output ends at {final:+.4f} V, too small for a full-scale step")
+    if np.sign(final) != sign or np.sign(final - start) != sign:
+        raise MeasureError(f"{label}: the output steps from {start:+.4f} V to {final:+.4f} V, "
+                           f"but the bench steps it {'up' if sign > 0 else 'down'} (wrong sign)")
+    if abs(final - start) < EDGE_SHARE * abs(final):
+        raise MeasureError(f"{label}: the output is already at {start:+.4f} V of its final {final:+.4f} V "
+                           "at the CK2 edge, so the step began before the edge")
+
+    # Last sample outside the band, then the band's edge between it and the next sample
+    band = BAND * abs(final)
+    last = np.flatnonzero(np.abs(output - final) > band)[-1]
+    boundary = final + math.copysign(band, output[last] - final)
+    share = (boundary - output[last]) / (output[last + 1] - output[last])
+    crossing = window[last] + share * (window[last + 1] - window[last])
+    if crossing > end - QUIET_SHARE * (end - rise):
+        raise MeasureError(f"{label}: the output never settles in its window (still outside the 0.1% band "
+                           f"{(crossing - rise) * 1e9:.4g} ns after the edge, of {(end - rise) * 1e9:.4g} ns)")
+    return crossing - rise, float(np.max(np.abs(error))), final
+
+
+def measure(record):
+    phases = held_phases(record)
+    if not phases:
+        raise MeasureError(f"no rising CK2 edge is followed by a held phase 2 of at least {HELD_MIN_S * 1e9:g} ns")
+    if len(phases) != len(EXPECTED_SIGNS):
+        raise MeasureError(f"expected {len(EXPECTED_SIGNS)} held phase-2 steps, found {len(phases)} "
+                           f"(the record ends at {record['time'][-1] * 1e9:.6g} ns; is it truncated?)")
+    steps = [settle_step(record, rise, end, sign, f"step {number} (CK2 edge at {rise * 1e9:.6g} ns)")
+             for number, ((rise, end), sign) in enumerate(zip(phases, EXPECTED_SIGNS), 1)]
+    return steps
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Settling time and output common-mode error of the settling testbench.")
+    parser.add_argument("data", nargs="?", help=f"the deck's wrdata file (default: $SIGNOFF_DIR/{DATA_NAME})")
+    options = parser.parse_args(argv)
+
+    try:
+        if options.data:
+            path = Path(options.data)
+        elif os.environ.get("SIGNOFF_DIR"):
+            path = Path(os.environ["SIGNOFF_DIR"]) / DATA_NAME
+        else:
+            raise MeasureError("give the data file, or set SIGNOFF_DIR to the run folder")
+        steps = measure(read_record(path))
+    except MeasureError as error:
+        print(f"settling.py: error: {error}", file=sys.stderr)
+        return 1
+
+    for number, (settle, common, final) in enumerate(steps, 1):
+        print(f"step {number}: final {final:+.5f} V, settles in {settle * 1e9:.4f} ns, "
+              f"worst common-mode error {common * 1e3:.3f} mV")
+    print(f"settle_ns = {max(step[0] for step in steps) * 1e9:.4f}")
+    print(f"cm_error_mv = {max(step[1] for step in steps) * 1e3:.4f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
