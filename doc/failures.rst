@@ -47,3 +47,6 @@ Final value read on the falling CK2 edge
 
 Loop-gain phase read with the wrong sign
    The current-injection ratio of the loop-gain bench had its sign inverted and gave false phases. It now takes the current into the network side over the current into the opamp side, and every phase is wrapped into plus or minus 180 degrees.
+
+Loop-gain operating point in phase 1
+   In the frozen phase-1 states the ADC capacitors of the loop-gain bench floated behind their open switches, and at ss_cold the operating point needed ngspice's transient fallback. Each capacitor now has 1 Gohm to its output, as in the transient benches, and the loop-gain bench uses the same 8 um sampler switch as the others.
