@@ -37,11 +37,14 @@ XMisnp INN P1DB BSN VDD sg13_lv_pmos w=12u l=0.3u ng=2 ad=2.28p as=4.08p pd=12.7
 XMifnn INN P1D BFN VSS sg13_lv_nmos w=12u l=0.3u ng=2 ad=2.28p as=4.08p pd=12.76u ps=25.36u
 XMifnp INN P1DB BFN VDD sg13_lv_pmos w=12u l=0.3u ng=2 ad=2.28p as=4.08p pd=12.76u ps=25.36u
 
-* Feedback capacitors to the outputs in P2, 300 ohm, PMOS sized for 0.85 V
-XMfpn OUTP P2 BFP VSS sg13_lv_nmos w=36u l=0.3u ng=4 ad=6.84p as=9.54p pd=37.52u ps=56.12u
-XMfpp OUTP P2B BFP VDD sg13_lv_pmos w=24u l=0.3u ng=4 ad=4.56p as=6.36p pd=25.52u ps=38.12u
-XMfnn OUTN P2 BFN VSS sg13_lv_nmos w=36u l=0.3u ng=4 ad=6.84p as=9.54p pd=37.52u ps=56.12u
-XMfnp OUTN P2B BFN VDD sg13_lv_pmos w=24u l=0.3u ng=4 ad=4.56p as=6.36p pd=25.52u ps=38.12u
+* Feedback capacitors to the outputs in P2, 300 ohm from 0.35 to 0.85 V
+* The PMOS is the wider half, so that the charge the two halves draw as they turn on
+* partly cancels on the outputs. With 36 um of NMOS and 24 um of PMOS that charge
+* kicked the output common mode up by 20 to 30 mV at the start of phase 2.
+XMfpn OUTP P2 BFP VSS sg13_lv_nmos w=30u l=0.3u ng=4 ad=5.7p as=7.95p pd=31.52u ps=47.12u
+XMfpp OUTP P2B BFP VDD sg13_lv_pmos w=36u l=0.3u ng=4 ad=6.84p as=9.54p pd=37.52u ps=56.12u
+XMfnn OUTN P2 BFN VSS sg13_lv_nmos w=30u l=0.3u ng=4 ad=5.7p as=7.95p pd=31.52u ps=47.12u
+XMfnp OUTN P2B BFN VDD sg13_lv_pmos w=36u l=0.3u ng=4 ad=6.84p as=9.54p pd=37.52u ps=56.12u
 
 * Sampling capacitor bottom plates shorted in P2, 300 ohm
 XMsn BSP P2 BSN VSS sg13_lv_nmos w=36u l=0.3u ng=4 ad=6.84p as=9.54p pd=37.52u ps=56.12u

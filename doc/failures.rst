@@ -50,3 +50,6 @@ Loop-gain phase read with the wrong sign
 
 Loop-gain operating point in phase 1
    In the frozen phase-1 states the ADC capacitors of the loop-gain bench floated behind their open switches, and at ss_cold the operating point needed ngspice's transient fallback. Each capacitor now has 1 Gohm to its output, as in the transient benches, and the loop-gain bench uses the same 8 um sampler switch as the others.
+
+Output common mode at the start of phase 2
+   The output common mode missed 25 mV at ss_hot, ff_hot and ff_cold (29.8, 31.8 and 26.8 mV). It peaks 0.2 to 0.35 ns after the CK2 edge, as P2 closes the Cf switches. Their NMOS halves (36 um against 24 um of PMOS) drew more charge than the PMOS halves as they turned on, and the summing nodes, which have no DC path in phase 2, moved by up to 100 mV with them. The Cf switch is now 30 um of NMOS beside 36 um of PMOS, the most PMOS-heavy gate that still keeps 300 ohm at 0.62 V and ss_cold. That gave 25.0 mV at ff_hot and 28.0 mV at ss_hot in single-corner runs. A 24 um and 36 um gate reached 21.5 and 25.8 mV but reads 366 ohm at 0.62 V, and a 28 um and 42 um gate made ss_hot worse (27.3 mV). The row stays open.

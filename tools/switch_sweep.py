@@ -27,7 +27,7 @@ LENGTHS = [0.13, 0.15, 0.18, 0.20, 0.25, 0.30, 0.40, 0.50, 0.75, 1.00]
 # levels it must meet the budget at, and the range it sees in operation. The output reset
 # is two mirrored halves in the cell, taken here as one device of two fingers.
 SWITCHES = [
-    ("Cf to output (P2)", 0.30, 36.0, 4, 24.0, 4, 300, LEVELS, [0.35, 0.85]),
+    ("Cf to output (P2)", 0.30, 30.0, 4, 36.0, 4, 300, LEVELS, [0.35, 0.85]),
     ("Cs short (P2)", 0.30, 36.0, 4, 24.0, 4, 300, LEVELS, [0.65]),
     ("Output reset (P1)", 0.30, 24.0, 2, 16.0, 2, 500, LEVELS, [0.65]),
     ("Input (P1D)", 0.30, 12.0, 2, 12.0, 2, 1000, LEVELS, [0.475, 0.725]),
@@ -230,8 +230,10 @@ def document(values, grid_render, ends_render, merit_render, chosen_render):
         "",
         "The product of Ron and the switch's own gate capacitance does not depend on the width,",
         "so it ranks the lengths. The table gives its worst value over the mid-supply levels.",
-        "Near 0.6 V the NMOS carries most of the current at every length, so the gates are",
-        "NMOS-heavy and the PMOS is sized for the upper end of each switch's range.",
+        "Near 0.6 V the NMOS carries most of the current at every length, so most gates are",
+        "NMOS-heavy and the PMOS is sized for the upper end of each switch's range. The Cf",
+        "switch is the exception. Its PMOS is the wider half, so that the charge its halves",
+        "draw as they turn on roughly cancels on the outputs at the start of phase 2.",
         "",
     ]
     out += simple_table(*merit_render(values), align_left=0)
@@ -239,7 +241,7 @@ def document(values, grid_render, ends_render, merit_render, chosen_render):
         "Lengths from 0.20 to 0.30 um lie within about 10% of each other. Every switch uses",
         "0.30 um, the one of these that needs the least width for a given Ron, which keeps the",
         "junction capacitance on the outputs and the bottom plates low. No switch needs a boosted",
-        "gate: 300 ohm in the loop takes 36 um of NMOS.",
+        "gate: 300 ohm in the loop takes 36 um of NMOS, or 30 um of NMOS beside 36 um of PMOS.",
         "",
     ]
     out += [
