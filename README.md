@@ -18,7 +18,27 @@ The opamp has two stages with Miller compensation, and each stage has its own co
 
 ## Results
 
-RESULTS_TABLE
+The figures below come from `signoff run signoff/umaveld.toml` as `bash .ci/run` ran it on a clean clone of commit 46799c4 (its spec/table.md and spec/values.csv). Every figure is from the schematic with estimated wire loads, because nothing is drawn yet. Typical is the tt corner, and where a bench prints a row several times (the loop states) the table gives the worst of them. The verdict of that run is SIGNOFF OPEN.
+
+| Row | Limit | Typical (tt) | Worst | Worst at | Status |
+|---|---|---|---|---|---|
+| settling | at most 20 ns | 11.7 | 12.1 | ss_hot | met |
+| dc_gain | at least 60 dB | 74.1 | 70.2 | ff_hot | met |
+| pm_diff | at least 55 deg | 62.6 | 59.2 | ff_cold | met |
+| pm_cm1 | at least 45 deg | 59.4 | 51.4 | ff_cold | met |
+| pm_cm2 | at least 45 deg | 76.1 | 67.3 | ff_cold | met |
+| output_cm | at most 25 mV | 20.5 | 28 | ss_hot | missed |
+| offset | sigma at most 3 mV | 1.46 | 1.46 | tt, sigma of 30 samples | met |
+| power | at most 2.0 mW | 1.66 | 1.66 | tt | met |
+| function_tt | at most 1.0 % | 0.232 | 0.232 | tt | met |
+| function | at most 1.0 % | 0.232 | 0.269 | ff_hot | met |
+| startup | at most 1.0 % | 0.231 | 0.269 | ff_hot | met |
+| noise | at most 12 nV/rtHz | 12.9 | 16 | ss_hot | missed (stretch) |
+| offset_cm | at most 25 mV in every sample | 29.7 (worst sample) | 29.7 | tt sample 21 | missed |
+
+The rows model_settling, logic_bench, logic_reset and the three flow rows are not measured yet, because the real-number model, the phasegen RTL and its flow are not built. Output common mode misses at ss_hot (28.0 mV) and ff_hot (25.04 mV), and in one mismatch sample of 30 at tt (29.7 mV). The noise stretch row misses at four corners, mostly from the flicker noise of the PMOS folding sources. `signoff/pending` lists each open item with its reason.
+
+Outside CI, `signoff sim` ran the offset bench's 30 mismatch samples at the other four corners too. The offset sigma was 1.38 to 1.63 mV, and the worst output common mode of a sample reached 44 mV at ss_hot.
 
 ## Getting started
 
