@@ -124,4 +124,4 @@ Changes since the review
 
 Stage 1 became a folded cascode, because the NMOS pair into cascoded PMOS loads could not reach the gain budget in this kit (see Design failures). The folding sources keep their gates on VCMFB1, so the split-pair loop and its replica work as planned, but the first stage now draws current twice and the PMOS folding sources set most of the noise. The change has been simulated in every state of the loop-gain bench and at every corner, and has not had a review of its own yet. It is listed on the pending list until it has.
 
-In phase 2 the stage-1 common-mode loop has a second, positive path from the outputs through Cf, the summing nodes and the tail back to the stage-1 outputs. Its loop gain is negative at DC, so the open loop has one unstable pole, and its Nyquist plot circles -1 once counter-clockwise, which makes the closed loop stable. The loop-gain bench reads its margin at the crossover, and the transient benches (function, startup, settling) settle cleanly at all five corners.
+In phase 2 the stage-1 common-mode loop has a second, positive path from the outputs through Cf, the summing nodes and the tail back to the stage-1 outputs. Its loop gain is negative at DC, so the open loop has one unstable pole and a stable closed loop needs one counter-clockwise encirclement of -1. The loop-gain bench reads this loop's margin at its crossover, which assumes that encirclement. What shows the stage stable in that phase is the transient benches (function, startup, settling), which settle cleanly at all five corners.
