@@ -1,6 +1,7 @@
 * Umaveld offset: zero differential input at 20 MS/s into the ADC sampler
 .include ../cells/ota.sp
 .include ../cells/umaveld.sp
+.include adc_sampler.sp
 .param vdd=1.2
 
 * Supply and references
@@ -31,17 +32,8 @@ Xdut inp inn outp outn vocm vicm ibias ck1 ck2 en vdd 0 umaveld
 * often fails and falls back to a transient one.
 .nodeset v(xdut.p1)={vdd} v(xdut.p1b)=0 v(xdut.p1d)={vdd} v(xdut.p1db)=0 v(xdut.p2)=0 v(xdut.p2b)={vdd}
 
-* ADC sampler, as in the settling testbench
-Bgp gatep 0 V = v(ck2) * (1 + v(outp) / {vdd})
-Bgn gaten 0 V = v(ck2) * (1 + v(outn) / {vdd})
-Xswp outp gatep adcp 0 sg13_lv_nmos w=8u l=0.13u ad=2.72p as=2.72p pd=16.68u ps=16.68u
-Xswn outn gaten adcn 0 sg13_lv_nmos w=8u l=0.13u ad=2.72p as=2.72p pd=16.68u ps=16.68u
-Xcadcp adcp 0 cap_cmim w=25.8u l=25.8u
-Xcadcn adcn 0 cap_cmim w=25.8u l=25.8u
-* The held capacitors leak to the outputs through 1 Gohm, so that the operating point finds a DC path.
-* That droops a held sample by microvolts.
-Rleakp outp adcp 1G
-Rleakn outn adcn 1G
+* ADC sampler
+Xadc outp outn ck2 adcp adcn adc_sampler
 
 .tran 50p 200n 0 50p
 .save v(ck2) v(outp) v(outn) v(vocm)

@@ -1,6 +1,7 @@
 * Umaveld settling: full-scale steps at 20 MS/s into the ADC sampler
 .include ../cells/ota.sp
 .include ../cells/umaveld.sp
+.include adc_sampler.sp
 .param vdd=1.2
 
 * Supply and references
@@ -46,19 +47,7 @@ Xdut inp inn outp outn vocm vicm ibias ck1 ck2 en vdd 0 umaveld
 .nodeset v(xdut.p1)={vdd} v(xdut.p1b)=0 v(xdut.p1d)={vdd} v(xdut.p1db)=0 v(xdut.p2)=0 v(xdut.p2b)={vdd}
 
 * ADC sampler
-* The gate is driven to v(out) + VDD while CK2 is high, as the ADC's bootstrapped switch does.
-* 8 um gives at most 120 ohm from 0.35 to 0.85 V at ss, 1.14 V, 0 to 100 C.
-Bgp gatep 0 V = v(ck2) * (1 + v(outp) / {vdd})
-Bgn gaten 0 V = v(ck2) * (1 + v(outn) / {vdd})
-Xswp outp gatep adcp 0 sg13_lv_nmos w=8u l=0.13u ad=2.72p as=2.72p pd=16.68u ps=16.68u
-Xswn outn gaten adcn 0 sg13_lv_nmos w=8u l=0.13u ad=2.72p as=2.72p pd=16.68u ps=16.68u
-* 1 pF a side
-Xcadcp adcp 0 cap_cmim w=25.8u l=25.8u
-Xcadcn adcn 0 cap_cmim w=25.8u l=25.8u
-* The held capacitors leak to the outputs through 1 Gohm, so that the operating point finds a DC path.
-* That droops a held sample by microvolts.
-Rleakp outp adcp 1G
-Rleakn outn adcn 1G
+Xadc outp outn ck2 adcp adcn adc_sampler
 
 * 20 ps steps resolve 0.1% of a 2 ns time constant
 .tran 20p 856n 0 20p

@@ -1,6 +1,7 @@
 Umaveld startup: supply ramp with the clocks running, EN high throughout and EN late
 .include ../cells/ota.sp
 .include ../cells/umaveld.sp
+.include adc_sampler.sp
 
 * Supply ramp, 0 to VDD in 100 ns
 Vdd vdd 0 PWL(0 0 100n {vdd})
@@ -44,24 +45,9 @@ Rinp2 inp_src inp2 200
 Rinn2 inn_src inn2 200
 Xlate inp2 inn2 outp2 outn2 vocm2 vicm2 ibias2 ck12 ck22 en2 vdd 0 umaveld
 
-* ADC samplers, as in the function testbench
-Bgp1 gatep1 0 V = v(ck21) * (1 + v(outp1) / {vdd})
-Bgn1 gaten1 0 V = v(ck21) * (1 + v(outn1) / {vdd})
-Xswp1 outp1 gatep1 adcp1 0 sg13_lv_nmos w=8u l=0.13u ad=2.72p as=2.72p pd=16.68u ps=16.68u
-Xswn1 outn1 gaten1 adcn1 0 sg13_lv_nmos w=8u l=0.13u ad=2.72p as=2.72p pd=16.68u ps=16.68u
-Xcadcp1 adcp1 0 cap_cmim w=25.8u l=25.8u
-Xcadcn1 adcn1 0 cap_cmim w=25.8u l=25.8u
-Rleakp1 outp1 adcp1 1G
-Rleakn1 outn1 adcn1 1G
-
-Bgp2 gatep2 0 V = v(ck22) * (1 + v(outp2) / {vdd})
-Bgn2 gaten2 0 V = v(ck22) * (1 + v(outn2) / {vdd})
-Xswp2 outp2 gatep2 adcp2 0 sg13_lv_nmos w=8u l=0.13u ad=2.72p as=2.72p pd=16.68u ps=16.68u
-Xswn2 outn2 gaten2 adcn2 0 sg13_lv_nmos w=8u l=0.13u ad=2.72p as=2.72p pd=16.68u ps=16.68u
-Xcadcp2 adcp2 0 cap_cmim w=25.8u l=25.8u
-Xcadcn2 adcn2 0 cap_cmim w=25.8u l=25.8u
-Rleakp2 outp2 adcp2 1G
-Rleakn2 outn2 adcn2 1G
+* ADC samplers
+Xadc1 outp1 outn1 ck21 adcp1 adcn1 adc_sampler
+Xadc2 outp2 outn2 ck22 adcp2 adcn2 adc_sampler
 
 .control
 save v(adcp1) v(adcn1) v(adcp2) v(adcn2)
