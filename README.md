@@ -18,7 +18,7 @@ The opamp has two stages with Miller compensation, and each stage has its own co
 
 ## Results
 
-The figures below come from `signoff run signoff/umaveld.toml` as `bash .ci/run` ran it on a clean clone of commit 46799c4 (its spec/table.md and spec/values.csv). Every figure is from the schematic with estimated wire loads, because nothing is drawn yet. Typical is the tt corner, and where a bench prints a row several times (the loop states) the table gives the worst of them. The verdict of that run is SIGNOFF OPEN.
+The figures below come from `signoff run signoff/umaveld.toml` as `bash .ci/run` ran it on a clean clone of commit 3e3b62c (its spec/table.md and spec/values.csv). Every figure is from the schematic with estimated wire loads, because nothing is drawn yet. Typical is the tt corner, and where a bench prints a row several times (the loop states) the table gives the worst of them. The verdict of that run is SIGNOFF OPEN.
 
 | Row | Limit | Typical (tt) | Worst | Worst at | Status |
 |---|---|---|---|---|---|
