@@ -12,7 +12,7 @@ Xcadcp ADCP 0 cap_cmim w=25.8u l=25.8u
 Xcadcn ADCN 0 cap_cmim w=25.8u l=25.8u
 
 * The held capacitors leak to the outputs through 1 Gohm, so that the operating point finds a DC path.
-* That droops a held sample by microvolts.
-Rleakp OUTP ADCP 1G
-Rleakn OUTN ADCN 1G
+* That droops a held sample by microvolts. The leaks are noiseless, since the ADC has no such resistors.
+Rleakp OUTP ADCP 1G noisy=0
+Rleakn OUTN ADCN 1G noisy=0
 .ends adc_sampler

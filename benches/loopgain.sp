@@ -1,4 +1,5 @@
 Umaveld loopgain: loop gain of the stage frozen in each phase, Middlebrook's double injection (written out by tools/loop_decks.py)
+.include adc_sampler.sp
 
 * supply and references
 VDD VDD 0 {vdd}
@@ -55,16 +56,8 @@ RHN HN SAN 1g noisy=0
 VHP HP 0 1.0
 VHN HN 0 1.0
 
-* ADC sampler, bootstrapped switch closed in phase 2
-BGP GP 0 v = v(P2)/{vdd}*(v(OUTP)+{vdd})
-BGN GN 0 v = v(P2)/{vdd}*(v(OUTN)+{vdd})
-XSWP OUTP GP AP 0 sg13_lv_nmos w=8u l=0.13u ad=2.72p as=2.72p pd=16.68u ps=16.68u
-XSWN OUTN GN AN 0 sg13_lv_nmos w=8u l=0.13u ad=2.72p as=2.72p pd=16.68u ps=16.68u
-XCAP AP 0 cap_cmim w=25.8u l=25.8u
-XCAN AN 0 cap_cmim w=25.8u l=25.8u
-* The held capacitors float in phase 1, so each gets 1 Gohm to its output for the operating point.
-RLEAKP OUTP AP 1g noisy=0
-RLEAKN OUTN AN 1g noisy=0
+* ADC sampler, closed in phase 2
+XADC OUTP OUTN P2 AP AN adc_sampler
 
 .control
 save SP SN SAP SAN OUTP OUTN CM1A CM1B CM2A CM2B vlp#branch vln#branch vl1#branch vl2#branch

@@ -36,16 +36,8 @@ VP2B P2B 0 0
 """
 
 SAMPLER = """\
-* ADC sampler, bootstrapped switch closed in phase 2
-BGP GP 0 v = v(P2)/{vdd}*(v(OUTP)+{vdd})
-BGN GN 0 v = v(P2)/{vdd}*(v(OUTN)+{vdd})
-XSWP OUTP GP AP 0 sg13_lv_nmos w=8u l=0.13u ad=2.72p as=2.72p pd=16.68u ps=16.68u
-XSWN OUTN GN AN 0 sg13_lv_nmos w=8u l=0.13u ad=2.72p as=2.72p pd=16.68u ps=16.68u
-XCAP AP 0 cap_cmim w=25.8u l=25.8u
-XCAN AN 0 cap_cmim w=25.8u l=25.8u
-* The held capacitors float in phase 1, so each gets 1 Gohm to its output for the operating point.
-RLEAKP OUTP AP 1g noisy=0
-RLEAKN OUTN AN 1g noisy=0
+* ADC sampler, closed in phase 2
+XADC OUTP OUTN P2 AP AN adc_sampler
 """
 
 
@@ -206,7 +198,8 @@ let vddv = @VDD[dc]
     control += ".endc\n.end\n"
     return (
         "Umaveld loopgain: loop gain of the stage frozen in each phase, Middlebrook's double injection"
-        " (written out by tools/loop_decks.py)\n\n"
+        " (written out by tools/loop_decks.py)\n"
+        + ".include adc_sampler.sp\n\n"
         + SOURCES
         + "\n" + stage("SP", "SAP", "SAN", "CM1B", "CM1A", "CM2B", "CM2A")
         + "\n" + BREAKS
@@ -232,7 +225,7 @@ if (vnin > 0)
   let vn_nv = vnin*1e9
   echo "vn_nv = $&vn_nv"
 else
-  echo "vn_nv = 999"
+  echo "no input noise found at 1 MHz; vn_nv not printed"
 end
 .endc
 .end
@@ -242,7 +235,8 @@ end
 def noise():
     return (
         "Umaveld noise: stage frozen in phase 2, referred to the opamp input"
-        " (written out by tools/loop_decks.py)\n\n"
+        " (written out by tools/loop_decks.py)\n"
+        + ".include adc_sampler.sp\n\n"
         + SOURCES
         + "\n" + stage("SPI", "SP", "SN", "CM1", "CM1", "CM2", "CM2")
         + "\n* noise input, in series with the opamp's SP input\nVNI SPI SP dc 0 ac 0\n"
