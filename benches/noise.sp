@@ -1,4 +1,5 @@
 Umaveld noise: stage frozen in phase 2, referred to the opamp input (written out by tools/loop_decks.py)
+.include ../cells/ota.sp
 .include adc_sampler.sp
 
 * supply and references
@@ -11,7 +12,7 @@ VICMS ICMS 0 0.8
 RICM ICMS VICM 100
 XCDI VICM 0 cap_cmim w=36.5u l=36.5u
 XCDO VOCM 0 cap_cmim w=36.5u l=36.5u
-XCDR VREF1 0 cap_cmim w=36.5u l=36.5u
+XCDR VREF1 VDD cap_cmim w=36.5u l=36.5u
 
 * inputs, 0.6 V common mode from 200 ohm a side
 VINPS INPS 0 0.6
@@ -27,11 +28,9 @@ VP1DB P1DB 0 {vdd}
 VP2 P2 0 {vdd}
 VP2B P2B 0 0
 
-* the stage from its leaf cells, with the loops opened by 0 V sources
+* the stage around its ota, with the loops opened by 0 V sources
 XB IBIAS VBN VREF1 VDD 0 bias
-XA SPI SN OUTP OUTN O1P O1N CM1 CM2 VBN P1 P1B VDD 0 opamp
-XC1 O1P O1N VREF1 CM1 VBN VDD 0 cmfb1
-XC2 OUTP OUTN VOCM CM2 VBN VDD 0 cmfb2
+XO SPI SN OUTP OUTN VOCM VREF1 VBN P1 P1B CM1 CM1 CM2 CM2 VDD 0 ota
 XS INP INN SP SN OUTP OUTN VICM P1 P1B P1D P1DB P2 P2B VDD 0 scnet
 
 * noise input, in series with the opamp's SP input

@@ -9,7 +9,7 @@ VOCMS OCMS 0 0.6
 ROCM OCMS VOCM 100
 
 XB IBIAS VBN VREF1 VDD 0 bias
-XO SP SN OUTP OUTN VOCM VREF1 VBN 0 VDD VDD 0 ota
+XO SP SN OUTP OUTN VOCM VREF1 VBN 0 VDD VCMFB1 VCMFB1 VCMFB2 VCMFB2 VDD 0 ota
 
 * DC hold: the inputs sit at 0.8 V and follow half the output difference,
 * which closes the differential loop below 1 Hz only. A 1 Tohm path would

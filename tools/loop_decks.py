@@ -18,7 +18,7 @@ VICMS ICMS 0 0.8
 RICM ICMS VICM 100
 XCDI VICM 0 cap_cmim w=36.5u l=36.5u
 XCDO VOCM 0 cap_cmim w=36.5u l=36.5u
-XCDR VREF1 0 cap_cmim w=36.5u l=36.5u
+XCDR VREF1 VDD cap_cmim w=36.5u l=36.5u
 
 * inputs, 0.6 V common mode from 200 ohm a side
 VINPS INPS 0 0.6
@@ -43,11 +43,9 @@ XADC OUTP OUTN P2 AP AN adc_sampler
 
 def stage(opamp_plus, network_plus, network_minus, cm1_opamp, cm1_cmfb, cm2_opamp, cm2_cmfb):
     return f"""\
-* the stage from its leaf cells, with the loops opened by 0 V sources
+* the stage around its ota, with the loops opened by 0 V sources
 XB IBIAS VBN VREF1 VDD 0 bias
-XA {opamp_plus} SN OUTP OUTN O1P O1N {cm1_opamp} {cm2_opamp} VBN P1 P1B VDD 0 opamp
-XC1 O1P O1N VREF1 {cm1_cmfb} VBN VDD 0 cmfb1
-XC2 OUTP OUTN VOCM {cm2_cmfb} VBN VDD 0 cmfb2
+XO {opamp_plus} SN OUTP OUTN VOCM VREF1 VBN P1 P1B {cm1_cmfb} {cm1_opamp} {cm2_cmfb} {cm2_opamp} VDD 0 ota
 XS INP INN {network_plus} {network_minus} OUTP OUTN VICM P1 P1B P1D P1DB P2 P2B VDD 0 scnet
 """
 
@@ -199,7 +197,7 @@ let vddv = @VDD[dc]
     return (
         "Umaveld loopgain: loop gain of the stage frozen in each phase, Middlebrook's double injection"
         " (written out by tools/loop_decks.py)\n"
-        + ".include adc_sampler.sp\n\n"
+        + ".include ../cells/ota.sp\n.include adc_sampler.sp\n\n"
         + SOURCES
         + "\n" + stage("SP", "SAP", "SAN", "CM1B", "CM1A", "CM2B", "CM2A")
         + "\n" + BREAKS
@@ -236,7 +234,7 @@ def noise():
     return (
         "Umaveld noise: stage frozen in phase 2, referred to the opamp input"
         " (written out by tools/loop_decks.py)\n"
-        + ".include adc_sampler.sp\n\n"
+        + ".include ../cells/ota.sp\n.include adc_sampler.sp\n\n"
         + SOURCES
         + "\n" + stage("SPI", "SP", "SN", "CM1", "CM1", "CM2", "CM2")
         + "\n* noise input, in series with the opamp's SP input\nVNI SPI SP dc 0 ac 0\n"

@@ -61,8 +61,8 @@ Other targets are `make bench BENCH=loopgain CORNER=ss_cold` for one bench at on
 
 | Cell | Ports | Contents |
 |---|---|---|
-| umaveld | INP INN OUTP OUTN VOCM VICM IBIAS CK1 CK2 EN VDD VSS | ota, bias, scnet, phasegen, and 2 pF decoupling on VICM, VOCM and VREF1 |
-| ota | SP SN OUTP OUTN VOCM VREF1 VBN P1 P1B VDD VSS | opamp, cmfb1 and cmfb2 |
+| umaveld | INP INN OUTP OUTN VOCM VICM IBIAS CK1 CK2 EN VDD VSS | ota, bias, scnet, phasegen, and 2 pF decoupling of VICM and VOCM to VSS and of VREF1 to VDD |
+| ota | SP SN OUTP OUTN VOCM VREF1 VBN P1 P1B VCMFB1 VCMFB1G VCMFB2 VCMFB2G VDD VSS | opamp, cmfb1 and cmfb2. Each common-mode loop closes outside the cell (VCMFB1 to VCMFB1G, VCMFB2 to VCMFB2G), so that the loop-gain bench can break it in the drawn ota too. |
 | opamp | SP SN OUTP OUTN O1P O1N VCMFB1 VCMFB2 VBN P1 P1B VDD VSS | NMOS input pair (four units a side) into a folded cascode, PMOS common-source M11/M13 at L = 0.2 um, NMOS sources M12/M14 on VCMFB2, Cc 0.73 pF with a 60-square rsil Rz, O1 reset on P1 |
 | cmfb1 | O1P O1N VREF1 VCMFB1 VBN VDD VSS | split NMOS pairs, cascoded PMOS replica diode that sets VCMFB1 |
 | cmfb2 | OUTP OUTN VOCM VCMFB2 VBN VDD VSS | rhigh and cap_cmim detector, degenerated NMOS OTA with diode loads, NMOS replica diode that sets VCMFB2 |
@@ -70,7 +70,7 @@ Other targets are `make bench BENCH=loopgain CORNER=ss_cold` for one bench at on
 | scnet | INP INN SP SN OUTP OUTN VICM P1 P1B P1D P1DB P2 P2B VDD VSS | Cs = Cf = 0.5 pF a side, flip-around with bottom-plate sampling, transmission gates at L = 0.3 um |
 | phasegen | CK1 CK2 EN P1 P1B P1D P1DB P2 P2B VDD VSS | sg13g2 standard cells, P1D from a delay cell, two-way P1/P2 interlock |
 
-The cells are SPICE subcircuits in `cells/`. The opamp, both loops and the bias cell are written out from one sizing table by `tools/ota_cells.py`, and the loop-gain and noise decks by `tools/loop_decks.py`. The other cells and decks are hand-written. The testbenches are plain ngspice decks in `benches/`, and `tools/settling.py` measures the settling bench's two steps. The design review and its coverage are in `doc/design_review.rst`, and the failures met during design in `doc/failures.rst`.
+The cells are hand-written SPICE subcircuits in `cells/`, with the reason for each size beside its device. The loop-gain and noise decks are written out by `tools/loop_decks.py`, and the other decks are hand-written. The testbenches are plain ngspice decks in `benches/`, and `tools/settling.py` measures the settling bench's two steps. The design review and its coverage are in `doc/design_review.rst`, and the failures met during design in `doc/failures.rst`.
 
 ## Phases
 
