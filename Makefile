@@ -12,7 +12,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 JOBS ?= $(shell nproc)
 
-.PHONY: setup test pytest signoff settle bench sweep clean
+.PHONY: setup test pytest signoff settle bench sweep layout layout-png clean
 
 # Python packages, in a folder of the clone so that an empty HOME is enough
 setup:
@@ -45,6 +45,18 @@ bench:
 # One-device switch sweep at ss_cold, kept in doc/switch_sweep.rst
 sweep:
 	$(PYTHON) tools/switch_sweep.py
+
+# The drawn ota from the kit's PCells, and its picture
+KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+export KLAYOUT_PATH
+
+layout: build/gds/ota.gds
+
+build/gds/ota.gds: tools/ota_layout.py cells/opamp.sp cells/cmfb1.sp cells/cmfb2.sp cells/ota.sp
+	klayout -zz -r tools/ota_layout.py -rd out=$@
+
+layout-png: build/gds/ota.gds
+	klayout -zz -r tools/ota_picture.py -rd gds=$< -rd out=doc/ota_layout.png
 
 clean:
 	rm -rf build
