@@ -1,5 +1,6 @@
 Umaveld openloop: ota with bias, phase-2 load, open-loop differential gain
 .include ../cells/ota.sp
+.include ../cells/bias.sp
 
 * supply and references
 VDD VDD 0 {vdd}

@@ -55,9 +55,4 @@ XRz2 Z2 O1N VSS rsil w=1u l=60u b=0
 XMR1 O1P P1 O1N VSS sg13_lv_nmos w=3u l=0.13u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u $ under 10 kohm at ss_cold
 XMR2 O1P P1B O1N VDD sg13_lv_pmos w=6u l=0.13u ng=1 ad=2.04p as=2.04p pd=12.68u ps=12.68u
 
-* estimated wire load
-Cw1p O1P VSS 10f
-Cw1n O1N VSS 10f
-Cwop OUTP VSS 20f
-Cwon OUTN VSS 20f
 .ends opamp
