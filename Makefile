@@ -12,7 +12,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 JOBS ?= $(shell nproc)
 
-.PHONY: setup test pytest signoff settle bench sweep layout layout-png clean
+.PHONY: setup test pytest signoff settle bench sweep layout layout-check layout-png clean
 
 # Python packages, in a folder of the clone so that an empty HOME is enough
 setup:
@@ -24,8 +24,9 @@ test: pytest signoff
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-# Every configuration, whole; SIGNOFF OPEN lists what is still pending
-signoff:
+# Every configuration, whole; SIGNOFF OPEN lists what is still pending.
+# The drawn ota's configuration reads the GDS, which is built and never committed.
+signoff: layout
 	@for config in $(CONFIGS); do \
 		echo "== signoff run $$config"; \
 		$(SIGNOFF) run $$config -j $(JOBS) || exit 1; \
@@ -54,6 +55,11 @@ layout: build/gds/ota.gds
 
 build/gds/ota.gds: tools/ota_layout.py cells/opamp.sp cells/cmfb1.sp cells/cmfb2.sp cells/ota.sp
 	klayout -zz -r tools/ota_layout.py -rd out=$@
+
+# DRC, LVS and extraction of the drawn ota, then its one row at one corner
+layout-check: layout
+	$(SIGNOFF) run signoff/ota.toml --only drawn
+	$(SIGNOFF) sim signoff/ota.toml openloop --corner $(CORNER)
 
 layout-png: build/gds/ota.gds
 	klayout -zz -r tools/ota_picture.py -rd gds=$< -rd out=doc/ota_layout.png

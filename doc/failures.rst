@@ -53,3 +53,27 @@ Loop-gain operating point in phase 1
 
 Output common mode at the start of phase 2
    The output common mode missed 25 mV at ss_hot, ff_hot and ff_cold (29.8, 31.8 and 26.8 mV). It peaks 0.2 to 0.35 ns after the CK2 edge, as P2 closes the Cf switches. Their NMOS halves (36 um against 24 um of PMOS) drew more charge than the PMOS halves as they turned on, and the summing nodes, which have no DC path in phase 2, moved by up to 100 mV with them. The Cf switch is now 30 um of NMOS beside 36 um of PMOS, the most PMOS-heavy gate that still keeps 300 ohm at 0.62 V and ss_cold. That gave 25.0 mV at ff_hot and 28.0 mV at ss_hot in single-corner runs. A 24 um and 36 um gate reached 21.5 and 25.8 mV but reads 366 ohm at 0.62 V, and a 28 um and 42 um gate made ss_hot worse (27.3 mV). The row stays open.
+
+Drawn ota
+---------
+
+Wire capacitors in the schematic
+   The first LVS run of the drawn ota failed because the opamp still held its estimated wire loads (Cw1p, Cw1n, Cwop, Cwon), which are ideal capacitors that no layout can draw. They were removed from the opamp, and the extracted netlist now carries the real wiring.
+
+Bench without its bias
+   The open-loop bench gave 'unknown subckt ... bias' in the ota's own configuration, which lists only the ota, because the bench took the bias cell from the whole stage's cell list. The bench now includes cells/bias.sp itself.
+
+Stubs crossing in a channel
+   The layout script's own short check found Metal2 stubs of one net running into another's in the channel above the PMOS source row (FP against VPC, ND against the cmfb1 VPC) and above the output row (OUTP against SC2). Drains and gates come up from the row below and sources come down from the row above, and they met where a source track lay below a drain or gate track. The tracks that the upper row's sources use now sit at the top of each channel.
+
+pSD notch over the PMOS gate bars
+   The kit's deck reported pSD.b (51 places) between the pSD patches drawn over neighbouring PMOS gate bars, 0.24 um apart against 0.31 um. Each PMOS row now gets one pSD piece over all its devices and gate bars.
+
+Lone via pads
+   M2.d and M3.d (minimum area 0.144 um^2) failed on the 0.29 um pads of the via stacks at the resistor ends. Stacks now put a 0.4 um pad on every metal between their ends.
+
+Stubs crossing after the mirror fix
+   Centring the tail row on M0C, so that MTA and MTB are mirrored, put the input pair's TAIL stub over the gate stubs of M20 and M15 and gave M2.b. The TAIL and SA/SB tracks moved to the top of that channel.
+
+Stage-1 output wiring above its estimate
+   The first extraction gave 58 fF of wiring on O1P and 56 fF on O1N, against the 15 to 30 fF that the design review expected, because their Metal4 trunks sat beside M11 and M13 at the row ends. Moving the trunks in between the FP and VCMFB1 trunks gave 55 and 52 fF. On the extracted ota at ff_cold the differential margin is 58.7 degrees and the stage-1 loop's 53.1 degrees (`signoff sim` of the loop-gain bench in a scratch configuration that lists the drawn ota in place of its three cells), so no further change was made.

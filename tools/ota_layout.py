@@ -30,20 +30,17 @@ def si(text):
 
 def read_netlists():
     """Devices by qualified name (amp.M1a), with their ota-level nets and sizes in um."""
-    top = {}
+    instances = {}
     for line in spice_lines("cells/ota.sp"):
         tokens = line.split()
         if tokens[0][0] in "Xx":
-            top[tokens[-1]] = tokens[1:-1]
+            instances[tokens[-1]] = tokens[1:-1]
     devices = {}
     for prefix, path in CELLS.items():
-        ports = []
         for line in spice_lines(path):
             tokens = line.split()
             if tokens[0].lower() == ".subckt":
-                subckt = tokens[1]
-                ports = tokens[2:]
-                outer = dict(zip(ports, top[subckt]))
+                outer = dict(zip(tokens[2:], instances[tokens[1]]))
                 continue
             if tokens[0][0] not in "Xx":
                 if tokens[0][0] in "Cc":
@@ -60,6 +57,9 @@ def read_netlists():
 
 
 DEVICES = read_netlists()
+
+
+placed = set()
 
 
 def device(name):
@@ -171,7 +171,10 @@ class Mos:
     def __init__(self, name, nets, w, l, ng, kind):
         self.name, self.nets, self.l, self.ng, self.kind = name, nets, l, ng, kind
         self.finger = w / ng
-        self.pitch = l + 0.38
+        # the PCell leaves out the contacts of a finger off the 10 nm grid
+        assert abs(self.finger * 100 - round(self.finger * 100)) < 1e-6, "%s: finger of %.4f um" % (name, self.finger)
+        placed.add(name)
+        self.pitch = l + 0.38  # contact column, two gate spacings and the gate, as the PCell draws them
         self.width = 0.30 + ng * self.pitch
 
     def column(self, i):
@@ -228,8 +231,9 @@ class Mos:
 class Row:
     """Devices side by side over a supply rail, drains and gates up into the channel above."""
 
-    def __init__(self, name, kind, rail, items, tracks):
+    def __init__(self, name, kind, rail, items, tracks, centre=None):
         self.name, self.kind, self.rail, self.tracks = name, kind, rail, tracks
+        self.centre = device(centre) if centre else None
         self.units = []
         for item in items:
             self.units.extend(expand(item, kind))
@@ -243,6 +247,7 @@ class Resistor:
 
     def __init__(self, name, kind, nets, w, l):
         self.name, self.kind, self.nets, self.w, self.l = name, kind, nets, w, l
+        placed.add(name)
         self.cell = layout.create_cell(kind, "SG13_dev", dict(w=um(w), l=um(l), b="0", ps="0.18u"))
         box = self.cell.dbbox()
         self.width = box.height()
@@ -309,8 +314,9 @@ DETECTOR = ("ABBA", ["MC1"], ["MC2"], True)
 ROWS = [
     Row("sinks", "nmos", "VSS", ["M9", "M0", "M10"],
         ["VBN", "amp_TC", "amp_BP|amp_BN"]),
-    Row("tails", "nmos", "VSS", ["M7", "MTA", "MPN", "M15", "M0C", "M16", "M20", "MTB", "M18"],
-        ["VBN", "amp_VPC", "cm1_VPC", "cm1_SA|cm1_SB", "amp_TAIL", "amp_VTC", "amp_VNC", "O1P|O1N"]),
+    Row("tails", "nmos", "VSS", ["M7", "MTA", "M20", "M15", "M0C", "M16", "MPN", "MTB", "M18"],
+        ["VBN", "amp_VPC", "cm1_VPC", "amp_VTC", "amp_VNC", "O1P|O1N", "cm1_SA|cm1_SB", "amp_TAIL"],
+        centre="M0C"),
     Row("pairs", "nmos", "VSS", [SPLIT_A, INPUT, SPLIT_B],
         ["SP", "SN", "amp_FN", "amp_FP", "cm1_NX", "VCMFB1", "VREF1", "O1P|O1N"]),
     Row("sources", "pmos", "VDD",
@@ -320,7 +326,7 @@ ROWS = [
     Row("cascodes", "pmos", "VDD", ["M5", "MDC", "MR2", "MXC", "M6"],
         ["O1P|O1N", "amp_VPC", "cm1_VPC", "VCMFB1", "cm1_NX", "P1B"]),
     Row("outputs", "nmos", "VSS", ["MT1", "M12", "cm2.MD", "M14", "MT2", "Rdeg", "MR1"],
-        ["OUTP|OUTN", "VBN", "O1P", "VCMFB2", "VCMFB2G", "P1", "cm2_SC1", "cm2_SC2"]),
+        ["OUTP|OUTN", "VBN", "O1P", "VCMFB2", "VCMFB2G", "P1", "cm2_SC1", "cm2_SC2"], centre="cm2.MD"),
     Row("detector", "nmos", "VSS", [DETECTOR],
         ["cm2_DA", "cm2_DB", "VOCM", "cm2_CMD"]),
 ]
@@ -329,7 +335,7 @@ ROWS = [
 TRUNKS = {
     "VBN": ("M0", 0.0),
     "amp_VPC": ("M8", 0.0), "amp_VNC": ("M17", 0.0), "amp_VTC": ("M19", 0.0), "cm1_VPC": ("MPP", 0.0),
-    "O1P": ("M11", -3.0), "O1N": ("M13", 3.0),
+    "O1P": ("M3", 2.2), "O1N": ("M4", -2.2),
     "OUTP": ("M11", 3.0), "OUTN": ("M13", -3.0),
     "amp_FP": ("M3", 0.0), "amp_FN": ("M4", 0.0),
     "cm1_NX": ("MX", 0.0), "VCMFB1": ("cm1.MD", 0.0),
@@ -363,12 +369,24 @@ def stub(x, y0, row, net):
     spans.setdefault((row.name, net), []).append(x)
 
 
-core = max(row.width for row in ROWS) / 2 + 0.6
+def start(row):
+    """Left end of a row: centred, or with its centre device on the centre line so that pairs are mirrored."""
+    if not row.centre:
+        return -row.width / 2
+    before = 0.0
+    for unit in row.units:
+        if unit.name == row.centre:
+            return -before - unit.width / 2
+        before += unit.width + SPACING
+    raise AssertionError("%s is not in row %s" % (row.centre, row.name))
+
+
+core = max(max(-start(row), start(row) + row.width) for row in ROWS) + 0.6
 y = 0.0
 for number, row in enumerate(ROWS):
     row.y0 = y
     bottom = y + RAIL + RAIL_GAP + BUS + BUS_GAP
-    x = -row.width / 2
+    x = start(row)
     for unit in row.units:
         unit.draw(snap(x), snap(bottom))
         x += unit.width + SPACING
@@ -489,6 +507,7 @@ base = snap(height + 1.0)
 
 def capacitor(name, x, y):
     spec = DEVICES[device(name)]
+    placed.add(device(name))
     cell, trans = pcell("cmim", dict(w=um(spec["w"]), l=um(spec["l"])), x + 0.6, y + 0.6)
     plate = [trans * s.dbox for s in cell.shapes(layer("TM1")).each()][0]
     bottom = pya.DBox(x, y, x + spec["w"] + 1.2, y + spec["l"] + 1.2)
@@ -530,6 +549,7 @@ extra.setdefault(cmd, []).append(base - 0.5)
 def column(name, x, top_y, top_net, bottom_row):
     """A straight resistor hanging from top_y, its lower end joined to a track of bottom_row."""
     spec = DEVICES[device(name)]
+    placed.add(device(name))
     assert top_net in spec["nets"]
     bottom_net = [n for n in spec["nets"][:2] if n != top_net][0]
     cell = layout.create_cell(spec["model"], "SG13_dev", dict(w=um(spec["w"]), l=um(spec["l"]), b="0", ps="0.18u"))
@@ -575,7 +595,7 @@ for net, x in trunk_x.items():
     trunk(net, x, extra.get(net, ()))
 
 for net, (row_name, side) in PORTS.items():
-    spans[(row_name, net)].append(side * edge)
+    spans.setdefault((row_name, net), []).append(side * edge)
 
 for row in ROWS:
     for line in row.tracks:
@@ -626,6 +646,7 @@ def check():
 
 
 problems = check()
+problems += ["%s is in the netlists but not drawn" % key for key in sorted(set(DEVICES) - placed)]
 for problem in problems:
     print("layout check:", problem)
 
