@@ -12,14 +12,14 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 JOBS ?= $(shell nproc)
 
-.PHONY: setup test pytest signoff settle bench sweep layout layout-check layout-png clean
+.PHONY: setup test pytest rules signoff settle bench sweep crossings layout layout-check layout-png clean
 
 # Python packages, in a folder of the clone so that an empty HOME is enough
 setup:
 	python3 -m venv build/venv
 	build/venv/bin/pip install --quiet --disable-pip-version-check -r requirements.txt
 
-test: pytest signoff
+test: pytest rules signoff
 
 pytest:
 	$(PYTHON) -m pytest -q tests
@@ -47,6 +47,10 @@ bench:
 sweep:
 	$(PYTHON) tools/switch_sweep.py
 
+# Our own measurement of LU.b and the wide-metal spacing on the drawn ota
+rules: layout
+	$(PYTHON) tools/layout_rules.py build/gds/ota.gds
+
 # The drawn ota from the kit's PCells, and its picture
 KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 export KLAYOUT_PATH
@@ -63,6 +67,10 @@ layout-check: layout
 
 layout-png: build/gds/ota.gds
 	klayout -zz -r tools/ota_picture.py -rd gds=$< -rd out=doc/ota_layout.png
+
+# The shortest benches at the crossings that the locked corners leave out, kept in doc/crossings.rst
+crossings:
+	$(PYTHON) tools/crossings.py
 
 clean:
 	rm -rf build
