@@ -16,3 +16,19 @@ Xcadcn ADCN 0 cap_cmim w=25.8u l=25.8u
 Rleakp OUTP ADCP 1G noisy=0
 Rleakn OUTN ADCN 1G noisy=0
 .ends adc_sampler
+
+* The ADC front end as a plain kit transmission gate, NMOS gate on CK and PMOS gate on CKB
+* 192 um of NMOS beside 276 um of PMOS gives 94 ohm at 0.6 V at ss, 1.14 V, 0 C, as the
+* bootstrapped switch does, with equal conductance in the two halves there.
+.subckt adc_sampler_tg OUTP OUTN CK CKB ADCP ADCN VDD
+Xswpn OUTP CK ADCP 0 sg13_lv_nmos w=192u l=0.13u ng=16 ad=36.48p as=40.08p pd=198.1u ps=222.7u
+Xswpp OUTP CKB ADCP VDD sg13_lv_pmos w=276u l=0.13u ng=24 ad=52.44p as=55.89p pd=285.1u ps=308.7u
+Xswnn OUTN CK ADCN 0 sg13_lv_nmos w=192u l=0.13u ng=16 ad=36.48p as=40.08p pd=198.1u ps=222.7u
+Xswnp OUTN CKB ADCN VDD sg13_lv_pmos w=276u l=0.13u ng=24 ad=52.44p as=55.89p pd=285.1u ps=308.7u
+
+* 1 pF a side, with the same noiseless leaks
+Xcadcp ADCP 0 cap_cmim w=25.8u l=25.8u
+Xcadcn ADCN 0 cap_cmim w=25.8u l=25.8u
+Rleakp OUTP ADCP 1G noisy=0
+Rleakn OUTN ADCN 1G noisy=0
+.ends adc_sampler_tg

@@ -16,7 +16,8 @@ Ricm vicm_src vicm 100
 Ven en 0 {vdd}
 
 * Clocks, phase 1 first
-Vck1 ck1_src 0 PULSE({vdd} 0 24n 0.1n 0.1n 25.9n 50n)
+* CK1 falls 0.2 ns before CK2 rises and rises 0.2 ns after CK2 falls (50% points).
+Vck1 ck1_src 0 PULSE({vdd} 0 24.8n 0.1n 0.1n 24.3n 50n)
 Rck1 ck1_src ck1 50
 Vck2 ck2_src 0 PULSE(0 {vdd} 25n 0.1n 0.1n 23.9n 50n)
 Rck2 ck2_src ck2 50

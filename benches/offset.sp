@@ -15,8 +15,9 @@ Ricm vicm_src vicm 100
 Ven en 0 {vdd}
 
 * Clocks, four periods starting in phase 1
-* The 50% points of CK2 rise at 25.05 ns plus whole periods and fall 24 ns later.
-Vck1 ck1_src 0 PULSE({vdd} 0 24n 100p 100p 25.9n 50n)
+* The 50% points of CK2 rise at 25.05 ns plus whole periods and fall 24 ns later. CK1 falls
+* 0.2 ns before CK2 rises and rises 0.2 ns after CK2 falls.
+Vck1 ck1_src 0 PULSE({vdd} 0 24.8n 100p 100p 24.3n 50n)
 Rck1 ck1_src ck1 50
 Vck2 ck2_src 0 PULSE(0 {vdd} 25n 100p 100p 23.9n 50n)
 Rck2 ck2_src ck2 50

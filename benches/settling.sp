@@ -1,4 +1,4 @@
-* Umaveld settling: full-scale steps at 20 MS/s into the ADC sampler
+* Umaveld settling: full-scale steps at 20 MS/s into both ADC front ends
 .include ../cells/ota.sp
 .include ../cells/umaveld.sp
 .include adc_sampler.sp
@@ -6,59 +6,90 @@
 
 * Supply and references
 Vdd vdd 0 {vdd}
-Ibias vdd ibias 20u
-Ribias vdd ibias 1Meg
 Vocm vocm_src 0 0.6
-Rocm vocm_src vocm 100
 Vicm vicm_src 0 0.8
-Ricm vicm_src vicm 100
 Ven en 0 {vdd}
 
 * Clocks
-* Four ordinary periods, then CK2 is held 300 ns twice with one phase 1 between.
-* Edges are 100 ps and the 50% points sit 1 ns apart, so the held phases start at 225.05 ns and 551.05 ns.
-Vck1 ck1_src 0 PWL(0 {vdd} 24n {vdd} 24.1n 0
-+ 50n 0 50.1n {vdd} 74n {vdd} 74.1n 0
-+ 100n 0 100.1n {vdd} 124n {vdd} 124.1n 0
-+ 150n 0 150.1n {vdd} 174n {vdd} 174.1n 0
-+ 200n 0 200.1n {vdd} 224n {vdd} 224.1n 0
-+ 526n 0 526.1n {vdd} 550n {vdd} 550.1n 0)
-Rck1 ck1_src ck1 50
+* Four ordinary periods, then CK2 is held 300 ns twice with one phase 1 between. Edges are 100 ps,
+* CK2 rises 0.2 ns after CK1 falls and CK1 rises 0.2 ns after CK2 falls (50% points), so the held
+* phases start at 225.05 ns and 551.05 ns.
+Vck1 ck1_src 0 PWL(0 {vdd} 24.8n {vdd} 24.9n 0
++ 49.2n 0 49.3n {vdd} 74.8n {vdd} 74.9n 0
++ 99.2n 0 99.3n {vdd} 124.8n {vdd} 124.9n 0
++ 149.2n 0 149.3n {vdd} 174.8n {vdd} 174.9n 0
++ 199.2n 0 199.3n {vdd} 224.8n {vdd} 224.9n 0
++ 525.2n 0 525.3n {vdd} 550.8n {vdd} 550.9n 0
++ 851.2n 0 851.3n {vdd})
 Vck2 ck2_src 0 PWL(0 0 25n 0 25.1n {vdd} 49n {vdd} 49.1n 0
 + 75n 0 75.1n {vdd} 99n {vdd} 99.1n 0
 + 125n 0 125.1n {vdd} 149n {vdd} 149.1n 0
 + 175n 0 175.1n {vdd} 199n {vdd} 199.1n 0
 + 225n 0 225.1n {vdd} 525n {vdd} 525.1n 0
 + 551n 0 551.1n {vdd} 851n {vdd} 851.1n 0)
-Rck2 ck2_src ck2 50
+
+* The transmission-gate front end drives its PMOS gates from a complementary CK2 of its own
+Vck2b ck2b_src 0 PWL(0 {vdd} 25n {vdd} 25.1n 0 49n 0 49.1n {vdd}
++ 75n {vdd} 75.1n 0 99n 0 99.1n {vdd}
++ 125n {vdd} 125.1n 0 149n 0 149.1n {vdd}
++ 175n {vdd} 175.1n 0 199n 0 199.1n {vdd}
++ 225n {vdd} 225.1n 0 525n 0 525.1n {vdd}
++ 551n {vdd} 551.1n 0 851n 0 851.1n {vdd})
 
 * Input, 0.6 V common mode
 * Minus full scale through the warm-up, plus full scale for the first step, minus for the second.
 * Each change falls inside a phase 2, while the input switches are open.
 Vinp inp_src 0 PWL(0 0.475 185n 0.475 186n 0.725 400n 0.725 401n 0.475)
 Vinn inn_src 0 PWL(0 0.725 185n 0.725 186n 0.475 400n 0.475 401n 0.725)
-Rinp inp_src inp 200
-Rinn inn_src inn 200
 
-Xdut inp inn outp outn vocm vicm ibias ck1 ck2 en vdd 0 umaveld
+* Stage into the bootstrapped front end
+Ibias1 vdd ibias_boot 20u
+Ribias1 vdd ibias_boot 1Meg
+Rocm1 vocm_src vocm_boot 100
+Ricm1 vicm_src vicm_boot 100
+Rck11 ck1_src ck1_boot 50
+Rck21 ck2_src ck2_boot 50
+Rinp1 inp_src inp_boot 200
+Rinn1 inn_src inn_boot 200
+Xboot inp_boot inn_boot outp_boot outn_boot vocm_boot vicm_boot ibias_boot ck1_boot ck2_boot en vdd 0 umaveld
+Xadcboot outp_boot outn_boot ck2_boot adcp_boot adcn_boot adc_sampler
+
+* Stage into the transmission-gate front end
+* The gate's clocks come through their own 50 ohm, so the stage's CK2 pin sees no more load than in the other copy.
+Ibias2 vdd ibias_gate 20u
+Ribias2 vdd ibias_gate 1Meg
+Rocm2 vocm_src vocm_gate 100
+Ricm2 vicm_src vicm_gate 100
+Rck12 ck1_src ck1_gate 50
+Rck22 ck2_src ck2_gate 50
+Rinp2 inp_src inp_gate 200
+Rinn2 inn_src inn_gate 200
+Xgate inp_gate inn_gate outp_gate outn_gate vocm_gate vicm_gate ibias_gate ck1_gate ck2_gate en vdd 0 umaveld
+Rckadc ck2_src ck2_adc 50
+Rckbadc ck2b_src ck2b_adc 50
+Xadcgate outp_gate outn_gate ck2_adc ck2b_adc adcp_gate adcn_gate vdd adc_sampler_tg
 
 * The phase generator's interlock is a latch. Without a first guess in phase 1 the operating point
 * often fails and falls back to a transient one.
-.nodeset v(xdut.p1)={vdd} v(xdut.p1b)=0 v(xdut.p1d)={vdd} v(xdut.p1db)=0 v(xdut.p2)=0 v(xdut.p2b)={vdd}
-
-* ADC sampler
-Xadc outp outn ck2 adcp adcn adc_sampler
+.nodeset v(xboot.p1)={vdd} v(xboot.p1b)=0 v(xboot.p1d)={vdd} v(xboot.p1db)=0 v(xboot.p2)=0 v(xboot.p2b)={vdd}
+.nodeset v(xgate.p1)={vdd} v(xgate.p1b)=0 v(xgate.p1d)={vdd} v(xgate.p1db)=0 v(xgate.p2)=0 v(xgate.p2b)={vdd}
 
 * 20 ps steps resolve 0.1% of a 2 ns time constant
 .tran 20p 856n 0 20p
-.save v(ck2) v(outp) v(outn) v(vocm)
+.save v(ck2_boot) v(outp_boot) v(outn_boot) v(vocm_boot) v(xboot.xota.xamp.fp) v(xboot.xota.xamp.fn)
+.save v(ck2_gate) v(outp_gate) v(outn_gate) v(vocm_gate) v(xgate.xota.xamp.fp) v(xgate.xota.xamp.fn)
 
+* Folding nodes under short names, one column each
 .control
 set wr_singlescale
 set wr_vecnames
 option numdgt=10
 run
-wrdata settling.dat v(ck2) v(outp) v(outn) v(vocm)
+let fp_boot = v(xboot.xota.xamp.fp)
+let fn_boot = v(xboot.xota.xamp.fn)
+let fp_gate = v(xgate.xota.xamp.fp)
+let fn_gate = v(xgate.xota.xamp.fn)
+wrdata settling.dat v(ck2_boot) v(outp_boot) v(outn_boot) v(vocm_boot) fp_boot fn_boot v(ck2_gate) v(outp_gate) v(outn_gate) v(vocm_gate) fp_gate fn_gate
 .endc
 
 .end

@@ -11,7 +11,8 @@ Vocm vocm_src 0 0.6
 Vicm vicm_src 0 0.8
 
 * Clocks and EN follow the supply
-Vck1u ck1u 0 PULSE(1 0 24n 0.1n 0.1n 25.9n 50n)
+* CK1 falls 0.2 ns before CK2 rises and rises 0.2 ns after CK2 falls (50% points).
+Vck1u ck1u 0 PULSE(1 0 24.8n 0.1n 0.1n 24.3n 50n)
 Vck2u ck2u 0 PULSE(0 1 25n 0.1n 0.1n 23.9n 50n)
 Venu enu 0 PWL(0 0 300n 0 300.1n 1)
 Bck1 ck1_src 0 V = v(ck1u) * v(vdd)

@@ -52,8 +52,12 @@ XRz1 Z1 O1P VSS rsil w=1u l=60u b=0 $ 60 squares, about 1.5 over gm11
 XRz2 Z2 O1N VSS rsil w=1u l=60u b=0
 
 * stage-1 reset in phase 1
-XMR1 O1P P1 O1N VSS sg13_lv_nmos w=3u l=0.13u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u $ under 10 kohm at ss_cold
-XMR2 O1P P1B O1N VDD sg13_lv_pmos w=6u l=0.13u ng=1 ad=2.04p as=2.04p pd=12.68u ps=12.68u
+XMR1 O1P P1 O1N VSS sg13_lv_nmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u $ 7.3 kohm at 0.6 V with the PMOS, ss_cold
+XMR2 O1P P1B O1N VDD sg13_lv_pmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u $ equal halves
+XMR3 O1P P1B O1P VSS sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u $ half-size dummies on both stage-1 outputs
+XMR4 O1P P1 O1P VDD sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+XMR5 O1N P1B O1N VSS sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+XMR6 O1N P1 O1N VDD sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 
 * estimated wire load
 Cw1p O1P VSS 10f

@@ -53,3 +53,23 @@ Loop-gain operating point in phase 1
 
 Output common mode at the start of phase 2
    The output common mode missed 25 mV at ss_hot, ff_hot and ff_cold (29.8, 31.8 and 26.8 mV). It peaks 0.2 to 0.35 ns after the CK2 edge, as P2 closes the Cf switches. Their NMOS halves (36 um against 24 um of PMOS) drew more charge than the PMOS halves as they turned on, and the summing nodes, which have no DC path in phase 2, moved by up to 100 mV with them. The Cf switch is now 30 um of NMOS beside 36 um of PMOS, the most PMOS-heavy gate that still keeps 300 ohm at 0.62 V and ss_cold. That gave 25.0 mV at ff_hot and 28.0 mV at ss_hot in single-corner runs. A 24 um and 36 um gate reached 21.5 and 25.8 mV but reads 366 ohm at 0.62 V, and a 28 um and 42 um gate made ss_hot worse (27.3 mV). The row stays open.
+
+Phase-edge kicks at the 0.2 ns clock gap
+----------------------------------------
+
+The figures in these notes come from `signoff sim signoff/umaveld.toml settling` at the corner named, or, where a note says so, from a copy of the settling deck run in ngspice over the first held step only (the same deck, cut at 260 ns). Each figure is the worst output common mode against VOCM throughout amplification, first with the bootstrapped ADC front end and then with the transmission-gate front end.
+
+Output common mode with the clock gap at 0.2 ns
+   With CK2 rising 0.2 ns after CK1 falls and both ADC front ends on the settling bench, the first cut reached 70.6 and 103.9 mV at tt. P1 falls 36 ps after the CK2 edge, so the output reset, the O1 reset and the summing-node switches open inside amplification. The larger cause was in phasegen: each complementary line came through one more inverter than its phase, so P1B, P1DB and P2B lagged their phases by 50 to 95 ps over the corners, and for that long each NMOS half kicked the outputs without its PMOS half (-65 mV at tt as P1 fell). The fix went into the attempts below.
+
+Kicks, first attempt
+   phasegen now drives each complement through an inverter chain sized to take as long as the phase's own, with a cross-coupled inverter pair on the two lines, which leaves 1 to 20 ps between the 50% points. The output reset, the summing-node switches, the O1 reset, the Cf switches and the Cs short got equal NMOS and PMOS widths and half-size dummies on the complementary line beside each half. In the cut deck at tt this gave 31.0 and 76.6 mV. The peak came as P1 fell, and the bottom plates lost 12 mV of common mode when P1D opened, which the outputs took when P2 closed.
+
+Kicks, second attempt
+   The input switches got dummies on the bottom-plate side, and the first inverter of the P1B chain was doubled, which brought P1 and P1B within 3 ps at their 50% points. In the cut deck this gave 18.2, 13.0, 16.6, 31.8 and 26.3 mV with the bootstrapped front end at tt, ss_hot, ss_cold, ff_cold and ff_hot, and 69.7, 41.6, 56.8, 79.2 and 71.0 mV with the transmission gate. The output reset still kicked by 17 mV at ff_cold. Its NMOS sheds 2.5 times the channel charge of a PMOS of the same width there, and sheds it early in the edge, while the dummies take it back only at the end of the edge.
+
+Kicks, third attempt
+   The output reset is now 16 um of NMOS beside 32 um of PMOS and the Cf switch 30 um beside 44 um, each with its half-size dummies, which took the ff_cold peak from 31.8 to 25.9 mV in the cut deck. The switch sweep found that the first sizes tried (14 and 28 um, 28 and 40 um, and 3 and 3 um for the O1 reset) missed their budgets (549 and 307 ohm at 0.62 V, 10430 ohm at 0.6 V), so the built sizes are the smallest that keep 500, 300 and 10000 ohm. The delay cell's buffer came out, because the slower drivers had put P1D 0.52 ns after P1 at ss_hot. With all five corners the settling bench gave 17.4, 14.8, 16.8, 26.7 and 18.1 mV with the bootstrapped front end and 65.9, 40.6, 55.5, 77.5 and 67.6 mV with the transmission gate (tt, ss_hot, ss_cold, ff_cold, ff_hot). The kicks from the settled value are 14 to 23 mV with the bootstrapped front end, against the 10 mV of the budget, and about 14 mV of that at 5 to 7 ns is the folding-stage bump (F1) of the design review. The row stays open.
+
+Transmission-gate front end
+   The kick of the transmission-gate front end is the gate's own, and no switch of the stage can cancel it. Sized for 94 ohm at 0.6 V at ss_cold, the gate is 192 um of NMOS beside 276 um of PMOS a side, and it closes onto the outputs while they carry only about 0.3 pF of their own. With the output reset taken out of the cut deck at tt the gate copy still dropped 47 mV below VOCM 0.05 ns after the edge, against 2 mV for the bootstrapped copy. A gate with equal halves of 232 um still reached 46 mV at tt in the cut deck. The clock gap does not move this kick, because it comes with the CK2 edge: with CK1 falling 0.3, 0.5 and 1.0 ns before CK2, the cut deck at ff_cold gave 76.0, 76.0 and 76.1 mV, and 21.0, 20.9 and 21.2 mV with the bootstrapped front end.

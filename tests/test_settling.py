@@ -108,3 +108,69 @@ def test_script_without_data_fails():
     done = run(env=environment)
     assert done.returncode != 0
     assert "SIGNOFF_DIR" in done.stderr
+
+
+# Two front ends, one copy of the stage each
+
+@pytest.mark.parametrize("name, slower", [("boot_slower.dat", "boot"), ("gate_slower.dat", "gate")])
+def test_worse_front_end_is_taken_in_either_order(name, slower):
+    settle, common = measure(name)
+    assert settle == pytest.approx(2.5 * math.log(1000), abs=TOLERANCE_NS)
+    assert common == pytest.approx(20, abs=0.01)
+
+    done = run(CASES / name)
+    assert done.returncode == 0, done.stderr
+    found = figures(done.stdout)
+    faster = "gate" if slower == "boot" else "boot"
+    assert found[f"settle_{slower}_ns"] == pytest.approx(2.5 * math.log(1000), abs=TOLERANCE_NS)
+    assert found[f"settle_{faster}_ns"] == pytest.approx(2 * math.log(1000), abs=TOLERANCE_NS)
+    assert found[f"cm_error_{slower}_mv"] == pytest.approx(12, abs=0.01)
+    assert found[f"cm_error_{faster}_mv"] == pytest.approx(20, abs=0.01)
+    assert found["settle_ns"] == pytest.approx(2.5 * math.log(1000), abs=TOLERANCE_NS)
+    assert found["cm_error_mv"] == pytest.approx(20, abs=0.01)
+
+
+@pytest.mark.parametrize("name, lower", [("offset_boot.dat", "gate"), ("offset_gate.dat", "boot")])
+def test_kick_is_taken_from_the_settled_common_mode(name, lower):
+    done = run(CASES / name)
+    assert done.returncode == 0, done.stderr
+    found = figures(done.stdout)
+    higher = "gate" if lower == "boot" else "boot"
+    assert found[f"cm_error_{higher}_mv"] == pytest.approx(20, abs=0.01)
+    assert found[f"cm_error_{lower}_mv"] == pytest.approx(16, abs=0.01)
+    assert found[f"kick_{higher}_mv"] == pytest.approx(12, abs=0.01)
+    assert found[f"kick_{lower}_mv"] == pytest.approx(21, abs=0.01)
+    assert found["cm_error_mv"] == pytest.approx(20, abs=0.01)
+    assert found["kick_mv"] == pytest.approx(21, abs=0.01)
+
+
+@pytest.mark.parametrize("name, front_end, node", [("fold_gate_fn.dat", "gate", "fn"), ("fold_boot_fp.dat", "boot", "fp")])
+def test_least_folding_node_in_either_copy(name, front_end, node):
+    voltage, end, where, _ = settling.fold_minimum(settling.read_record(CASES / name))
+    assert voltage == pytest.approx(0.21, abs=1e-6)
+    assert (end, where) == (front_end, node)
+
+    done = run(CASES / name)
+    assert done.returncode == 0, done.stderr
+    assert figures(done.stdout)["fold_min_v"] == pytest.approx(0.21, abs=1e-4)
+
+
+def test_folding_dip_outside_the_steps_is_not_counted():
+    voltage, _, _, _ = settling.fold_minimum(settling.read_record(CASES / "rc_tau2.dat"))
+    assert voltage == pytest.approx(0.55, abs=1e-6)
+
+
+@pytest.mark.parametrize("name, says", [
+    ("no_gate.dat", "missing or repeated: ck2_gate"),
+    ("no_fold.dat", "missing or repeated: fn_gate"),
+    ("wrong_sign.dat", "boot: step 1"),
+    ("late_edge.dat", "gate: step 1"),
+    ("never_settles.dat", "gate: step 2"),
+])
+def test_fault_in_one_front_end_is_refused(name, says):
+    with pytest.raises(settling.MeasureError, match=says):
+        measure(name)
+    done = run(CASES / name)
+    assert done.returncode != 0
+    assert says in done.stderr
+    assert "cm_error_mv" not in done.stdout and "fold_min_v" not in done.stdout

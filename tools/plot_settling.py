@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Plot both held steps of a settling run: the differential output and its error against the 0.1% band."""
+"""Plot the held steps of a settling run, both front ends: the differential output and its error against the 0.1% band."""
 
 import sys
 from pathlib import Path
@@ -21,23 +21,25 @@ def main(argv):
         return 2
     folder, output = Path(argv[1]), Path(argv[2])
     try:
-        record = settling.read_record(folder / settling.DATA_NAME)
-        phases = settling.held_phases(record)
-        steps = settling.measure(record)
+        records = settling.read_record(folder / settling.DATA_NAME)
+        steps = settling.measure(records)
     except settling.MeasureError as error:
         print(f"plot_settling.py: error: {error}", file=sys.stderr)
         return 1
 
-    time = record["time"]
-    differential = record["outp"] - record["outn"]
     figure, (upper, lower) = plt.subplots(2, 1, figsize=(6.4, 5.6), sharex=True)
-    for number, ((rise, _end), (settle, _common, final)) in enumerate(zip(phases, steps), 1):
-        relative = (time - rise) * 1e9
-        shown = (relative >= SPAN_NS[0]) & (relative <= SPAN_NS[1])
-        label = f"step {number}: {settle * 1e9:.2f} ns"
-        upper.plot(relative[shown], differential[shown], label=label)
-        error = np.abs(differential[shown] - final) / abs(final)
-        lower.semilogy(relative[shown], np.maximum(error, 1e-6), label=label)
+    for end in settling.FRONT_ENDS:
+        record = records[end]
+        time = record["time"]
+        differential = record["outp"] - record["outn"]
+        mine = [step for step in steps if step.front_end == end]
+        for (rise, _stop), step in zip(settling.held_phases(record), mine):
+            relative = (time - rise) * 1e9
+            shown = (relative >= SPAN_NS[0]) & (relative <= SPAN_NS[1])
+            label = f"{end} step {step.number}: {step.settle * 1e9:.2f} ns"
+            upper.plot(relative[shown], differential[shown], label=label)
+            error = np.abs(differential[shown] - step.final) / abs(step.final)
+            lower.semilogy(relative[shown], np.maximum(error, 1e-6), label=label)
 
     lower.axhline(settling.BAND, color="black", linestyle="--", linewidth=0.8, label="0.1% band")
     lower.axvline(20.0, color="grey", linestyle=":", linewidth=0.8, label="20 ns")

@@ -1,16 +1,22 @@
 #!/usr/bin/env python3
-"""Settling time and output common-mode error of the held phase-2 steps of the settling testbench."""
+"""Settling time, output common-mode error and least folding-node voltage of the settling testbench's held steps."""
 
 import argparse
 import math
 import os
 import sys
 from pathlib import Path
+from typing import NamedTuple
 
 import numpy as np
 
 DATA_NAME = "settling.dat"
-COLUMNS = ("time", "ck2", "outp", "outn", "vocm")
+
+# Each copy of the stage drives one ADC front end, and every column but time is named SIGNAL_FRONTEND
+FRONT_ENDS = ("boot", "gate")
+SIGNALS = ("ck2", "outp", "outn", "vocm", "fp", "fn")
+COLUMNS = ("time",) + tuple(f"{signal}_{end}" for end in FRONT_ENDS for signal in SIGNALS)
+FOLDS = ("fp", "fn")
 
 # The bench steps to plus full scale first, then to minus full scale
 EXPECTED_SIGNS = (+1, -1)
@@ -31,6 +37,15 @@ EDGE_SHARE = 0.5
 
 class MeasureError(Exception):
     pass
+
+
+class Step(NamedTuple):
+    settle: float
+    common: float
+    final: float
+    kick: float
+    front_end: str
+    number: int
 
 
 def read_record(path):
@@ -70,11 +85,12 @@ def read_record(path):
     if len(rows) < 10:
         raise MeasureError(f"{path} holds only {len(rows)} rows of data")
     table = np.array(rows)
-    record = {name: table[:, header.index(name)] for name in COLUMNS}
-    if np.any(np.diff(record["time"]) < 0):
-        where = int(np.argmax(np.diff(record["time"]) < 0))
-        raise MeasureError(f"{path}: time runs backwards after {record['time'][where]:.6g} s")
-    return record
+    time = table[:, header.index("time")]
+    if np.any(np.diff(time) < 0):
+        where = int(np.argmax(np.diff(time) < 0))
+        raise MeasureError(f"{path}: time runs backwards after {time[where]:.6g} s")
+    return {end: {"time": time, **{signal: table[:, header.index(f"{signal}_{end}")] for signal in SIGNALS}}
+            for end in FRONT_ENDS}
 
 
 def crossings(time, signal, level, rising):
@@ -135,19 +151,47 @@ def settle_step(record, rise, end, sign, label):
     if crossing > end - QUIET_SHARE * (end - rise):
         raise MeasureError(f"{label}: the output never settles in its window (still outside the 0.1% band "
                            f"{(crossing - rise) * 1e9:.4g} ns after the edge, of {(end - rise) * 1e9:.4g} ns)")
-    return crossing - rise, float(np.max(np.abs(error))), final
+
+    # The kick is the common mode's worst distance from where it ends the step
+    return crossing - rise, float(np.max(np.abs(error))), final, float(np.max(np.abs(error - error[-1])))
 
 
-def measure(record):
+def steps_of(record, front_end):
+    """The held phases of one front end's record, checked against the bench's steps."""
     phases = held_phases(record)
     if not phases:
-        raise MeasureError(f"no rising CK2 edge is followed by a held phase 2 of at least {HELD_MIN_S * 1e9:g} ns")
+        raise MeasureError(f"{front_end}: no rising CK2 edge is followed by a held phase 2 of at least "
+                           f"{HELD_MIN_S * 1e9:g} ns")
     if len(phases) != len(EXPECTED_SIGNS):
-        raise MeasureError(f"expected {len(EXPECTED_SIGNS)} held phase-2 steps, found {len(phases)} "
+        raise MeasureError(f"{front_end}: expected {len(EXPECTED_SIGNS)} held phase-2 steps, found {len(phases)} "
                            f"(the record ends at {record['time'][-1] * 1e9:.6g} ns; is it truncated?)")
-    steps = [settle_step(record, rise, end, sign, f"step {number} (CK2 edge at {rise * 1e9:.6g} ns)")
-             for number, ((rise, end), sign) in enumerate(zip(phases, EXPECTED_SIGNS), 1)]
+    return phases
+
+
+def measure(records):
+    """Every held step of every front end, in the order of FRONT_ENDS."""
+    steps = []
+    for end in FRONT_ENDS:
+        record = records[end]
+        for number, ((rise, stop), sign) in enumerate(zip(steps_of(record, end), EXPECTED_SIGNS), 1):
+            label = f"{end}: step {number} (CK2 edge at {rise * 1e9:.6g} ns)"
+            steps.append(Step(*settle_step(record, rise, stop, sign, label), end, number))
     return steps
+
+
+def fold_minimum(records):
+    """(voltage, front end, node, time) of the least folding-node voltage inside the held steps."""
+    lowest = None
+    for end in FRONT_ENDS:
+        record = records[end]
+        time = record["time"]
+        for rise, stop in steps_of(record, end):
+            inside = (time >= rise) & (time <= stop)
+            for node in FOLDS:
+                index = int(np.argmin(np.where(inside, record[node], np.inf)))
+                if lowest is None or record[node][index] < lowest[0]:
+                    lowest = (float(record[node][index]), end, node, float(time[index]))
+    return lowest
 
 
 def main(argv=None):
@@ -162,16 +206,28 @@ def main(argv=None):
             path = Path(os.environ["SIGNOFF_DIR"]) / DATA_NAME
         else:
             raise MeasureError("give the data file, or set SIGNOFF_DIR to the run folder")
-        steps = measure(read_record(path))
+        records = read_record(path)
+        steps = measure(records)
+        fold, fold_end, fold_node, fold_time = fold_minimum(records)
     except MeasureError as error:
         print(f"settling.py: error: {error}", file=sys.stderr)
         return 1
 
-    for number, (settle, common, final) in enumerate(steps, 1):
-        print(f"step {number}: final {final:+.5f} V, settles in {settle * 1e9:.4f} ns, "
-              f"worst common-mode error {common * 1e3:.3f} mV")
-    print(f"settle_ns = {max(step[0] for step in steps) * 1e9:.4f}")
-    print(f"cm_error_mv = {max(step[1] for step in steps) * 1e3:.4f}")
+    for step in steps:
+        print(f"{step.front_end} step {step.number}: final {step.final:+.5f} V, settles in {step.settle * 1e9:.4f} ns, "
+              f"worst common-mode error {step.common * 1e3:.3f} mV, kick {step.kick * 1e3:.3f} mV")
+    print(f"least folding node: {fold:.4f} V at {fold_node.upper()} of the {fold_end} copy, {fold_time * 1e9:.4f} ns")
+
+    # Each front end under its own names, then the worse of the two
+    for end in FRONT_ENDS:
+        mine = [step for step in steps if step.front_end == end]
+        print(f"settle_{end}_ns = {max(step.settle for step in mine) * 1e9:.4f}")
+        print(f"cm_error_{end}_mv = {max(step.common for step in mine) * 1e3:.4f}")
+        print(f"kick_{end}_mv = {max(step.kick for step in mine) * 1e3:.4f}")
+    print(f"settle_ns = {max(step.settle for step in steps) * 1e9:.4f}")
+    print(f"cm_error_mv = {max(step.common for step in steps) * 1e3:.4f}")
+    print(f"kick_mv = {max(step.kick for step in steps) * 1e3:.4f}")
+    print(f"fold_min_v = {fold:.4f}")
     return 0
 
 

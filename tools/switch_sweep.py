@@ -23,15 +23,17 @@ LEVELS = [0.55, 0.58, 0.60, 0.62]
 RANGE_ENDS = [0.35, 0.475, 0.725, 0.80, 0.85]
 LENGTHS = [0.13, 0.15, 0.18, 0.20, 0.25, 0.30, 0.40, 0.50, 0.75, 1.00]
 
-# Switches of cells/scnet.sp: name, L, NMOS W, fingers, PMOS W, fingers, budget (ohm),
-# levels it must meet the budget at, and the range it sees in operation. The output reset
-# is two mirrored halves in the cell, taken here as one device of two fingers.
+# Switches of cells/scnet.sp and the O1 reset of cells/opamp.sp: name, L, NMOS W, fingers,
+# PMOS W, fingers, budget (ohm), levels it must meet the budget at, and the range it sees in
+# operation. The output reset is two mirrored halves in the cell, taken here as one device of two
+# fingers. Dummies carry no current and are left out.
 SWITCHES = [
-    ("Cf to output (P2)", 0.30, 30.0, 4, 36.0, 4, 300, LEVELS, [0.35, 0.85]),
-    ("Cs short (P2)", 0.30, 36.0, 4, 24.0, 4, 300, LEVELS, [0.65]),
-    ("Output reset (P1)", 0.30, 24.0, 2, 16.0, 2, 500, LEVELS, [0.65]),
+    ("Cf to output (P2)", 0.30, 30.0, 4, 44.0, 4, 300, LEVELS, [0.35, 0.85]),
+    ("Cs short (P2)", 0.30, 32.0, 4, 32.0, 4, 300, LEVELS, [0.65]),
+    ("Output reset (P1)", 0.30, 16.0, 2, 32.0, 2, 500, LEVELS, [0.65]),
     ("Input (P1D)", 0.30, 12.0, 2, 12.0, 2, 1000, LEVELS, [0.475, 0.725]),
     ("Summing node to VICM (P1)", 0.30, 2.0, 1, 12.0, 2, 1000, [0.80], []),
+    ("O1 reset (P1)", 0.13, 4.0, 1, 4.0, 1, 10000, LEVELS, [0.65]),
 ]
 
 
@@ -230,10 +232,12 @@ def document(values, grid_render, ends_render, merit_render, chosen_render):
         "",
         "The product of Ron and the switch's own gate capacitance does not depend on the width,",
         "so it ranks the lengths. The table gives its worst value over the mid-supply levels.",
-        "Near 0.6 V the NMOS carries most of the current at every length, so most gates are",
-        "NMOS-heavy and the PMOS is sized for the upper end of each switch's range. The Cf",
-        "switch is the exception. Its PMOS is the wider half, so that the charge its halves",
-        "draw as they turn on roughly cancels on the outputs at the start of phase 2.",
+        "Near 0.6 V the NMOS carries most of the current at every length, but it also sheds the",
+        "larger channel charge, and it sheds it early in the phase edge. The gates on the outputs",
+        "(the output reset and the Cf switch) are therefore PMOS-heavy within their budgets, so",
+        "that the two halves' charges cancel better while the edges pass. Half-size dummies on",
+        "the complementary line cancel the rest, and they carry no current, so they are not",
+        "in these tables.",
         "",
     ]
     out += simple_table(*merit_render(values), align_left=0)
@@ -241,16 +245,17 @@ def document(values, grid_render, ends_render, merit_render, chosen_render):
         "Lengths from 0.20 to 0.30 um lie within about 10% of each other. Every switch uses",
         "0.30 um, the one of these that needs the least width for a given Ron, which keeps the",
         "junction capacitance on the outputs and the bottom plates low. No switch needs a boosted",
-        "gate: 300 ohm in the loop takes 36 um of NMOS, or 30 um of NMOS beside 36 um of PMOS.",
+        "gate: 300 ohm in the loop takes 36 um of NMOS, or 30 um of NMOS beside 44 um of PMOS.",
         "",
     ]
     out += [
         "Switches as built",
         "-----------------",
         "",
-        "The sizes of cells/scnet.sp at the same corner, in ohm, with the worst point over the",
-        "levels where the budget applies and the resistance at the ends of the range that the",
-        "switch sees. The gate columns give the load of each switch on its phase lines.",
+        "The sizes of cells/scnet.sp and of the O1 reset in cells/opamp.sp at the same corner,",
+        "in ohm, with the worst point over the levels where the budget applies and the resistance",
+        "at the ends of the range that the switch sees. The gate columns give the load of each",
+        "switch on its phase lines, dummies left out.",
         "",
     ]
     out += simple_table(*chosen_render(values), align_left=1)

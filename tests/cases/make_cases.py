@@ -15,12 +15,18 @@ HIGH = 24e-9
 HELD = 300e-9
 RESET_TAU = 0.3e-9
 CM_TAU = 3e-9
+FRONT_ENDS = ("boot", "gate")
 
 # The output holds this long after CK2 falls, until the reset closes
 HOLD = 0.5e-9
 
 # The common mode sits this far off in phase 1, where no step measures it
 IDLE_CM = 0.030
+
+# Folding nodes rest here, and dip this low in the second ordinary period, where no step measures them
+FOLD_REST = 0.55
+FOLD_IDLE_DIP = (0.05, 60e-9)
+FOLD_WIDTH = 1e-9
 
 
 def clock_schedule():
@@ -32,8 +38,35 @@ def clock_schedule():
     return rises, highs
 
 
-def make(name, note, taus=(2e-9, 2e-9), finals=(0.5, -0.5), bumps=(0.012, 0.020), starts=(0.0, 0.0),
-         output_lead=0.0, kick=0.0, invert=False, cut=None, partial=False, garble=False):
+def dip_times(dips):
+    """Bottom of each folding-node dip, (time, depth), from (step, delay after the held edge, depth)."""
+    rises, _ = clock_schedule()
+    held = rises[2:]
+    return [(held[step - 1] + EDGE / 2 + delay, level) for step, delay, level in dips]
+
+
+def grid(options):
+    rises, highs = clock_schedule()
+    end = rises[-1] + highs[-1] + 10e-9
+    parts = [np.arange(0, end, 5e-9), [end, FOLD_IDLE_DIP[1]]]
+    for option in options:
+        lead = option["output_lead"]
+        for rise, high in zip(rises, highs):
+            fall = rise + high
+            parts.append([rise, rise + EDGE / 2, rise + EDGE / 2 - lead, rise + EDGE, fall, fall + 0.2 * EDGE,
+                          fall + EDGE / 2, fall + EDGE])
+            parts.append(fall + np.arange(-0.5e-9, 1.5e-9, 0.1e-9))
+            if high == HELD:
+                begin = rise + EDGE / 2 - lead
+                parts.append(begin + np.arange(-1e-9, 20e-9, 0.2e-9))
+                parts.append(begin + np.arange(20e-9, 40e-9, 0.5e-9))
+        parts.append([time for time, _ in dip_times([dip[1:] for dip in option["dips"]])])
+    time = np.unique(np.concatenate(parts))
+    return time[(time >= 0) & (time <= end)]
+
+
+def signals(time, taus, finals, bumps, starts, offsets, output_lead, kick, invert, dips, **_):
+    """CK2, OUTP, OUTN, VOCM and both folding nodes of one front end."""
     rises, highs = clock_schedule()
 
     # The ordinary periods step by a fifth of full scale, with a common-mode bump that no held step may count
@@ -41,25 +74,12 @@ def make(name, note, taus=(2e-9, 2e-9), finals=(0.5, -0.5), bumps=(0.012, 0.020)
     taus = (2e-9, 2e-9) + tuple(taus)
     bumps = (0.040, 0.040) + tuple(bumps)
     starts = (0.0, 0.0) + tuple(starts)
-    end = rises[-1] + highs[-1] + 10e-9
-
-    # Fine steps where the held steps settle, coarse ones elsewhere
-    grid = [np.arange(0, end, 5e-9), [end]]
-    for rise, high in zip(rises, highs):
-        fall = rise + high
-        grid.append([rise, rise + EDGE / 2, rise + EDGE / 2 - output_lead, rise + EDGE, fall, fall + 0.2 * EDGE, fall + EDGE / 2, fall + EDGE])
-        grid.append(fall + np.arange(-0.5e-9, 1.5e-9, 0.1e-9))
-        if high == HELD:
-            begin = rise + EDGE / 2 - output_lead
-            grid.append(begin + np.arange(-1e-9, 20e-9, 0.2e-9))
-            grid.append(begin + np.arange(20e-9, 40e-9, 0.5e-9))
-    time = np.unique(np.concatenate(grid))
-    time = time[(time >= 0) & (time <= end)]
+    offsets = (0.0, 0.0) + tuple(offsets)
 
     clock = np.zeros_like(time)
     differential = np.zeros_like(time)
     common = np.full_like(time, VOCM + IDLE_CM)
-    for rise, high, final, tau, bump, start in zip(rises, highs, finals, taus, bumps, starts):
+    for rise, high, final, tau, bump, start, offset in zip(rises, highs, finals, taus, bumps, starts, offsets):
         fall = rise + high
         clock += np.interp(time, [rise, rise + EDGE, fall, fall + EDGE], [0, VDD, VDD, 0], left=0, right=0)
 
@@ -67,10 +87,10 @@ def make(name, note, taus=(2e-9, 2e-9), finals=(0.5, -0.5), bumps=(0.012, 0.020)
         begin = rise + EDGE / 2 - output_lead
         before = (time >= begin - 1e-9) & (time < begin)
         differential[before] = start
-        common[before] = VOCM + bump
+        common[before] = VOCM + offset + bump
         amplify = (time >= begin) & (time < fall + HOLD)
         differential[amplify] = final + (start - final) * np.exp(-(time[amplify] - begin) / tau)
-        common[amplify] = VOCM + bump * np.exp(-(time[amplify] - begin) / CM_TAU)
+        common[amplify] = VOCM + offset + bump * np.exp(-(time[amplify] - begin) / CM_TAU)
         level = final + (start - final) * math.exp(-(fall + HOLD - begin) / tau)
 
         kicked = (time > fall) & (time < fall + HOLD)
@@ -81,19 +101,48 @@ def make(name, note, taus=(2e-9, 2e-9), finals=(0.5, -0.5), bumps=(0.012, 0.020)
     if invert:
         clock = VDD - clock
 
-    rows = [f"{t:.8e} {c:.6g} {m + d / 2:.9g} {m - d / 2:.9g} {VOCM:.6g}"
-            for t, c, d, m in zip(time, clock, differential, common)]
+    # Triangular dips of the folding nodes, whose bottoms lie on the grid
+    folds = {"fp": np.full_like(time, FOLD_REST), "fn": np.full_like(time, FOLD_REST)}
+    idle_depth, idle_time = FOLD_IDLE_DIP
+    for node in folds:
+        folds[node] = np.minimum(folds[node], idle_depth + (FOLD_REST - idle_depth) * np.abs(time - idle_time) / FOLD_WIDTH)
+    for (node, _, _, _), (bottom, depth) in zip(dips, dip_times([dip[1:] for dip in dips])):
+        folds[node] = np.minimum(folds[node], depth + (FOLD_REST - depth) * np.abs(time - bottom) / FOLD_WIDTH)
+    return {"ck2": clock, "outp": common + differential / 2, "outn": common - differential / 2,
+            "vocm": np.full_like(time, VOCM), **folds}
+
+
+def front_end(taus=(2e-9, 2e-9), finals=(0.5, -0.5), bumps=(0.012, 0.020), starts=(0.0, 0.0), offsets=(0.0, 0.0),
+              output_lead=0.0, kick=0.0, invert=False, dips=()):
+    """One front end's waveforms; offsets are where the common mode settles, dips are
+    (node, step, delay after the held edge, depth)."""
+    return dict(taus=taus, finals=finals, bumps=bumps, starts=starts, offsets=offsets, output_lead=output_lead,
+                kick=kick, invert=invert, dips=tuple(dips))
+
+
+def make(name, note, boot=None, gate=None, columns=None, cut=None, partial=False, garble=False, **both):
+    """Writes one record; options given to make apply to both front ends, boot and gate to one."""
+    options = {"boot": front_end(**(both | (boot or {}))), "gate": front_end(**(both | (gate or {})))}
+    time = grid(options.values())
+    waveforms = {end: signals(time, **option) for end, option in options.items()}
+
+    names = columns or [f"{signal}_{end}" for end in FRONT_ENDS for signal in ("ck2", "outp", "outn", "vocm", "fp", "fn")]
+    header = ["time"] + [f"v({column})" if column[:2] not in ("fp", "fn") else column for column in names]
+    table = [time] + [waveforms[column.rsplit("_", 1)[1]][column.rsplit("_", 1)[0]] for column in names]
+    rows = [" ".join(f"{value:.9g}" if index else f"{value:.8e}" for index, value in enumerate(values))
+            for values in zip(*table)]
     if garble:
         middle = len(rows) // 2
         rows[middle] = rows[middle].replace("e", "x", 2)
     if cut is not None:
         kept = int(np.searchsorted(time, cut))
         rows = rows[:kept] + [rows[kept][:12]] * partial
-    lines = ["# Generated by tests/cases/make_cases.py", f"# {note}", "time v(ck2) v(outp) v(outn) v(vocm)", *rows]
+    lines = ["# Generated by tests/cases/make_cases.py", f"# {note}", " ".join(header), *rows]
     (HERE / name).write_text("\n".join(lines) + "\n" * (not partial))
 
 
 def main():
+    # Both front ends alike
     make("rc_tau2.dat", "Both steps from the reset level, tau 2 ns: 2 ns times ln 1000, 13.8155 ns; common mode 20 mV")
     make("rc_full_swing.dat", "Steps from minus to plus full scale and back, tau 2 ns: 2 ns times ln 2000, 15.2018 ns",
          starts=(-0.5, 0.5))
@@ -103,10 +152,40 @@ def main():
          taus=(2e-9, 2.5e-9), bumps=(0.020, 0.012))
     make("kick_at_fall.dat", "The output jumps 20 mV as each falling CK2 edge begins: still 13.8155 ns",
          kick=0.020)
+
+    # One front end worse in settling and the other in common mode, in both orders
+    make("boot_slower.dat", "Bootstrapped front end tau 2.5 ns and 12 mV, gate 2 ns and 20 mV: 17.2694 ns, 20 mV",
+         boot={"taus": (2.5e-9, 2.5e-9), "bumps": (0.012, 0.012)}, gate={"bumps": (0.020, 0.020)})
+    make("gate_slower.dat", "Gate front end tau 2.5 ns and 12 mV, bootstrapped 2 ns and 20 mV: 17.2694 ns, 20 mV",
+         boot={"bumps": (0.020, 0.020)}, gate={"taus": (2.5e-9, 2.5e-9), "bumps": (0.012, 0.012)})
+
+    # The common mode settling off its reference: the error counts the offset, the kick does not
+    make("offset_boot.dat", "Bootstrapped common mode settles at +8 mV after a 12 mV bump, gate at -5 mV after 21 mV: "
+         "error 20 mV, kick 21 mV", boot={"offsets": (0.008, 0.008), "bumps": (0.012, 0.012)},
+         gate={"offsets": (-0.005, -0.005), "bumps": (0.021, 0.021)})
+    make("offset_gate.dat", "Gate common mode settles at +8 mV after a 12 mV bump, bootstrapped at -5 mV after 21 mV: "
+         "error 20 mV, kick 21 mV", boot={"offsets": (-0.005, -0.005), "bumps": (0.021, 0.021)},
+         gate={"offsets": (0.008, 0.008), "bumps": (0.012, 0.012)})
+
+    # Folding nodes: the least in either node, front end and step, never the dip outside the steps
+    make("fold_gate_fn.dat", "Least folding node 0.21 V, gate FN in step 2; bootstrapped FP 0.32 V in step 1",
+         boot={"dips": [("fp", 1, 1.5e-9, 0.32)]}, gate={"dips": [("fn", 2, 3.1e-9, 0.21), ("fp", 1, 2e-9, 0.40)]})
+    make("fold_boot_fp.dat", "Least folding node 0.21 V, bootstrapped FP in step 1; gate FN 0.32 V in step 2",
+         boot={"dips": [("fp", 1, 3.1e-9, 0.21), ("fn", 2, 2e-9, 0.40)]}, gate={"dips": [("fn", 2, 1.5e-9, 0.32)]})
+
+    # Records that must be refused, the fault in one front end where it can be
     make("falling_edge.dat", "CK2 inverted, so each step follows a falling edge", invert=True)
-    make("late_edge.dat", "Each step starts 10 ns before its CK2 edge", output_lead=10e-9)
-    make("wrong_sign.dat", "The first step goes to minus full scale", finals=(-0.5, 0.5))
-    make("never_settles.dat", "The second step has tau 100 ns in a 300 ns phase", taus=(2e-9, 100e-9))
+    make("late_edge.dat", "Each step of the gate front end starts 10 ns before its CK2 edge",
+         gate={"output_lead": 10e-9})
+    make("wrong_sign.dat", "The first step of the bootstrapped front end goes to minus full scale",
+         boot={"finals": (-0.5, 0.5)})
+    make("never_settles.dat", "The second step of the gate front end has tau 100 ns in a 300 ns phase",
+         gate={"taus": (2e-9, 100e-9)})
+    make("no_gate.dat", "The gate front end is missing",
+         columns=[f"{signal}_boot" for signal in ("ck2", "outp", "outn", "vocm", "fp", "fn")])
+    make("no_fold.dat", "The gate front end has no FN column",
+         columns=[f"{signal}_{end}" for end in FRONT_ENDS for signal in ("ck2", "outp", "outn", "vocm", "fp", "fn")
+                  if (signal, end) != ("fn", "gate")])
     make("garbled.dat", "A number in the middle of the file is garbled", garble=True)
     make("truncated_line.dat", "The file stops in the middle of a line, inside the second held step", cut=600e-9, partial=True)
     make("truncated_record.dat", "The file stops after a whole line, inside the second held step", cut=600e-9)
