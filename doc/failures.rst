@@ -73,3 +73,6 @@ Kicks, third attempt
 
 Transmission-gate front end
    The kick of the transmission-gate front end is the gate's own, and no switch of the stage can cancel it. Sized for 94 ohm at 0.6 V at ss_cold, the gate is 192 um of NMOS beside 276 um of PMOS a side, and it closes onto the outputs while they carry only about 0.3 pF of their own. With the output reset taken out of the cut deck at tt the gate copy still dropped 47 mV below VOCM 0.05 ns after the edge, against 2 mV for the bootstrapped copy. A gate with equal halves of 232 um still reached 46 mV at tt in the cut deck. The clock gap does not move this kick, because it comes with the CK2 edge: with CK1 falling 0.3, 0.5 and 1.0 ns before CK2, the cut deck at ff_cold gave 76.0, 76.0 and 76.1 mV, and 21.0, 20.9 and 21.2 mV with the bootstrapped front end.
+
+Differential phase margin after the dummies
+   The dummies cost differential phase margin. `signoff sim signoff/umaveld.toml loopgain` gave 56.6 degrees at ff_cold, against 59.2 before the change and the 58 degrees that the architecture keeps on the schematic for the drawn ota's wiring. The output-reset dummies are on in phase 2 and load each output with about 80 fF of gate, and the Cf-switch dummies add junction capacitance on the outputs and bottom plates. Each group costs about 1 degree at ff_cold (runs with the group taken out gave 57.6 and 57.6 degrees), and the O1-reset dummies cost 0.2 degrees. The row (55 degrees) still holds. The margin must come back in the compensation.
