@@ -2,6 +2,7 @@ Umaveld function: ten samples across the range at 20 MS/s
 .include ../cells/ota.sp
 .include ../cells/umaveld.sp
 .include adc_sampler.sp
+.param vincm=0.6
 
 * Supply and references
 Vdd vdd 0 {vdd}
@@ -22,17 +23,17 @@ Rck1 ck1_src ck1 50
 Vck2 ck2_src 0 PULSE(0 {vdd} 25n 0.1n 0.1n 23.9n 50n)
 Rck2 ck2_src ck2 50
 
-* Input, 0.6 V common mode
+* Input at the common mode vincm, 0.6 V unless a run sets it
 * Two warm-up periods on the first sample, then one sample a period, ends of the range first.
 * Each change falls inside a phase 2, while the input switches are open.
-Vinp inp_src 0 PWL(0 0.475000 130n 0.475000 130.1n 0.725000 180n 0.725000 180.1n 0.502780
-+ 230n 0.502780 230.1n 0.697220 280n 0.697220 280.1n 0.530555 330n 0.530555 330.1n 0.669445
-+ 380n 0.669445 380.1n 0.558335 430n 0.558335 430.1n 0.641665 480n 0.641665 480.1n 0.586110
-+ 530n 0.586110 530.1n 0.613890)
-Vinn inn_src 0 PWL(0 0.725000 130n 0.725000 130.1n 0.475000 180n 0.475000 180.1n 0.697220
-+ 230n 0.697220 230.1n 0.502780 280n 0.502780 280.1n 0.669445 330n 0.669445 330.1n 0.530555
-+ 380n 0.530555 380.1n 0.641665 430n 0.641665 430.1n 0.558335 480n 0.558335 480.1n 0.613890
-+ 530n 0.613890 530.1n 0.586110)
+Vinp inp_src 0 PWL(0 {vincm-0.125} 130n {vincm-0.125} 130.1n {vincm+0.125} 180n {vincm+0.125} 180.1n {vincm-0.09722}
++ 230n {vincm-0.09722} 230.1n {vincm+0.09722} 280n {vincm+0.09722} 280.1n {vincm-0.069445} 330n {vincm-0.069445} 330.1n {vincm+0.069445}
++ 380n {vincm+0.069445} 380.1n {vincm-0.041665} 430n {vincm-0.041665} 430.1n {vincm+0.041665} 480n {vincm+0.041665} 480.1n {vincm-0.01389}
++ 530n {vincm-0.01389} 530.1n {vincm+0.01389})
+Vinn inn_src 0 PWL(0 {vincm+0.125} 130n {vincm+0.125} 130.1n {vincm-0.125} 180n {vincm-0.125} 180.1n {vincm+0.09722}
++ 230n {vincm+0.09722} 230.1n {vincm-0.09722} 280n {vincm-0.09722} 280.1n {vincm+0.069445} 330n {vincm+0.069445} 330.1n {vincm-0.069445}
++ 380n {vincm-0.069445} 380.1n {vincm+0.041665} 430n {vincm+0.041665} 430.1n {vincm-0.041665} 480n {vincm-0.041665} 480.1n {vincm+0.01389}
++ 530n {vincm+0.01389} 530.1n {vincm-0.01389})
 Rinp inp_src inp 200
 Rinn inn_src inn 200
 

@@ -3,6 +3,7 @@
 .include ../cells/umaveld.sp
 .include adc_sampler.sp
 .param vdd=1.2
+.param vincm=0.6
 
 * Supply and references
 Vdd vdd 0 {vdd}
@@ -36,11 +37,11 @@ Vck2b ck2b_src 0 PWL(0 {vdd} 25n {vdd} 25.1n 0 49n 0 49.1n {vdd}
 + 225n {vdd} 225.1n 0 525n 0 525.1n {vdd}
 + 551n {vdd} 551.1n 0 851n 0 851.1n {vdd})
 
-* Input, 0.6 V common mode
+* Input at the common mode vincm, 0.6 V unless a run sets it
 * Minus full scale through the warm-up, plus full scale for the first step, minus for the second.
 * Each change falls inside a phase 2, while the input switches are open.
-Vinp inp_src 0 PWL(0 0.475 185n 0.475 186n 0.725 400n 0.725 401n 0.475)
-Vinn inn_src 0 PWL(0 0.725 185n 0.725 186n 0.475 400n 0.475 401n 0.725)
+Vinp inp_src 0 PWL(0 {vincm-0.125} 185n {vincm-0.125} 186n {vincm+0.125} 400n {vincm+0.125} 401n {vincm-0.125})
+Vinn inn_src 0 PWL(0 {vincm+0.125} 185n {vincm+0.125} 186n {vincm-0.125} 400n {vincm-0.125} 401n {vincm+0.125})
 
 * Stage into the bootstrapped front end
 Ibias1 vdd ibias_boot 20u
