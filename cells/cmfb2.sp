@@ -7,17 +7,21 @@ XRdn OUTN CMD VSS rhigh w=0.5u l=88u b=0
 XCdp OUTP CMD cap_cmim w=8u l=8u $ 0.1 pF, bypasses the detector above the loop crossover
 XCdn OUTN CMD cap_cmim w=8u l=8u
 
-* lightly degenerated pair
-XMC1 DA CMD SC1 VSS sg13_lv_nmos w=24u l=0.5u ng=8 ad=4.08p as=5.1p pd=26.72u ps=33.4u $ detector to VCMFB2 gain about 0.8
-XMC2 DB VOCM SC2 VSS sg13_lv_nmos w=24u l=0.5u ng=8 ad=4.08p as=5.1p pd=26.72u ps=33.4u
-XRdeg SC1 SC2 VSS rhigh w=1u l=1u b=0
-XMT1 SC1 VBN VSS VSS sg13_lv_nmos w=12.5u l=1u ng=5 ad=2.55p as=2.55p pd=17.04u ps=17.04u $ 5 fingers, 25 uA
-XMT2 SC2 VBN VSS VSS sg13_lv_nmos w=12.5u l=1u ng=5 ad=2.55p as=2.55p pd=17.04u ps=17.04u
 
-* diode loads, detector side mirrored into the replica
-XMLA DA DA VDD VDD sg13_lv_pmos w=6u l=0.5u ng=2 ad=1.02p as=2.04p pd=6.68u ps=13.36u
-XMLB DB DB VDD VDD sg13_lv_pmos w=6u l=0.5u ng=2 ad=1.02p as=2.04p pd=6.68u ps=13.36u
-XMM VCMFB2 DA VDD VDD sg13_lv_pmos w=21u l=0.5u ng=7 ad=4.08p as=4.08p pd=26.72u ps=26.72u $ 3.5 times MLA, 88 uA into the replica
+
+XClag CMD VOCM cap_cmim w=18u l=18u
+
+* pair
+XMC1 DA CMD SC VSS sg13_lv_nmos w=96u l=0.5u ng=32 ad=16.32p as=16.83p pd=106.9u ps=110.2u
+XMC2 DB VOCM SC VSS sg13_lv_nmos w=96u l=0.5u ng=32 ad=16.32p as=16.83p pd=106.9u ps=110.2u
+XMT SC VBN VSS VSS sg13_lv_nmos w=25u l=1u ng=10 ad=4.25p as=5.1p pd=28.4u ps=34.08u
+
+* diode loads with a cross-coupled third
+XMLA DA DA VDD VDD sg13_lv_pmos w=6.3u l=0.35u ng=3 ad=1.428p as=1.428p pd=9.76u ps=9.76u
+XMLB DB DB VDD VDD sg13_lv_pmos w=6.3u l=0.35u ng=3 ad=1.428p as=1.428p pd=9.76u ps=9.76u
+XMXA DA DB VDD VDD sg13_lv_pmos w=2.1u l=0.35u ng=1 ad=0.714p as=0.714p pd=4.88u ps=4.88u
+XMXB DB DA VDD VDD sg13_lv_pmos w=2.1u l=0.35u ng=1 ad=0.714p as=0.714p pd=4.88u ps=4.88u
+XMM VCMFB2 DA VDD VDD sg13_lv_pmos w=29.4u l=0.35u ng=14 ad=4.998p as=5.712p pd=34.16u ps=39.04u
 
 * replica of M12/M14
 XMD VCMFB2 VCMFB2 VSS VSS sg13_lv_nmos w=5u l=0.5u ng=2 ad=0.85p as=1.7p pd=5.68u ps=11.36u $ a quarter of M12, same fingers

@@ -15,29 +15,29 @@ XM2c FP SN TAIL VSS sg13_lv_nmos w=10u l=0.5u ng=1 ad=3.4p as=3.4p pd=20.68u ps=
 XM2d FP SN TAIL VSS sg13_lv_nmos w=10u l=0.5u ng=1 ad=3.4p as=3.4p pd=20.68u ps=20.68u
 
 * tail
-XM0 TC VBN VSS VSS sg13_lv_nmos w=90u l=1u ng=36 ad=15.3p as=16.15p pd=102.2u ps=107.9u $ 36 fingers, 180 uA for gm1 near 1 mS
+XM0 TC VBN VSS VSS sg13_lv_nmos w=85u l=1u ng=34 ad=14.45p as=15.3p pd=96.56u ps=102.2u $ 34 fingers, 170 uA
 XM0C TAIL VTC TC VSS sg13_lv_nmos w=80u l=0.5u ng=8 ad=13.6p as=17p pd=82.72u ps=103.4u $ cascode, summing-node CM moves the tail less
 
 * folding sources and cascodes
-XM3 FP VCMFB1 VDD VDD sg13_lv_pmos w=60u l=0.5u ng=6 ad=10.2p as=13.6p pd=62.04u ps=82.72u $ 155 uA, 3 times the cmfb1 replica
-XM4 FN VCMFB1 VDD VDD sg13_lv_pmos w=60u l=0.5u ng=6 ad=10.2p as=13.6p pd=62.04u ps=82.72u
-XM5 O1P VPC FP VDD sg13_lv_pmos w=48u l=0.3u ng=6 ad=8.16p as=10.88p pd=50.04u ps=66.72u $ short, keeps the folding pole high
-XM6 O1N VPC FN VDD sg13_lv_pmos w=48u l=0.3u ng=6 ad=8.16p as=10.88p pd=50.04u ps=66.72u
+XM3 FP VCMFB1 VDD VDD sg13_lv_pmos w=56u l=0.35u ng=8 ad=9.52p as=11.9p pd=58.72u ps=73.4u $ 200 uA, 1.18 times the tail, 4 times the cmfb1 replica
+XM4 FN VCMFB1 VDD VDD sg13_lv_pmos w=56u l=0.35u ng=8 ad=9.52p as=11.9p pd=58.72u ps=73.4u
+XM5 O1P VPC FP VDD sg13_lv_pmos w=120u l=0.3u ng=15 ad=21.76p as=21.76p pd=133.4u ps=133.4u $ short, keeps the folding pole high
+XM6 O1N VPC FN VDD sg13_lv_pmos w=120u l=0.3u ng=15 ad=21.76p as=21.76p pd=133.4u ps=133.4u
 
 * folded-branch sinks and cascodes
 * One finger more than the nominal balance with the tail, because the tail runs below the bias diode's VDS.
-XM15 O1P VNC BP VSS sg13_lv_nmos w=10u l=0.5u ng=2 ad=1.7p as=3.4p pd=10.68u ps=21.36u
-XM16 O1N VNC BN VSS sg13_lv_nmos w=10u l=0.5u ng=2 ad=1.7p as=3.4p pd=10.68u ps=21.36u
-XM9 BP VBN VSS VSS sg13_lv_nmos w=32.5u l=1u ng=13 ad=5.95p as=5.95p pd=39.76u ps=39.76u $ 13 fingers, 65 uA
-XM10 BN VBN VSS VSS sg13_lv_nmos w=32.5u l=1u ng=13 ad=5.95p as=5.95p pd=39.76u ps=39.76u
+XM15 O1P VNC BP VSS sg13_lv_nmos w=40u l=1u ng=10 ad=6.8p as=8.16p pd=43.4u ps=52.08u
+XM16 O1N VNC BN VSS sg13_lv_nmos w=40u l=1u ng=10 ad=6.8p as=8.16p pd=43.4u ps=52.08u
+XM9 BP VBN VSS VSS sg13_lv_nmos w=57.5u l=1u ng=23 ad=10.2p as=10.2p pd=68.16u ps=68.16u $ 23 fingers, 115 uA
+XM10 BN VBN VSS VSS sg13_lv_nmos w=57.5u l=1u ng=23 ad=10.2p as=10.2p pd=68.16u ps=68.16u
 
 * cascode biases, small diodes that leave about 0.25 V across each current source
-XM7 VPC VBN VSS VSS sg13_lv_nmos w=10u l=1u ng=4 ad=1.7p as=2.55p pd=11.36u ps=17.04u $ 20 uA for the three diodes below
-XM8 VPC VPC VDD VDD sg13_lv_pmos w=4u l=1u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
-XM17 VNC VPC VDD VDD sg13_lv_pmos w=4u l=1u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
-XM18 VNC VNC VSS VSS sg13_lv_nmos w=1.5u l=2u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u $ long, puts VNC one VGS plus 0.25 V up
-XM19 VTC VPC VDD VDD sg13_lv_pmos w=4u l=1u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
-XM20 VTC VTC VSS VSS sg13_lv_nmos w=1.5u l=1u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u
+XM7 VPC VBN VSS VSS sg13_lv_nmos w=5u l=1u ng=2 ad=0.85p as=1.7p pd=5.68u ps=11.36u $ 10 uA for the three diodes below
+XM8 VPC VPC VDD VDD sg13_lv_pmos w=1.7u l=1u ng=1 ad=0.578p as=0.578p pd=4.08u ps=4.08u
+XM17 VNC VPC VDD VDD sg13_lv_pmos w=1.7u l=1u ng=1 ad=0.578p as=0.578p pd=4.08u ps=4.08u
+XM18 VNC VNC VSS VSS sg13_lv_nmos w=1.2u l=4u ng=1 ad=0.408p as=0.408p pd=3.08u ps=3.08u $ long, puts VNC one VGS plus 0.25 V up
+XM19 VTC VPC VDD VDD sg13_lv_pmos w=1.7u l=1u ng=1 ad=0.578p as=0.578p pd=4.08u ps=4.08u
+XM20 VTC VTC VSS VSS sg13_lv_nmos w=1.2u l=2u ng=1 ad=0.408p as=0.408p pd=3.08u ps=3.08u
 
 * second stage
 XM11 OUTP O1P VDD VDD sg13_lv_pmos w=58u l=0.2u ng=20 ad=9.86p as=10.85p pd=64.8u ps=71.28u $ short for a small C1, VREF1 near 0.65 V

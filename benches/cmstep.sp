@@ -1,0 +1,87 @@
+* Umaveld cmstep: output common mode through one full-scale step, for the mismatch samples
+.include ../cells/ota.sp
+.include ../cells/umaveld.sp
+.include adc_sampler.sp
+.param vdd=1.2
+
+* Supply and references
+Vdd vdd 0 {vdd}
+Ibias vdd ibias 20u
+Ribias vdd ibias 1Meg
+Vocm vocm_src 0 0.6
+Rocm vocm_src vocm 100
+Vicm vicm_src 0 0.8
+Ricm vicm_src vicm 100
+Ven en 0 {vdd}
+
+* Clocks at the stage's smallest gap
+* 50% points: CK1 falls at 24.95 ns and CK2 rises 0.2 ns later, CK2 falls at 49.95 ns and
+* CK1 rises 0.2 ns later, every 50 ns.
+Vck1 ck1_src 0 PULSE({vdd} 0 24.9n 100p 100p 25.1n 50n)
+Rck1 ck1_src ck1 50
+Vck2 ck2_src 0 PULSE(0 {vdd} 25.1n 100p 100p 24.7n 50n)
+Rck2 ck2_src ck2 50
+
+* Input, 0.6 V common mode
+* Minus full scale for three periods, then plus full scale, changed inside phase 2 while the
+* input switches are open. The ADC capacitor holds minus full scale into the fourth phase 2.
+Vinp inp_src 0 PWL(0 0.475 135n 0.475 136n 0.725)
+Vinn inn_src 0 PWL(0 0.725 135n 0.725 136n 0.475)
+Rinp inp_src inp 200
+Rinn inn_src inn 200
+
+Xdut inp inn outp outn vocm vicm ibias ck1 ck2 en vdd 0 umaveld
+
+* The phase generator's interlock is a latch, so the operating point gets a first guess in phase 1.
+.nodeset v(xdut.p1)={vdd} v(xdut.p1b)=0 v(xdut.p1d)={vdd} v(xdut.p1db)=0 v(xdut.p2)=0 v(xdut.p2b)={vdd}
+
+* ADC sampler
+Xadc outp outn ck2 adcp adcn adc_sampler
+
+.csparam vsup={vdd}
+
+.control
+save v(ck2) v(outp) v(outn) v(vocm)
+tran 20p 201n 0 20p
+
+* Amplification windows of the third and fourth periods, from the rising CK2 edge at the
+* cell's pin to 0.5 ns before its falling edge, as the settling measure takes them
+let half = vsup/2
+let rise3 = -1
+let fall3 = -1
+let rise4 = -1
+let fall4 = -1
+meas tran rise3 when v(ck2)=half rise=3
+meas tran fall3 when v(ck2)=half fall=3
+meas tran rise4 when v(ck2)=half rise=4
+meas tran fall4 when v(ck2)=half fall=4
+if (rise3 > 100n & fall3 > rise3 & rise4 > fall3 & fall4 > rise4)
+  let end3 = fall3 - 0.5n
+  let end4 = fall4 - 0.5n
+  let cmsigned = (v(outp) + v(outn))/2 - v(vocm)
+  let cm = abs(cmsigned)
+  let hold = -1
+  let step = -1
+  let final = 1
+  meas tran hold max cm from=rise3 to=end3
+  meas tran step max cm from=rise4 to=end4
+  meas tran final find cmsigned at=end4
+  if (hold >= 0 & step >= 0 & final < 1)
+    let hold_mv = 1e3*hold
+    let step_mv = 1e3*step
+    compose both values $&hold $&step
+    let worst_mv = 1e3*vecmax(both)
+    let final_mv = 1e3*final
+    echo "cm_hold_mv = $&hold_mv"
+    echo "cm_step_mv = $&step_mv"
+    echo "cm_final_mv = $&final_mv"
+    echo "cm_worst_mv = $&worst_mv"
+  else
+    echo "error: a common-mode measure found nothing; cm_worst_mv not printed"
+  end
+else
+  echo "error: the CK2 edges were not found; cm_worst_mv not printed"
+end
+.endc
+
+.end
