@@ -28,7 +28,7 @@ XMDC VCMFB1 VPC ND VDD sg13_lv_pmos w=48u l=0.3u ng=6 ad=8.16p as=10.88p pd=50.0
 
 * cascode biases, a quarter of the opamp's current
 XMPN VPC VBN VSS VSS sg13_lv_nmos w=2.5u l=1u ng=1 ad=0.85p as=0.85p pd=5.68u ps=5.68u $ one finger, 5 uA
-XMPP VPC VPC VDD VDD sg13_lv_pmos w=0.75u l=1u ng=1 ad=0.255p as=0.255p pd=2.18u ps=2.18u $ four times as long as M8, same VSG
-XMPQ VNC VPC VDD VDD sg13_lv_pmos w=0.75u l=1u ng=1 ad=0.255p as=0.255p pd=2.18u ps=2.18u
+XMPP VPC VPC VDD VDD sg13_lv_pmos w=0.8u l=1u ng=1 ad=0.272p as=0.272p pd=2.28u ps=2.28u $ four times as long as M8, same VSG
+XMPQ VNC VPC VDD VDD sg13_lv_pmos w=0.8u l=1u ng=1 ad=0.272p as=0.272p pd=2.28u ps=2.28u
 XMNQ VNC VNC VSS VSS sg13_lv_nmos w=1.2u l=8u ng=1 ad=0.408p as=0.408p pd=3.08u ps=3.08u $ four times as long as M18, same VGS
 .ends cmfb1

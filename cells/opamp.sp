@@ -32,18 +32,18 @@ XM9 BP VBN VSS VSS sg13_lv_nmos w=57.5u l=1u ng=23 ad=10.2p as=10.2p pd=68.16u p
 XM10 BN VBN VSS VSS sg13_lv_nmos w=57.5u l=1u ng=23 ad=10.2p as=10.2p pd=68.16u ps=68.16u
 
 * cascode biases, small diodes that leave about 0.25 V across each current source
-XM7 VPC VBN VSS VSS sg13_lv_nmos w=5u l=1u ng=2 ad=0.85p as=1.7p pd=5.68u ps=11.36u $ 10 uA for the three diodes below
-XM8 VPC VPC VDD VDD sg13_lv_pmos w=1.7u l=1u ng=1 ad=0.578p as=0.578p pd=4.08u ps=4.08u
-XM17 VNC VPC VDD VDD sg13_lv_pmos w=1.7u l=1u ng=1 ad=0.578p as=0.578p pd=4.08u ps=4.08u
-XM18 VNC VNC VSS VSS sg13_lv_nmos w=1.2u l=4u ng=1 ad=0.408p as=0.408p pd=3.08u ps=3.08u $ long, puts VNC one VGS plus 0.25 V up
-XM19 VTC VPC VDD VDD sg13_lv_pmos w=1.7u l=1u ng=1 ad=0.578p as=0.578p pd=4.08u ps=4.08u
-XM20 VTC VTC VSS VSS sg13_lv_nmos w=1.2u l=2u ng=1 ad=0.408p as=0.408p pd=3.08u ps=3.08u
+XM7 VPC VBN VSS VSS sg13_lv_nmos w=2.5u l=1u ng=1 ad=0.85p as=0.85p pd=5.68u ps=5.68u $ one finger, 5 uA for the three diodes below
+XM8 VPC VPC VDD VDD sg13_lv_pmos w=0.8u l=1u ng=1 ad=0.272p as=0.272p pd=2.28u ps=2.28u
+XM17 VNC VPC VDD VDD sg13_lv_pmos w=0.8u l=1u ng=1 ad=0.272p as=0.272p pd=2.28u ps=2.28u
+XM18 VNC VNC VSS VSS sg13_lv_nmos w=1.2u l=8u ng=1 ad=0.408p as=0.408p pd=3.08u ps=3.08u $ long, puts VNC one VGS plus 0.25 V up
+XM19 VTC VPC VDD VDD sg13_lv_pmos w=0.8u l=1u ng=1 ad=0.272p as=0.272p pd=2.28u ps=2.28u
+XM20 VTC VTC VSS VSS sg13_lv_nmos w=1.2u l=4.5u ng=1 ad=0.408p as=0.408p pd=3.08u ps=3.08u
 
 * second stage
 XM11 OUTP O1P VDD VDD sg13_lv_pmos w=58u l=0.2u ng=20 ad=9.86p as=10.85p pd=64.8u ps=71.28u $ short for a small C1, VREF1 near 0.65 V
 XM13 OUTN O1N VDD VDD sg13_lv_pmos w=58u l=0.2u ng=20 ad=9.86p as=10.85p pd=64.8u ps=71.28u
-XM12 OUTP VCMFB2 VSS VSS sg13_lv_nmos w=20u l=0.5u ng=8 ad=3.4p as=4.25p pd=22.72u ps=28.4u $ 4 times the cmfb2 replica
-XM14 OUTN VCMFB2 VSS VSS sg13_lv_nmos w=20u l=0.5u ng=8 ad=3.4p as=4.25p pd=22.72u ps=28.4u
+XM12 OUTP VCMFB2 VSS VSS sg13_lv_nmos w=28u l=0.7u ng=8 ad=4.76p as=5.95p pd=30.72u ps=38.4u $ 4 times the cmfb2 replica
+XM14 OUTN VCMFB2 VSS VSS sg13_lv_nmos w=28u l=0.7u ng=8 ad=4.76p as=5.95p pd=30.72u ps=38.4u
 
 * Miller compensation
 XCc1 OUTP Z1 cap_cmim w=22u l=22u $ 0.73 pF, crossover near 100 MHz at tt
