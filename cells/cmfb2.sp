@@ -9,12 +9,12 @@ XCdn OUTN CMD cap_cmim w=8u l=8u
 
 
 
-XClag CMD VOCM cap_cmim w=24u l=24u
+XClag CMD VOCM cap_cmim w=18u l=18u
 
 * pair
 XMC1 DA CMD SC VSS sg13_lv_nmos w=96u l=1u ng=32 ad=16.32p as=17.34p pd=106.9u ps=113.6u
 XMC2 DB VOCM SC VSS sg13_lv_nmos w=96u l=1u ng=32 ad=16.32p as=17.34p pd=106.9u ps=113.6u
-XMT SC VBN VSS VSS sg13_lv_nmos w=37.5u l=1u ng=15 ad=6.8p as=6.8p pd=45.44u ps=45.44u
+XMT SC VBN VSS VSS sg13_lv_nmos w=35u l=1u ng=14 ad=5.95p as=6.8p pd=39.76u ps=45.44u
 
 * diode loads with a cross-coupled third
 XMLA DA DA VDD VDD sg13_lv_pmos w=8.4u l=0.35u ng=4 ad=1.428p as=2.142p pd=9.76u ps=14.64u

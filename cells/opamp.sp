@@ -46,10 +46,10 @@ XM12 OUTP VCMFB2 VSS VSS sg13_lv_nmos w=28u l=0.7u ng=8 ad=4.76p as=5.95p pd=30.
 XM14 OUTN VCMFB2 VSS VSS sg13_lv_nmos w=28u l=0.7u ng=8 ad=4.76p as=5.95p pd=30.72u ps=38.4u
 
 * Miller compensation
-XCc1 OUTP Z1 cap_cmim w=22u l=22u $ 0.73 pF, crossover near 100 MHz at tt
-XCc2 OUTN Z2 cap_cmim w=22u l=22u
-XRz1 Z1 O1P VSS rsil w=1u l=60u b=0 $ 60 squares, about 1.5 over gm11
-XRz2 Z2 O1N VSS rsil w=1u l=60u b=0
+XCc1 OUTP Z1 cap_cmim w=21.5u l=21.5u $ 0.73 pF, crossover near 100 MHz at tt
+XCc2 OUTN Z2 cap_cmim w=21.5u l=21.5u
+XRz1 Z1 O1P VSS rsil w=1u l=78u b=0 $ 60 squares, about 1.5 over gm11
+XRz2 Z2 O1N VSS rsil w=1u l=78u b=0
 
 * stage-1 reset in phase 1
 XMR1 O1P P1 O1N VSS sg13_lv_nmos w=3u l=0.13u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u $ under 10 kohm at ss_cold
