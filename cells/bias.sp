@@ -5,10 +5,11 @@
 XMN0 IBIAS IBIAS VSS VSS sg13_lv_nmos w=10u l=1u ng=4 ad=1.7p as=2.55p pd=11.36u ps=17.04u $ 4 fingers at 5 uA, the 20 uA input
 XRbn IBIAS VBN VSS rsil w=1u l=20u b=0 $ 20 squares, filters the VBN line with the gates it feeds
 
-* replica of M11 at a tenth of its width and current
+* replica of M11 at a fifth of its width and current
 XMN1 NR VBN VSS VSS sg13_lv_nmos w=32.5u l=1u ng=13 ad=5.95p as=5.95p pd=39.76u ps=39.76u $ 13 fingers, 65 uA, I2 over 5
-* Diode-connected cascode. It drops the leg's drain one VGS below VREF1, where the
-* cmfb2 legs that set M12 also sit, so that I2 and M12 drift together over corners.
+* Diode-connected cascode. It drops the leg's drain one VGS below VREF1, near the cmfb2 tail
+* that sets M12, so that I2 and M12 drift together over corners. It is wide, so that MN1 keeps
+* 50 mV over VDSAT at ss_cold.
 XMN1C VREF1 VREF1 NR VSS sg13_lv_nmos w=150u l=1u ng=30 ad=25.5p as=27.2p pd=160.2u ps=170.9u
-XMP1 VREF1 VREF1 VDD VDD sg13_lv_pmos w=11.6u l=0.2u ng=4 ad=1.972p as=2.958p pd=12.96u ps=19.44u $ 4 of the 20 fingers of M11
+XMP1 VREF1 VREF1 VDD VDD sg13_lv_pmos w=11.6u l=0.2u ng=4 ad=1.972p as=2.958p pd=12.96u ps=19.44u $ 4 of the 20 fingers of M11, 4.6 um^2 for the replica's share of the common-mode sigma
 .ends bias

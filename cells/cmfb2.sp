@@ -1,4 +1,4 @@
-* Umaveld stage-2 common-mode feedback, resistive detector into a degenerated OTA and a replica of M12
+* Umaveld stage-2 common-mode feedback, resistive detector into a low-gain OTA and a replica of M12
 .subckt cmfb2 OUTP OUTN VOCM VCMFB2 VBN VDD VSS
 
 * detector
@@ -7,22 +7,24 @@ XRdn OUTN CMD VSS rhigh w=0.5u l=88u b=0
 XCdp OUTP CMD cap_cmim w=8u l=8u $ 0.1 pF, bypasses the detector above the loop crossover
 XCdn OUTN CMD cap_cmim w=8u l=8u
 
-
-
-XClag CMD VOCM cap_cmim w=18u l=18u
+* The detector, this capacitor and the pair's gate make a lag. The loop keeps about 30 dB
+* at DC for the static common mode, but crosses near 50 MHz, so that the stage-1 loop keeps its margin.
+XClag CMD VOCM cap_cmim w=18u l=18u $ 0.5 pF
 
 * pair
-XMC1 DA CMD SC VSS sg13_lv_nmos w=96u l=1u ng=32 ad=16.32p as=17.34p pd=106.9u ps=113.6u
+XMC1 DA CMD SC VSS sg13_lv_nmos w=96u l=1u ng=32 ad=16.32p as=17.34p pd=106.9u ps=113.6u $ 96 um^2 a side, 0.6 mV sigma
 XMC2 DB VOCM SC VSS sg13_lv_nmos w=96u l=1u ng=32 ad=16.32p as=17.34p pd=106.9u ps=113.6u
-XMT SC VBN VSS VSS sg13_lv_nmos w=35u l=1u ng=14 ad=5.95p as=6.8p pd=39.76u ps=45.44u
+XMT SC VBN VSS VSS sg13_lv_nmos w=35u l=1u ng=14 ad=5.95p as=6.8p pd=39.76u ps=45.44u $ 14 fingers, 70 uA
 
-* diode loads with a cross-coupled third
-XMLA DA DA VDD VDD sg13_lv_pmos w=8.4u l=0.35u ng=4 ad=1.428p as=2.142p pd=9.76u ps=14.64u
+* diode loads, each with a cross-coupled half-size device
+* The cross-coupled pair cancels half of each load's conductance to the difference, so the
+* mirror below sees three times the current change of a plain diode load at the same current.
+XMLA DA DA VDD VDD sg13_lv_pmos w=8.4u l=0.35u ng=4 ad=1.428p as=2.142p pd=9.76u ps=14.64u $ short for the DA pole
 XMLB DB DB VDD VDD sg13_lv_pmos w=8.4u l=0.35u ng=4 ad=1.428p as=2.142p pd=9.76u ps=14.64u
-XMXA DA DB VDD VDD sg13_lv_pmos w=4.2u l=0.35u ng=2 ad=0.714p as=1.428p pd=4.88u ps=9.76u
+XMXA DA DB VDD VDD sg13_lv_pmos w=4.2u l=0.35u ng=2 ad=0.714p as=1.428p pd=4.88u ps=9.76u $ half of MLA, never enough to latch
 XMXB DB DA VDD VDD sg13_lv_pmos w=4.2u l=0.35u ng=2 ad=0.714p as=1.428p pd=4.88u ps=9.76u
-XMM VCMFB2 DA VDD VDD sg13_lv_pmos w=14.7u l=0.35u ng=7 ad=2.856p as=2.856p pd=19.52u ps=19.52u
+XMM VCMFB2 DA VDD VDD sg13_lv_pmos w=14.7u l=0.35u ng=7 ad=2.856p as=2.856p pd=19.52u ps=19.52u $ 7 of MLA's 4 fingers, 41 uA into the replica
 
 * replica of M12/M14
-XMD VCMFB2 VCMFB2 VSS VSS sg13_lv_nmos w=3.5u l=0.7u ng=1 ad=1.19p as=1.19p pd=7.68u ps=7.68u $ a quarter of M12, same fingers
+XMD VCMFB2 VCMFB2 VSS VSS sg13_lv_nmos w=3.5u l=0.7u ng=1 ad=1.19p as=1.19p pd=7.68u ps=7.68u $ one of the 8 fingers of M12, 8 times 41 uA is I2
 .ends cmfb2

@@ -15,40 +15,40 @@ XM2c FP SN TAIL VSS sg13_lv_nmos w=10u l=0.5u ng=1 ad=3.4p as=3.4p pd=20.68u ps=
 XM2d FP SN TAIL VSS sg13_lv_nmos w=10u l=0.5u ng=1 ad=3.4p as=3.4p pd=20.68u ps=20.68u
 
 * tail
-XM0 TC VBN VSS VSS sg13_lv_nmos w=85u l=1u ng=34 ad=14.45p as=15.3p pd=96.56u ps=102.2u $ 34 fingers, 170 uA
+XM0 TC VBN VSS VSS sg13_lv_nmos w=85u l=1u ng=34 ad=14.45p as=15.3p pd=96.56u ps=102.2u $ 34 fingers, 170 uA, gm1 near 1 mS
 XM0C TAIL VTC TC VSS sg13_lv_nmos w=80u l=0.5u ng=8 ad=13.6p as=17p pd=82.72u ps=103.4u $ cascode, summing-node CM moves the tail less
 
 * folding sources and cascodes
-XM3 FP VCMFB1 VDD VDD sg13_lv_pmos w=56u l=0.35u ng=8 ad=9.52p as=11.9p pd=58.72u ps=73.4u $ 200 uA, 1.18 times the tail, 4 times the cmfb1 replica
+XM3 FP VCMFB1 VDD VDD sg13_lv_pmos w=56u l=0.35u ng=8 ad=9.52p as=11.9p pd=58.72u ps=73.4u $ 200 uA, 1.18 times the whole tail; short for a small VCMFB1 gate
 XM4 FN VCMFB1 VDD VDD sg13_lv_pmos w=56u l=0.35u ng=8 ad=9.52p as=11.9p pd=58.72u ps=73.4u
-XM5 O1P VPC FP VDD sg13_lv_pmos w=120u l=0.3u ng=15 ad=21.76p as=21.76p pd=133.4u ps=133.4u $ short, keeps the folding pole high
+XM5 O1P VPC FP VDD sg13_lv_pmos w=120u l=0.3u ng=15 ad=21.76p as=21.76p pd=133.4u ps=133.4u $ short for the folding pole, wide for a low VDSAT at ff_hot
 XM6 O1N VPC FN VDD sg13_lv_pmos w=120u l=0.3u ng=15 ad=21.76p as=21.76p pd=133.4u ps=133.4u
 
 * folded-branch sinks and cascodes
-* One finger more than the nominal balance with the tail, because the tail runs below the bias diode's VDS.
-XM15 O1P VNC BP VSS sg13_lv_nmos w=40u l=1u ng=10 ad=6.8p as=8.16p pd=43.4u ps=52.08u
+XM15 O1P VNC BP VSS sg13_lv_nmos w=40u l=1u ng=10 ad=6.8p as=8.16p pd=43.4u ps=52.08u $ long for stage-1 gain
 XM16 O1N VNC BN VSS sg13_lv_nmos w=40u l=1u ng=10 ad=6.8p as=8.16p pd=43.4u ps=52.08u
-XM9 BP VBN VSS VSS sg13_lv_nmos w=57.5u l=1u ng=23 ad=10.2p as=10.2p pd=68.16u ps=68.16u $ 23 fingers, 115 uA
+XM9 BP VBN VSS VSS sg13_lv_nmos w=57.5u l=1u ng=23 ad=10.2p as=10.2p pd=68.16u ps=68.16u $ 23 fingers, 115 uA, balances 40 fingers of M3 against half the tail
 XM10 BN VBN VSS VSS sg13_lv_nmos w=57.5u l=1u ng=23 ad=10.2p as=10.2p pd=68.16u ps=68.16u
 
-* cascode biases, small diodes that leave about 0.25 V across each current source
+* cascode biases
+* Each diode is sized so that the current sources under it keep 50 mV over VDSAT at ss_cold.
 XM7 VPC VBN VSS VSS sg13_lv_nmos w=2.5u l=1u ng=1 ad=0.85p as=0.85p pd=5.68u ps=5.68u $ one finger, 5 uA for the three diodes below
-XM8 VPC VPC VDD VDD sg13_lv_pmos w=0.8u l=1u ng=1 ad=0.272p as=0.272p pd=2.28u ps=2.28u
+XM8 VPC VPC VDD VDD sg13_lv_pmos w=0.8u l=1u ng=1 ad=0.272p as=0.272p pd=2.28u ps=2.28u $ narrow, VPC about 0.25 V below VDD less VSG of M5
 XM17 VNC VPC VDD VDD sg13_lv_pmos w=0.8u l=1u ng=1 ad=0.272p as=0.272p pd=2.28u ps=2.28u
 XM18 VNC VNC VSS VSS sg13_lv_nmos w=1.2u l=8u ng=1 ad=0.408p as=0.408p pd=3.08u ps=3.08u $ long, puts VNC one VGS plus 0.25 V up
 XM19 VTC VPC VDD VDD sg13_lv_pmos w=0.8u l=1u ng=1 ad=0.272p as=0.272p pd=2.28u ps=2.28u
-XM20 VTC VTC VSS VSS sg13_lv_nmos w=1.2u l=4.5u ng=1 ad=0.408p as=0.408p pd=3.08u ps=3.08u
+XM20 VTC VTC VSS VSS sg13_lv_nmos w=1.2u l=4.5u ng=1 ad=0.408p as=0.408p pd=3.08u ps=3.08u $ 50 mV on M0 at ss_cold; longer starves M0C at ss_hot
 
 * second stage
 XM11 OUTP O1P VDD VDD sg13_lv_pmos w=58u l=0.2u ng=20 ad=9.86p as=10.85p pd=64.8u ps=71.28u $ short for a small C1, VREF1 near 0.65 V
 XM13 OUTN O1N VDD VDD sg13_lv_pmos w=58u l=0.2u ng=20 ad=9.86p as=10.85p pd=64.8u ps=71.28u
-XM12 OUTP VCMFB2 VSS VSS sg13_lv_nmos w=28u l=0.7u ng=8 ad=4.76p as=5.95p pd=30.72u ps=38.4u $ 4 times the cmfb2 replica
+XM12 OUTP VCMFB2 VSS VSS sg13_lv_nmos w=28u l=0.7u ng=8 ad=4.76p as=5.95p pd=30.72u ps=38.4u $ 8 times the cmfb2 replica, long for gain
 XM14 OUTN VCMFB2 VSS VSS sg13_lv_nmos w=28u l=0.7u ng=8 ad=4.76p as=5.95p pd=30.72u ps=38.4u
 
 * Miller compensation
-XCc1 OUTP Z1 cap_cmim w=21.5u l=21.5u $ 0.73 pF, crossover near 100 MHz at tt
+XCc1 OUTP Z1 cap_cmim w=21.5u l=21.5u $ 0.7 pF, crossover 80 MHz at ss_hot
 XCc2 OUTN Z2 cap_cmim w=21.5u l=21.5u
-XRz1 Z1 O1P VSS rsil w=1u l=78u b=0 $ 60 squares, about 1.5 over gm11
+XRz1 Z1 O1P VSS rsil w=1u l=78u b=0 $ 78 squares, about 1.8 over gm11, for 59 degrees at ff_cold
 XRz2 Z2 O1N VSS rsil w=1u l=78u b=0
 
 * stage-1 reset in phase 1
