@@ -12,7 +12,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 JOBS ?= $(shell nproc)
 
-.PHONY: setup test pytest signoff settle bench sweep clean
+.PHONY: setup test pytest signoff settle bench sweep headroom clean
 
 # Python packages, in a folder of the clone so that an empty HOME is enough
 setup:
@@ -45,6 +45,11 @@ bench:
 # One-device switch sweep at ss_cold, kept in doc/switch_sweep.rst
 sweep:
 	$(PYTHON) tools/switch_sweep.py
+
+# Headroom of every current source on the schematic, kept in doc/headroom.rst
+headroom:
+	$(SIGNOFF) sim $(CONFIG) headroom --schematic --corner ss_cold
+	$(SIGNOFF) sim $(CONFIG) headroom --schematic --corner ss_cold --at vdd=1.26
 
 clean:
 	rm -rf build

@@ -7,9 +7,9 @@ XRdn OUTN CMD VSS rhigh w=0.5u l=88u b=0
 XCdp OUTP CMD cap_cmim w=8u l=8u $ 0.1 pF, bypasses the detector above the loop crossover
 XCdn OUTN CMD cap_cmim w=8u l=8u
 
-* The detector, this capacitor and the pair's gate make a lag. The loop keeps about 30 dB
-* at DC for the static common mode, but crosses near 50 MHz, so that the stage-1 loop keeps its margin.
-XClag CMD VOCM cap_cmim w=18u l=18u $ 0.5 pF
+* The detector, this capacitor and the pair's gate make a lag. The loop keeps 33 dB at DC
+* for the static common mode but crosses near 60 MHz at tt, so that the stage-1 loop keeps its margin.
+XClag CMD VOCM cap_cmim w=12u l=12u $ 0.22 pF
 
 * pair
 XMC1 DA CMD SC VSS sg13_lv_nmos w=96u l=1u ng=32 ad=16.32p as=17.34p pd=106.9u ps=113.6u $ 96 um^2 a side, 0.6 mV sigma

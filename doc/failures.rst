@@ -53,3 +53,33 @@ Loop-gain operating point in phase 1
 
 Output common mode at the start of phase 2
    The output common mode missed 25 mV at ss_hot, ff_hot and ff_cold (29.8, 31.8 and 26.8 mV). It peaks 0.2 to 0.35 ns after the CK2 edge, as P2 closes the Cf switches. Their NMOS halves (36 um against 24 um of PMOS) drew more charge than the PMOS halves as they turned on, and the summing nodes, which have no DC path in phase 2, moved by up to 100 mV with them. The Cf switch is now 30 um of NMOS beside 36 um of PMOS, the most PMOS-heavy gate that still keeps 300 ohm at 0.62 V and ss_cold. That gave 25.0 mV at ff_hot and 28.0 mV at ss_hot in single-corner runs. A 24 um and 36 um gate reached 21.5 and 25.8 mV but reads 366 ohm at 0.62 V, and a 28 um and 42 um gate made ss_hot worse (27.3 mV). The row stays open.
+
+Folded stage, headroom and common mode under mismatch
+-----------------------------------------------------
+
+Folding sources at 1.18 times the tail, stage-1 loop margin
+   With the tail at 34 fingers, the sinks at 23 and M3/M4 at 200 uA, four times the cmfb1 replica, the larger VCMFB1 gate and the higher loop gain took pm_cm1 down to 39.8 degrees at tt and 34 at ff_cold. M3, M4 and the replica are now at L = 0.35 um with their widths scaled, which gave 54.8 and 47.3 degrees, and the loop changes below did the rest.
+
+Headroom list that dropped negative margins
+   The first headroom deck gathered its margins with ngspice's compose, which read a negative value after a positive one as a subtraction, so the least margin came out 56 mV at ff_hot while M5 had -25 mV. The deck now fills a vector element by element, and a missing device stops the run with an ngspice error.
+
+Stage-1 common mode off by 14 to 31 mV
+   A fixed current beside the split pairs halved the stage-1 loop gain for its margin, but the stage-1 common mode then sat 14 mV above VREF1 at tt and 24 mV at ff_cold. A 5 uA finger at L = 1 um changes its current by 50 to 75% per volt of VDS between 0.2 and 0.35 V, and the cmfb1 tails (at VREF1 less a VGS) ran 0.13 to 0.25 V above the opamp's sinks. The O1-side pair currents are now mirrored into VCMFB1 so that the tails cancel at balance, and the fixed current is cascoded from a copy of VNC, so it sits at the sinks' drain voltage. The stage-1 common mode then sat within 0.5 mV of VREF1 at tt and ff_cold.
+
+Stage-2 loop with more gain
+   A wide undegenerated cmfb2 pair raised the stage-2 loop's DC gain from 20.8 to 25.9 dB and cut the static common-mode sigma from 5.5 to 4.1 mV at tt (30 samples). Cross-coupled half-size loads then gave about 32 dB, but the DA node pole fell to near the crossover and pm_cm2 dropped to 48 degrees and pm_cm1 to 42 at ff_cold. The loads and their mirror are now at L = 0.35 um, and a 0.5 pF capacitor from the detector node to VOCM makes a lag, so that the loop crosses near 50 MHz and keeps 61 degrees at ff_cold.
+
+Cascode bias that moved with temperature
+   M8 at L = 2 um, in strong inversion, put 90 mV more across M3 at ff_hot than at ss_cold, M5 went into triode at ff_hot and the open-loop gain fell to 63 dB there. M8 and its mirrors are back at L = 1 um, with the current of the three bias legs cut from 20 to 5 uA each.
+
+Open-loop gain at the hot corners (aim not met)
+   The larger folding and sink currents lower the stage-1 output resistance, and dc_gain fell from 70.2 to 66.5 dB at ff_hot. M15/M16 at L = 1 um and M12/M14 at L = 0.7 um brought it to 68.2 dB at ff_hot and 69.8 dB at ss_hot, above the specification's 60 dB but short of the 70 dB aimed at. M12/M14 at L = 1 um gave only 0.5 dB more and cost pm_cm2 10 degrees, so it was not kept.
+
+Static common mode under mismatch
+   The budget is 2 mV sigma. Attempts, each with the headroom bench's static output common mode over fixed-seed samples at tt: the first cut 5.5 mV (30 samples); the wide cmfb2 pair 4.1 mV; with the cross-coupled loads 2.3 mV; with the split stage-1 loop 2.7 mV, because the stage-1 common mode then carried 4.4 mV sigma of its own; with the replica PMOS at four fingers and the larger cmfb1 replica 2.0 mV at tt and 2.3 mV at ss_hot (100 samples). The stage-1 loop's fixed current and replica are the largest shares left, with the cmfb2 loads and the M12 replica diode.
+
+Power at the limit of the design figure
+   The changes above brought the power to 1.80 mW at tt. I2 went from 350 to 325 uA nominal (the replica leg at 13 fingers), and Cc from 0.73 to 0.70 pF with Rz at 78 squares to keep pm_diff at 59.5 degrees at ff_cold and the crossover at 82 MHz at ss_hot. The power is now 1.73 mW.
+
+Output common mode while the second stage slews
+   With every folding cascode kept above 36 uA through the step, the output common mode now rises 12 mV at tt and 17 to 19 mV at ff_hot 1 to 3 ns into amplification, where the first cut stayed within 2 mV at ff_hot. The class-A second stage draws about 40 uA a side more on the sum of M11 and M13 while it slews, and in the first cut the stage-1 common mode rose 12 to 16 mV at the same time and held it back. A faster stage-2 loop (98 MHz) did not reduce it. The output_cm row now reads 28.4 mV at ff_cold and 30.3 mV at ff_hot, against 18.0 at ss_hot and 19.0 at ss_cold.
