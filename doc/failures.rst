@@ -82,4 +82,7 @@ Power at the limit of the design figure
    The changes above brought the power to 1.80 mW at tt. I2 went from 350 to 325 uA nominal (the replica leg at 13 fingers), and Cc from 0.73 to 0.70 pF with Rz at 78 squares to keep pm_diff at 59.5 degrees at ff_cold and the crossover at 82 MHz at ss_hot. The power is now 1.73 mW.
 
 Output common mode while the second stage slews
-   With every folding cascode kept above 36 uA through the step, the output common mode now rises 12 mV at tt and 17 to 19 mV at ff_hot 1 to 3 ns into amplification, where the first cut stayed within 2 mV at ff_hot. The class-A second stage draws about 40 uA a side more on the sum of M11 and M13 while it slews, and in the first cut the stage-1 common mode rose 12 to 16 mV at the same time and held it back. A faster stage-2 loop (98 MHz) did not reduce it. The output_cm row now reads 28.4 mV at ff_cold and 30.3 mV at ff_hot, against 18.0 at ss_hot and 19.0 at ss_cold.
+   With every folding cascode kept above 29 uA through the step (ss_cold, the cmstep deck), the output common mode now rises 12 mV at tt and 17 to 19 mV at ff_hot 1 to 3 ns into amplification, where the first cut stayed within 2 mV at ff_hot. The class-A second stage draws more on the sum of M11 and M13 while it slews (about 40 uA a side by a square-law estimate), and in the first cut the stage-1 common mode rose 12 to 16 mV at the same time and held it back. A faster stage-2 loop (98 MHz) did not reduce it. The output_cm row now reads 29.1 mV at ff_cold and 31.0 mV at ff_hot, against 18.8 at ss_hot and 20.0 at ss_cold.
+
+Input noise (stretch row)
+   The noise estimate rose from 12.9 to 17.3 nV/rtHz at 1 MHz at tt (21.4 at ss_hot). The folding sources now carry 200 uA at L = 0.35 um, so their transconductance is 1.4 times the input pair's, and the sinks carry 115 uA. M3/M4 back at L = 0.5 um gave 15.0 nV/rtHz but pm_cm1 fell to 43 degrees at ff_cold, so it was not kept.
