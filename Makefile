@@ -12,7 +12,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 JOBS ?= $(shell nproc)
 
-.PHONY: setup test pytest rules signoff settle bench sweep crossings layout layout-check layout-png clean
+.PHONY: setup test pytest rules signoff settle bench sweep headroom crossings layout layout-check layout-png clean
 
 # Python packages, in a folder of the clone so that an empty HOME is enough
 setup:
@@ -71,6 +71,11 @@ layout-png: build/gds/ota.gds
 # The shortest benches at the crossings that the locked corners leave out, kept in doc/crossings.rst
 crossings:
 	$(PYTHON) tools/crossings.py
+
+# Headroom of every current source on the schematic, kept in doc/headroom.rst
+headroom:
+	$(SIGNOFF) sim $(CONFIG) headroom --schematic --corner ss_cold
+	$(SIGNOFF) sim $(CONFIG) headroom --schematic --corner ss_cold --at vdd=1.26
 
 clean:
 	rm -rf build

@@ -100,3 +100,36 @@ Transmission-gate front end
 
 Differential phase margin after the dummies
    The dummies cost differential phase margin. `signoff sim signoff/umaveld.toml loopgain` gave 56.6 degrees at ff_cold, against 59.2 before the change and the 58 degrees that the architecture keeps on the schematic for the drawn ota's wiring. The output-reset dummies are on in phase 2 and load each output with about 80 fF of gate, and the Cf-switch dummies add junction capacitance on the outputs and bottom plates. Each group costs about 1 degree at ff_cold (runs with the group taken out gave 57.6 and 57.6 degrees), and the O1-reset dummies cost 0.2 degrees. The row (55 degrees) still holds. The margin must come back in the compensation.
+
+Folded stage, headroom and common mode under mismatch
+-----------------------------------------------------
+
+Folding sources at 1.18 times the tail, stage-1 loop margin
+   With the tail at 34 fingers, the sinks at 23 and M3/M4 at 200 uA, four times the cmfb1 replica, the larger VCMFB1 gate and the higher loop gain took pm_cm1 down to 39.8 degrees at tt and 34 at ff_cold. M3, M4 and the replica are now at L = 0.35 um with their widths scaled, which gave 54.8 and 47.3 degrees, and the loop changes below did the rest.
+
+Headroom list that dropped negative margins
+   The first headroom deck gathered its margins with ngspice's compose, which read a negative value after a positive one as a subtraction, so the least margin came out 56 mV at ff_hot while M5 had -25 mV. The deck now fills a vector element by element, and a missing device stops the run with an ngspice error.
+
+Stage-1 common mode off by 14 to 31 mV
+   A fixed current beside the split pairs halved the stage-1 loop gain for its margin, but the stage-1 common mode then sat 14 mV above VREF1 at tt and 24 mV at ff_cold. A 5 uA finger at L = 1 um changes its current by 50 to 75% per volt of VDS between 0.2 and 0.35 V, and the cmfb1 tails (at VREF1 less a VGS) ran 0.13 to 0.25 V above the opamp's sinks. The O1-side pair currents are now mirrored into VCMFB1 so that the tails cancel at balance, and the fixed current is cascoded from a copy of VNC, so it sits at the sinks' drain voltage. The stage-1 common mode then sat within 0.5 mV of VREF1 at tt and ff_cold.
+
+Stage-2 loop with more gain
+   A wide undegenerated cmfb2 pair raised the stage-2 loop's DC gain from 20.8 to 25.9 dB and cut the static common-mode sigma from 5.5 to 4.1 mV at tt (30 samples). Cross-coupled half-size loads then gave about 32 dB, but the DA node pole fell to near the crossover and pm_cm2 dropped to 48 degrees and pm_cm1 to 42 at ff_cold. The loads and their mirror are now at L = 0.35 um, and a 0.5 pF capacitor from the detector node to VOCM makes a lag, so that the loop crosses near 50 MHz and keeps 61 degrees at ff_cold.
+
+Cascode bias that moved with temperature
+   M8 at L = 2 um, in strong inversion, put 90 mV more across M3 at ff_hot than at ss_cold, M5 went into triode at ff_hot and the open-loop gain fell to 63 dB there. M8 and its mirrors are back at L = 1 um, with the current of the three bias legs cut from 20 to 5 uA each.
+
+Open-loop gain at the hot corners (aim not met)
+   The larger folding and sink currents lower the stage-1 output resistance, and dc_gain fell from 70.2 to 66.5 dB at ff_hot. M15/M16 at L = 1 um and M12/M14 at L = 0.7 um brought it to 68.2 dB at ff_hot and 69.8 dB at ss_hot, above the specification's 60 dB but short of the 70 dB aimed at. M12/M14 at L = 1 um gave only 0.5 dB more and cost pm_cm2 10 degrees, so it was not kept.
+
+Static common mode under mismatch
+   The budget is 2 mV sigma. Attempts, each with the headroom bench's static output common mode over fixed-seed samples at tt: the first cut 5.5 mV (30 samples); the wide cmfb2 pair 4.1 mV; with the cross-coupled loads 2.3 mV; with the split stage-1 loop 2.7 mV, because the stage-1 common mode then carried 4.4 mV sigma of its own; with the replica PMOS at four fingers and the larger cmfb1 replica 2.0 mV at tt and 2.3 mV at ss_hot (100 samples). The stage-1 loop's fixed current and replica are the largest shares left, with the cmfb2 loads and the M12 replica diode.
+
+Power at the limit of the design figure
+   The changes above brought the power to 1.80 mW at tt. I2 went from 350 to 325 uA nominal (the replica leg at 13 fingers), and Cc from 0.73 to 0.70 pF with Rz at 78 squares to keep pm_diff at 59.5 degrees at ff_cold and the crossover at 82 MHz at ss_hot. The power is now 1.73 mW.
+
+Output common mode while the second stage slews
+   With every folding cascode kept above 29 uA through the step (ss_cold, the cmstep deck), the output common mode now rises 12 mV at tt and 17 to 19 mV at ff_hot 1 to 3 ns into amplification, where the first cut stayed within 2 mV at ff_hot. The class-A second stage draws more on the sum of M11 and M13 while it slews (about 40 uA a side by a square-law estimate), and in the first cut the stage-1 common mode rose 12 to 16 mV at the same time and held it back. A faster stage-2 loop (98 MHz) did not reduce it. The output_cm row now reads 29.1 mV at ff_cold and 31.0 mV at ff_hot, against 18.8 at ss_hot and 20.0 at ss_cold.
+
+Input noise (stretch row)
+   The noise estimate rose from 12.9 to 17.3 nV/rtHz at 1 MHz at tt (21.4 at ss_hot). The folding sources now carry 200 uA at L = 0.35 um, so their transconductance is 1.4 times the input pair's, and the sinks carry 115 uA. M3/M4 back at L = 0.5 um gave 15.0 nV/rtHz but pm_cm1 fell to 43 degrees at ff_cold, so it was not kept.
