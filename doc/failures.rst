@@ -100,6 +100,7 @@ Transmission-gate front end
 
 Transmission-gate front end, where its kick comes from
    The kick is not the gate's channel charge but the two sides of the gate closing at different moments. The ADC capacitors come back at the previous sample (0.32 and 0.85 V at the second step) while both outputs sit near 0.59 V after the output reset. On the low side the NMOS half conducts as soon as CK2 passes about 0.77 V, and on the high side the PMOS half needs CK2B to fall by about as much but conducts less, so the low side pulls its output down 20 to 30 ps before the high side pulls its output up, and the common mode dips by 40 mV or more for about 50 ps. We swept the gate in a copy of the settling deck at tt (ngspice on the deck of `signoff sim signoff/umaveld.toml settling --corner tt`, the transmission-gate copy only, first 250 ns). The worst common mode in amplification was -66 mV for 192 um of NMOS beside 276 um of PMOS, -44 mV for 232 and 232 um, -42 mV for 116 and 116 um, -53 mV for 96 and 138 um, -82 mV for 96 and 240 um and -23 mV for 276 and 192 um, and it turned to +45 mV for 240 and 96 um. Driving the gate through 10 ohm in place of 50 ohm gave -41 mV for 116 and 116 um. Only a gate tuned to the bench's own clock edges comes near the limit, which an integrator's gate will not be, and no switch or loop of the stage acts within 50 ps. The bench keeps the gate sized for equal conductance at 0.6 V at ss_cold, and the row stays open with this front end.
+
 Differential phase margin after the dummies
    The dummies cost differential phase margin. `signoff sim signoff/umaveld.toml loopgain` gave 56.6 degrees at ff_cold, against 59.2 before the change and the 58 degrees that the architecture keeps on the schematic for the drawn ota's wiring. The output-reset dummies are on in phase 2 and load each output with about 80 fF of gate, and the Cf-switch dummies add junction capacitance on the outputs and bottom plates. Each group costs about 1 degree at ff_cold (runs with the group taken out gave 57.6 and 57.6 degrees), and the O1-reset dummies cost 0.2 degrees. The row (55 degrees) still holds. The margin must come back in the compensation.
 
