@@ -1,24 +1,15 @@
-Umaveld loopgain: loop gain of the stage frozen in each phase, Middlebrook's double injection (written out by tools/loop_decks.py)
+Umaveld loopgain: loop gain of the stage frozen in each phase, Middlebrook's double injection, with each ADC front end (written out by tools/loop_decks.py)
 .include ../cells/ota.sp
 .include adc_sampler.sp
 
-* supply and references
+* supply, references and inputs, shared through each copy's own resistors
 VDD VDD 0 {vdd}
-IB VDD IBIAS 20u
-RIB VDD IBIAS 1meg
 VOCMS OCMS 0 0.6
-ROCM OCMS VOCM 100
 VICMS ICMS 0 0.8
-RICM ICMS VICM 100
-XCDI VICM 0 cap_cmim w=36.5u l=36.5u
-XCDO VOCM 0 cap_cmim w=36.5u l=36.5u
-XCDR VREF1 VDD cap_cmim w=36.5u l=36.5u
-
-* inputs, 0.6 V common mode from 200 ohm a side
 VINPS INPS 0 0.6
 VINNS INNS 0 0.6
-RINP INPS INP 200
-RINN INNS INN 200
+VHP HP 0 1.0
+VHN HN 0 1.0
 
 * phase lines, frozen in phase 2 unless altered
 VP1 P1 0 0
@@ -28,41 +19,87 @@ VP1DB P1DB 0 {vdd}
 VP2 P2 0 {vdd}
 VP2B P2B 0 0
 
+* Stage into the boot ADC front end
+* bias and references, 20 uA from 1 Mohm, 100 ohm to VOCM and VICM, 200 ohm a side at the input
+IBboot VDD IBIASboot 20u
+RIBboot VDD IBIASboot 1meg
+ROCMboot OCMS VOCMboot 100
+RICMboot ICMS VICMboot 100
+XCDIboot VICMboot 0 cap_cmim w=36.5u l=36.5u
+XCDOboot VOCMboot 0 cap_cmim w=36.5u l=36.5u
+XCDRboot VREF1boot VDD cap_cmim w=36.5u l=36.5u
+RINPboot INPS INPboot 200
+RINNboot INNS INNboot 200
+
 * the stage around its ota, with the loops opened by 0 V sources
-XB IBIAS VBN VREF1 VDD 0 bias
-XO SP SN OUTP OUTN VOCM VREF1 VBN P1 P1B CM1A CM1B CM2A CM2B VDD 0 ota
-XS INP INN SAP SAN OUTP OUTN VICM P1 P1B P1D P1DB P2 P2B VDD 0 scnet
+XBboot IBIASboot VBNboot VREF1boot VDD 0 bias
+XOboot SPboot SNboot OUTPboot OUTNboot VOCMboot VREF1boot VBNboot P1 P1B CM1Aboot CM1Bboot CM2Aboot CM2Bboot VDD 0 ota
+XSboot INPboot INNboot SAPboot SANboot OUTPboot OUTNboot VICMboot P1 P1B P1D P1DB P2 P2B VDD 0 scnet
 
 * breaks: the opamp side is the + node of each source, current injected there
-VLP SP SAP dc 0 ac 0
-VLN SN SAN dc 0 ac 0
-ILP 0 SP dc 0 ac 0
-ILN 0 SN dc 0 ac 0
-VL1 CM1B CM1A dc 0 ac 0
-IL1 0 CM1B dc 0 ac 0
-VL2 CM2B CM2A dc 0 ac 0
-IL2 0 CM2B dc 0 ac 0
+VLPboot SPboot SAPboot dc 0 ac 0
+VLNboot SNboot SANboot dc 0 ac 0
+ILPboot 0 SPboot dc 0 ac 0
+ILNboot 0 SNboot dc 0 ac 0
+VL1boot CM1Bboot CM1Aboot dc 0 ac 0
+IL1boot 0 CM1Bboot dc 0 ac 0
+VL2boot CM2Bboot CM2Aboot dc 0 ac 0
+IL2boot 0 CM2Bboot dc 0 ac 0
 
 * DC hold of the floating summing nodes in phase 2. Equal resistors to the
 * output and to VHP/VHN set the input at 0.8 V and OUTP - OUTN = VHN - VHP.
 * They sit on the network side of the break, so the loop they close is the
 * one measured. 1 Gohm keeps the error from the input pair's gate current
 * near 1 mV, where 1 Tohm would move the summing nodes by volts.
-RFP OUTP SAP 1g noisy=0
-RFN OUTN SAN 1g noisy=0
-RHP HP SAP 1g noisy=0
-RHN HN SAN 1g noisy=0
-VHP HP 0 1.0
-VHN HN 0 1.0
+RFPboot OUTPboot SAPboot 1g noisy=0
+RFNboot OUTNboot SANboot 1g noisy=0
+RHPboot HP SAPboot 1g noisy=0
+RHNboot HN SANboot 1g noisy=0
+XADCboot OUTPboot OUTNboot P2 APboot ANboot adc_sampler
 
-* ADC sampler, closed in phase 2
-XADC OUTP OUTN P2 AP AN adc_sampler
+* Stage into the gate ADC front end
+* bias and references, 20 uA from 1 Mohm, 100 ohm to VOCM and VICM, 200 ohm a side at the input
+IBgate VDD IBIASgate 20u
+RIBgate VDD IBIASgate 1meg
+ROCMgate OCMS VOCMgate 100
+RICMgate ICMS VICMgate 100
+XCDIgate VICMgate 0 cap_cmim w=36.5u l=36.5u
+XCDOgate VOCMgate 0 cap_cmim w=36.5u l=36.5u
+XCDRgate VREF1gate VDD cap_cmim w=36.5u l=36.5u
+RINPgate INPS INPgate 200
+RINNgate INNS INNgate 200
+
+* the stage around its ota, with the loops opened by 0 V sources
+XBgate IBIASgate VBNgate VREF1gate VDD 0 bias
+XOgate SPgate SNgate OUTPgate OUTNgate VOCMgate VREF1gate VBNgate P1 P1B CM1Agate CM1Bgate CM2Agate CM2Bgate VDD 0 ota
+XSgate INPgate INNgate SAPgate SANgate OUTPgate OUTNgate VICMgate P1 P1B P1D P1DB P2 P2B VDD 0 scnet
+
+* breaks: the opamp side is the + node of each source, current injected there
+VLPgate SPgate SAPgate dc 0 ac 0
+VLNgate SNgate SANgate dc 0 ac 0
+ILPgate 0 SPgate dc 0 ac 0
+ILNgate 0 SNgate dc 0 ac 0
+VL1gate CM1Bgate CM1Agate dc 0 ac 0
+IL1gate 0 CM1Bgate dc 0 ac 0
+VL2gate CM2Bgate CM2Agate dc 0 ac 0
+IL2gate 0 CM2Bgate dc 0 ac 0
+
+* DC hold of the floating summing nodes in phase 2. Equal resistors to the
+* output and to VHP/VHN set the input at 0.8 V and OUTP - OUTN = VHN - VHP.
+* They sit on the network side of the break, so the loop they close is the
+* one measured. 1 Gohm keeps the error from the input pair's gate current
+* near 1 mV, where 1 Tohm would move the summing nodes by volts.
+RFPgate OUTPgate SAPgate 1g noisy=0
+RFNgate OUTNgate SANgate 1g noisy=0
+RHPgate HP SAPgate 1g noisy=0
+RHNgate HN SANgate 1g noisy=0
+XADCgate OUTPgate OUTNgate P2 P2B APgate ANgate VDD adc_sampler_tg
 
 .control
-save SP SN SAP SAN OUTP OUTN CM1A CM1B CM2A CM2B vlp#branch vln#branch vl1#branch vl2#branch
+save SPboot SNboot SAPboot SANboot CM1Aboot CM1Bboot CM2Aboot CM2Bboot vlpboot#branch vlnboot#branch vl1boot#branch vl2boot#branch SPgate SNgate SAPgate SANgate CM1Agate CM1Bgate CM2Agate CM2Bgate vlpgate#branch vlngate#branch vl1gate#branch vl2gate#branch
 let vddv = @VDD[dc]
 
-* differential loop, phase 2, zero output
+* differential loop, phase 2, zero output, boot front end
 alter VP1 dc=0
 alter VP1B dc=$&vddv
 alter VP1D dc=0
@@ -71,20 +108,20 @@ alter VP2 dc=$&vddv
 alter VP2B dc=0
 alter VHP dc=1.0
 alter VHN dc=1.0
-alter VLP ac=0.5
-alter VLN ac=-0.5
+alter VLPboot ac=0.5
+alter VLNboot ac=-0.5
 ac dec 20 1 10g
-let tv = -(v(SAP)-v(SAN))/(v(SP)-v(SN))
-alter VLP ac=0
-alter VLN ac=0
-alter ILP ac=0.5
-alter ILN ac=-0.5
+let tv = -(v(SAPboot)-v(SANboot))/(v(SPboot)-v(SNboot))
+alter VLPboot ac=0
+alter VLNboot ac=0
+alter ILPboot ac=0.5
+alter ILNboot ac=-0.5
 ac dec 20 1 10g
-let ina = (i(VLP)-i(VLN))
+let ina = (i(VLPboot)-i(VLNboot))
 let tv2 = ac1.tv
 let ti = ina/(1-ina)
-alter ILP ac=0
-alter ILN ac=0
+alter ILPboot ac=0
+alter ILNboot ac=0
 let tl = (tv2*ti - 1)/(tv2 + ti + 2)
 let tdb = db(tl)
 let tph = 180/pi*cph(tl)
@@ -107,9 +144,9 @@ else
   let fmhz = -1
 end
 echo "pm_diff_deg = $&pm"
-echo "ugf_diff_mhz = $&fmhz"
+echo "ugf_diff_boot_mhz = $&fmhz"
 
-* differential loop, plus full scale
+* differential loop, plus full scale, boot front end
 alter VP1 dc=0
 alter VP1B dc=$&vddv
 alter VP1D dc=0
@@ -118,20 +155,20 @@ alter VP2 dc=$&vddv
 alter VP2B dc=0
 alter VHP dc=0.75
 alter VHN dc=1.25
-alter VLP ac=0.5
-alter VLN ac=-0.5
+alter VLPboot ac=0.5
+alter VLNboot ac=-0.5
 ac dec 20 1 10g
-let tv = -(v(SAP)-v(SAN))/(v(SP)-v(SN))
-alter VLP ac=0
-alter VLN ac=0
-alter ILP ac=0.5
-alter ILN ac=-0.5
+let tv = -(v(SAPboot)-v(SANboot))/(v(SPboot)-v(SNboot))
+alter VLPboot ac=0
+alter VLNboot ac=0
+alter ILPboot ac=0.5
+alter ILNboot ac=-0.5
 ac dec 20 1 10g
-let ina = (i(VLP)-i(VLN))
+let ina = (i(VLPboot)-i(VLNboot))
 let tv2 = ac3.tv
 let ti = ina/(1-ina)
-alter ILP ac=0
-alter ILN ac=0
+alter ILPboot ac=0
+alter ILNboot ac=0
 let tl = (tv2*ti - 1)/(tv2 + ti + 2)
 let tdb = db(tl)
 let tph = 180/pi*cph(tl)
@@ -154,9 +191,9 @@ else
   let fmhz = -1
 end
 echo "pm_diff_deg = $&pm"
-echo "ugf_diff_pos_mhz = $&fmhz"
+echo "ugf_diff_pos_boot_mhz = $&fmhz"
 
-* differential loop, minus full scale
+* differential loop, minus full scale, boot front end
 alter VP1 dc=0
 alter VP1B dc=$&vddv
 alter VP1D dc=0
@@ -165,20 +202,20 @@ alter VP2 dc=$&vddv
 alter VP2B dc=0
 alter VHP dc=1.25
 alter VHN dc=0.75
-alter VLP ac=0.5
-alter VLN ac=-0.5
+alter VLPboot ac=0.5
+alter VLNboot ac=-0.5
 ac dec 20 1 10g
-let tv = -(v(SAP)-v(SAN))/(v(SP)-v(SN))
-alter VLP ac=0
-alter VLN ac=0
-alter ILP ac=0.5
-alter ILN ac=-0.5
+let tv = -(v(SAPboot)-v(SANboot))/(v(SPboot)-v(SNboot))
+alter VLPboot ac=0
+alter VLNboot ac=0
+alter ILPboot ac=0.5
+alter ILNboot ac=-0.5
 ac dec 20 1 10g
-let ina = (i(VLP)-i(VLN))
+let ina = (i(VLPboot)-i(VLNboot))
 let tv2 = ac5.tv
 let ti = ina/(1-ina)
-alter ILP ac=0
-alter ILN ac=0
+alter ILPboot ac=0
+alter ILNboot ac=0
 let tl = (tv2*ti - 1)/(tv2 + ti + 2)
 let tdb = db(tl)
 let tph = 180/pi*cph(tl)
@@ -201,9 +238,9 @@ else
   let fmhz = -1
 end
 echo "pm_diff_deg = $&pm"
-echo "ugf_diff_neg_mhz = $&fmhz"
+echo "ugf_diff_neg_boot_mhz = $&fmhz"
 
-* stage-1 common-mode loop, phase 2
+* stage-1 common-mode loop, phase 2, boot front end
 alter VP1 dc=0
 alter VP1B dc=$&vddv
 alter VP1D dc=0
@@ -212,16 +249,16 @@ alter VP2 dc=$&vddv
 alter VP2B dc=0
 alter VHP dc=1.0
 alter VHN dc=1.0
-alter VL1 ac=1
+alter VL1boot ac=1
 ac dec 20 1 10g
-let tv = -v(CM1A)/v(CM1B)
-alter VL1 ac=0
-alter IL1 ac=1
+let tv = -v(CM1Aboot)/v(CM1Bboot)
+alter VL1boot ac=0
+alter IL1boot ac=1
 ac dec 20 1 10g
-let ina = i(VL1)
+let ina = i(VL1boot)
 let tv2 = ac7.tv
 let ti = ina/(1-ina)
-alter IL1 ac=0
+alter IL1boot ac=0
 let tl = (tv2*ti - 1)/(tv2 + ti + 2)
 let tdb = db(tl)
 let tph = 180/pi*cph(tl)
@@ -244,25 +281,25 @@ else
   let fmhz = -1
 end
 echo "pm_cm1_deg = $&pm"
-echo "ugf_cm1_ph2_mhz = $&fmhz"
+echo "ugf_cm1_ph2_boot_mhz = $&fmhz"
 
-* stage-1 common-mode loop, phase 1
+* stage-1 common-mode loop, phase 1, boot front end
 alter VP1 dc=$&vddv
 alter VP1B dc=0
 alter VP1D dc=$&vddv
 alter VP1DB dc=0
 alter VP2 dc=0
 alter VP2B dc=$&vddv
-alter VL1 ac=1
+alter VL1boot ac=1
 ac dec 20 1 10g
-let tv = -v(CM1A)/v(CM1B)
-alter VL1 ac=0
-alter IL1 ac=1
+let tv = -v(CM1Aboot)/v(CM1Bboot)
+alter VL1boot ac=0
+alter IL1boot ac=1
 ac dec 20 1 10g
-let ina = i(VL1)
+let ina = i(VL1boot)
 let tv2 = ac9.tv
 let ti = ina/(1-ina)
-alter IL1 ac=0
+alter IL1boot ac=0
 let tl = (tv2*ti - 1)/(tv2 + ti + 2)
 let tdb = db(tl)
 let tph = 180/pi*cph(tl)
@@ -285,25 +322,25 @@ else
   let fmhz = -1
 end
 echo "pm_cm1_deg = $&pm"
-echo "ugf_cm1_ph1_mhz = $&fmhz"
+echo "ugf_cm1_ph1_boot_mhz = $&fmhz"
 
-* stage-2 common-mode loop, phase 1
+* stage-2 common-mode loop, phase 1, boot front end
 alter VP1 dc=$&vddv
 alter VP1B dc=0
 alter VP1D dc=$&vddv
 alter VP1DB dc=0
 alter VP2 dc=0
 alter VP2B dc=$&vddv
-alter VL2 ac=1
+alter VL2boot ac=1
 ac dec 20 1 10g
-let tv = -v(CM2A)/v(CM2B)
-alter VL2 ac=0
-alter IL2 ac=1
+let tv = -v(CM2Aboot)/v(CM2Bboot)
+alter VL2boot ac=0
+alter IL2boot ac=1
 ac dec 20 1 10g
-let ina = i(VL2)
+let ina = i(VL2boot)
 let tv2 = ac11.tv
 let ti = ina/(1-ina)
-alter IL2 ac=0
+alter IL2boot ac=0
 let tl = (tv2*ti - 1)/(tv2 + ti + 2)
 let tdb = db(tl)
 let tph = 180/pi*cph(tl)
@@ -326,25 +363,25 @@ else
   let fmhz = -1
 end
 echo "pm_cm2_deg = $&pm"
-echo "ugf_cm2_ph1_mhz = $&fmhz"
+echo "ugf_cm2_ph1_boot_mhz = $&fmhz"
 
-* stage-2 common-mode loop, phase 2
+* stage-2 common-mode loop, phase 2, boot front end
 alter VP1 dc=0
 alter VP1B dc=$&vddv
 alter VP1D dc=0
 alter VP1DB dc=$&vddv
 alter VP2 dc=$&vddv
 alter VP2B dc=0
-alter VL2 ac=1
+alter VL2boot ac=1
 ac dec 20 1 10g
-let tv = -v(CM2A)/v(CM2B)
-alter VL2 ac=0
-alter IL2 ac=1
+let tv = -v(CM2Aboot)/v(CM2Bboot)
+alter VL2boot ac=0
+alter IL2boot ac=1
 ac dec 20 1 10g
-let ina = i(VL2)
+let ina = i(VL2boot)
 let tv2 = ac13.tv
 let ti = ina/(1-ina)
-alter IL2 ac=0
+alter IL2boot ac=0
 let tl = (tv2*ti - 1)/(tv2 + ti + 2)
 let tdb = db(tl)
 let tph = 180/pi*cph(tl)
@@ -367,6 +404,313 @@ else
   let fmhz = -1
 end
 echo "pm_cm2_deg = $&pm"
-echo "ugf_cm2_ph2_mhz = $&fmhz"
+echo "ugf_cm2_ph2_boot_mhz = $&fmhz"
+
+* differential loop, phase 2, zero output, gate front end
+alter VP1 dc=0
+alter VP1B dc=$&vddv
+alter VP1D dc=0
+alter VP1DB dc=$&vddv
+alter VP2 dc=$&vddv
+alter VP2B dc=0
+alter VHP dc=1.0
+alter VHN dc=1.0
+alter VLPgate ac=0.5
+alter VLNgate ac=-0.5
+ac dec 20 1 10g
+let tv = -(v(SAPgate)-v(SANgate))/(v(SPgate)-v(SNgate))
+alter VLPgate ac=0
+alter VLNgate ac=0
+alter ILPgate ac=0.5
+alter ILNgate ac=-0.5
+ac dec 20 1 10g
+let ina = (i(VLPgate)-i(VLNgate))
+let tv2 = ac15.tv
+let ti = ina/(1-ina)
+alter ILPgate ac=0
+alter ILNgate ac=0
+let tl = (tv2*ti - 1)/(tv2 + ti + 2)
+let tdb = db(tl)
+let tph = 180/pi*cph(tl)
+let t0 = tdb[0]
+let fc = -1
+let pc = 0
+if (t0 > 0)
+  meas ac fc when tdb=0 fall=1
+  if (fc > 0)
+    meas ac pc find tph at=fc
+    let pm = 180 + pc
+    let pm = pm - 360*floor((pm + 180)/360)
+    let fmhz = fc/1e6
+  else
+    let pm = -1
+    let fmhz = -1
+  end
+else
+  let pm = -1
+  let fmhz = -1
+end
+echo "pm_diff_deg = $&pm"
+echo "ugf_diff_gate_mhz = $&fmhz"
+
+* differential loop, plus full scale, gate front end
+alter VP1 dc=0
+alter VP1B dc=$&vddv
+alter VP1D dc=0
+alter VP1DB dc=$&vddv
+alter VP2 dc=$&vddv
+alter VP2B dc=0
+alter VHP dc=0.75
+alter VHN dc=1.25
+alter VLPgate ac=0.5
+alter VLNgate ac=-0.5
+ac dec 20 1 10g
+let tv = -(v(SAPgate)-v(SANgate))/(v(SPgate)-v(SNgate))
+alter VLPgate ac=0
+alter VLNgate ac=0
+alter ILPgate ac=0.5
+alter ILNgate ac=-0.5
+ac dec 20 1 10g
+let ina = (i(VLPgate)-i(VLNgate))
+let tv2 = ac17.tv
+let ti = ina/(1-ina)
+alter ILPgate ac=0
+alter ILNgate ac=0
+let tl = (tv2*ti - 1)/(tv2 + ti + 2)
+let tdb = db(tl)
+let tph = 180/pi*cph(tl)
+let t0 = tdb[0]
+let fc = -1
+let pc = 0
+if (t0 > 0)
+  meas ac fc when tdb=0 fall=1
+  if (fc > 0)
+    meas ac pc find tph at=fc
+    let pm = 180 + pc
+    let pm = pm - 360*floor((pm + 180)/360)
+    let fmhz = fc/1e6
+  else
+    let pm = -1
+    let fmhz = -1
+  end
+else
+  let pm = -1
+  let fmhz = -1
+end
+echo "pm_diff_deg = $&pm"
+echo "ugf_diff_pos_gate_mhz = $&fmhz"
+
+* differential loop, minus full scale, gate front end
+alter VP1 dc=0
+alter VP1B dc=$&vddv
+alter VP1D dc=0
+alter VP1DB dc=$&vddv
+alter VP2 dc=$&vddv
+alter VP2B dc=0
+alter VHP dc=1.25
+alter VHN dc=0.75
+alter VLPgate ac=0.5
+alter VLNgate ac=-0.5
+ac dec 20 1 10g
+let tv = -(v(SAPgate)-v(SANgate))/(v(SPgate)-v(SNgate))
+alter VLPgate ac=0
+alter VLNgate ac=0
+alter ILPgate ac=0.5
+alter ILNgate ac=-0.5
+ac dec 20 1 10g
+let ina = (i(VLPgate)-i(VLNgate))
+let tv2 = ac19.tv
+let ti = ina/(1-ina)
+alter ILPgate ac=0
+alter ILNgate ac=0
+let tl = (tv2*ti - 1)/(tv2 + ti + 2)
+let tdb = db(tl)
+let tph = 180/pi*cph(tl)
+let t0 = tdb[0]
+let fc = -1
+let pc = 0
+if (t0 > 0)
+  meas ac fc when tdb=0 fall=1
+  if (fc > 0)
+    meas ac pc find tph at=fc
+    let pm = 180 + pc
+    let pm = pm - 360*floor((pm + 180)/360)
+    let fmhz = fc/1e6
+  else
+    let pm = -1
+    let fmhz = -1
+  end
+else
+  let pm = -1
+  let fmhz = -1
+end
+echo "pm_diff_deg = $&pm"
+echo "ugf_diff_neg_gate_mhz = $&fmhz"
+
+* stage-1 common-mode loop, phase 2, gate front end
+alter VP1 dc=0
+alter VP1B dc=$&vddv
+alter VP1D dc=0
+alter VP1DB dc=$&vddv
+alter VP2 dc=$&vddv
+alter VP2B dc=0
+alter VHP dc=1.0
+alter VHN dc=1.0
+alter VL1gate ac=1
+ac dec 20 1 10g
+let tv = -v(CM1Agate)/v(CM1Bgate)
+alter VL1gate ac=0
+alter IL1gate ac=1
+ac dec 20 1 10g
+let ina = i(VL1gate)
+let tv2 = ac21.tv
+let ti = ina/(1-ina)
+alter IL1gate ac=0
+let tl = (tv2*ti - 1)/(tv2 + ti + 2)
+let tdb = db(tl)
+let tph = 180/pi*cph(tl)
+let t0 = tdb[0]
+let fc = -1
+let pc = 0
+if (t0 > 0)
+  meas ac fc when tdb=0 fall=1
+  if (fc > 0)
+    meas ac pc find tph at=fc
+    let pm = 180 + pc
+    let pm = pm - 360*floor((pm + 180)/360)
+    let fmhz = fc/1e6
+  else
+    let pm = -1
+    let fmhz = -1
+  end
+else
+  let pm = -1
+  let fmhz = -1
+end
+echo "pm_cm1_deg = $&pm"
+echo "ugf_cm1_ph2_gate_mhz = $&fmhz"
+
+* stage-1 common-mode loop, phase 1, gate front end
+alter VP1 dc=$&vddv
+alter VP1B dc=0
+alter VP1D dc=$&vddv
+alter VP1DB dc=0
+alter VP2 dc=0
+alter VP2B dc=$&vddv
+alter VL1gate ac=1
+ac dec 20 1 10g
+let tv = -v(CM1Agate)/v(CM1Bgate)
+alter VL1gate ac=0
+alter IL1gate ac=1
+ac dec 20 1 10g
+let ina = i(VL1gate)
+let tv2 = ac23.tv
+let ti = ina/(1-ina)
+alter IL1gate ac=0
+let tl = (tv2*ti - 1)/(tv2 + ti + 2)
+let tdb = db(tl)
+let tph = 180/pi*cph(tl)
+let t0 = tdb[0]
+let fc = -1
+let pc = 0
+if (t0 > 0)
+  meas ac fc when tdb=0 fall=1
+  if (fc > 0)
+    meas ac pc find tph at=fc
+    let pm = 180 + pc
+    let pm = pm - 360*floor((pm + 180)/360)
+    let fmhz = fc/1e6
+  else
+    let pm = -1
+    let fmhz = -1
+  end
+else
+  let pm = -1
+  let fmhz = -1
+end
+echo "pm_cm1_deg = $&pm"
+echo "ugf_cm1_ph1_gate_mhz = $&fmhz"
+
+* stage-2 common-mode loop, phase 1, gate front end
+alter VP1 dc=$&vddv
+alter VP1B dc=0
+alter VP1D dc=$&vddv
+alter VP1DB dc=0
+alter VP2 dc=0
+alter VP2B dc=$&vddv
+alter VL2gate ac=1
+ac dec 20 1 10g
+let tv = -v(CM2Agate)/v(CM2Bgate)
+alter VL2gate ac=0
+alter IL2gate ac=1
+ac dec 20 1 10g
+let ina = i(VL2gate)
+let tv2 = ac25.tv
+let ti = ina/(1-ina)
+alter IL2gate ac=0
+let tl = (tv2*ti - 1)/(tv2 + ti + 2)
+let tdb = db(tl)
+let tph = 180/pi*cph(tl)
+let t0 = tdb[0]
+let fc = -1
+let pc = 0
+if (t0 > 0)
+  meas ac fc when tdb=0 fall=1
+  if (fc > 0)
+    meas ac pc find tph at=fc
+    let pm = 180 + pc
+    let pm = pm - 360*floor((pm + 180)/360)
+    let fmhz = fc/1e6
+  else
+    let pm = -1
+    let fmhz = -1
+  end
+else
+  let pm = -1
+  let fmhz = -1
+end
+echo "pm_cm2_deg = $&pm"
+echo "ugf_cm2_ph1_gate_mhz = $&fmhz"
+
+* stage-2 common-mode loop, phase 2, gate front end
+alter VP1 dc=0
+alter VP1B dc=$&vddv
+alter VP1D dc=0
+alter VP1DB dc=$&vddv
+alter VP2 dc=$&vddv
+alter VP2B dc=0
+alter VL2gate ac=1
+ac dec 20 1 10g
+let tv = -v(CM2Agate)/v(CM2Bgate)
+alter VL2gate ac=0
+alter IL2gate ac=1
+ac dec 20 1 10g
+let ina = i(VL2gate)
+let tv2 = ac27.tv
+let ti = ina/(1-ina)
+alter IL2gate ac=0
+let tl = (tv2*ti - 1)/(tv2 + ti + 2)
+let tdb = db(tl)
+let tph = 180/pi*cph(tl)
+let t0 = tdb[0]
+let fc = -1
+let pc = 0
+if (t0 > 0)
+  meas ac fc when tdb=0 fall=1
+  if (fc > 0)
+    meas ac pc find tph at=fc
+    let pm = 180 + pc
+    let pm = pm - 360*floor((pm + 180)/360)
+    let fmhz = fc/1e6
+  else
+    let pm = -1
+    let fmhz = -1
+  end
+else
+  let pm = -1
+  let fmhz = -1
+end
+echo "pm_cm2_deg = $&pm"
+echo "ugf_cm2_ph2_gate_mhz = $&fmhz"
 .endc
 .end

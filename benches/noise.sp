@@ -2,23 +2,14 @@ Umaveld noise: stage frozen in phase 2, referred to the opamp input (written out
 .include ../cells/ota.sp
 .include adc_sampler.sp
 
-* supply and references
+* supply, references and inputs, shared through each copy's own resistors
 VDD VDD 0 {vdd}
-IB VDD IBIAS 20u
-RIB VDD IBIAS 1meg
 VOCMS OCMS 0 0.6
-ROCM OCMS VOCM 100
 VICMS ICMS 0 0.8
-RICM ICMS VICM 100
-XCDI VICM 0 cap_cmim w=36.5u l=36.5u
-XCDO VOCM 0 cap_cmim w=36.5u l=36.5u
-XCDR VREF1 VDD cap_cmim w=36.5u l=36.5u
-
-* inputs, 0.6 V common mode from 200 ohm a side
 VINPS INPS 0 0.6
 VINNS INNS 0 0.6
-RINP INPS INP 200
-RINN INNS INN 200
+VHP HP 0 1.0
+VHN HN 0 1.0
 
 * phase lines, frozen in phase 2 unless altered
 VP1 P1 0 0
@@ -28,31 +19,39 @@ VP1DB P1DB 0 {vdd}
 VP2 P2 0 {vdd}
 VP2B P2B 0 0
 
+* Stage into the boot ADC front end
+* bias and references, 20 uA from 1 Mohm, 100 ohm to VOCM and VICM, 200 ohm a side at the input
+IBboot VDD IBIASboot 20u
+RIBboot VDD IBIASboot 1meg
+ROCMboot OCMS VOCMboot 100
+RICMboot ICMS VICMboot 100
+XCDIboot VICMboot 0 cap_cmim w=36.5u l=36.5u
+XCDOboot VOCMboot 0 cap_cmim w=36.5u l=36.5u
+XCDRboot VREF1boot VDD cap_cmim w=36.5u l=36.5u
+RINPboot INPS INPboot 200
+RINNboot INNS INNboot 200
+
 * the stage around its ota, with the loops opened by 0 V sources
-XB IBIAS VBN VREF1 VDD 0 bias
-XO SPI SN OUTP OUTN VOCM VREF1 VBN P1 P1B CM1 CM1 CM2 CM2 VDD 0 ota
-XS INP INN SP SN OUTP OUTN VICM P1 P1B P1D P1DB P2 P2B VDD 0 scnet
+XBboot IBIASboot VBNboot VREF1boot VDD 0 bias
+XOboot SPIboot SNboot OUTPboot OUTNboot VOCMboot VREF1boot VBNboot P1 P1B CM1boot CM1boot CM2boot CM2boot VDD 0 ota
+XSboot INPboot INNboot SPboot SNboot OUTPboot OUTNboot VICMboot P1 P1B P1D P1DB P2 P2B VDD 0 scnet
 
 * noise input, in series with the opamp's SP input
-VNI SPI SP dc 0 ac 0
+VNIboot SPIboot SPboot dc 0 ac 0
 
 * DC hold of the floating summing nodes in phase 2. Equal resistors to the
 * output and to VHP/VHN set the input at 0.8 V and OUTP - OUTN = VHN - VHP.
 * They are noiseless because the stage has no such resistors. 1 Gohm keeps
 * the error from the input pair's gate current near 1 mV, where 1 Tohm would
 * move the summing nodes by volts.
-RFP OUTP SP 1g noisy=0
-RFN OUTN SN 1g noisy=0
-RHP HP SP 1g noisy=0
-RHN HN SN 1g noisy=0
-VHP HP 0 1.0
-VHN HN 0 1.0
-
-* ADC sampler, closed in phase 2
-XADC OUTP OUTN P2 AP AN adc_sampler
+RFPboot OUTPboot SPboot 1g noisy=0
+RFNboot OUTNboot SNboot 1g noisy=0
+RHPboot HP SPboot 1g noisy=0
+RHNboot HN SNboot 1g noisy=0
+XADCboot OUTPboot OUTNboot P2 APboot ANboot adc_sampler
 
 .control
-noise v(OUTP,OUTN) VNI lin 2 1meg 1.01meg
+noise v(OUTPboot,OUTNboot) VNIboot lin 2 1meg 1.01meg
 setplot noise1
 let vnin = inoise_spectrum[0]
 if (vnin > 0)

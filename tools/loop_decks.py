@@ -6,25 +6,16 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 
-# {vdd} is left for signoff to fill in
-SOURCES = """\
-* supply and references
+# {vdd} is left for signoff to fill in. The phase lines and the hold levels are shared by every copy.
+SHARED = """\
+* supply, references and inputs, shared through each copy's own resistors
 VDD VDD 0 {vdd}
-IB VDD IBIAS 20u
-RIB VDD IBIAS 1meg
 VOCMS OCMS 0 0.6
-ROCM OCMS VOCM 100
 VICMS ICMS 0 0.8
-RICM ICMS VICM 100
-XCDI VICM 0 cap_cmim w=36.5u l=36.5u
-XCDO VOCM 0 cap_cmim w=36.5u l=36.5u
-XCDR VREF1 VDD cap_cmim w=36.5u l=36.5u
-
-* inputs, 0.6 V common mode from 200 ohm a side
 VINPS INPS 0 0.6
 VINNS INNS 0 0.6
-RINP INPS INP 200
-RINN INNS INN 200
+VHP HP 0 1.0
+VHN HN 0 1.0
 
 * phase lines, frozen in phase 2 unless altered
 VP1 P1 0 0
@@ -35,77 +26,94 @@ VP2 P2 0 {vdd}
 VP2B P2B 0 0
 """
 
-SAMPLER = """\
-* ADC sampler, closed in phase 2
-XADC OUTP OUTN P2 AP AN adc_sampler
-"""
+# ADC front ends, closed in phase 2
+SAMPLERS = {
+    "boot": "XADC{t} OUTP{t} OUTN{t} P2 AP{t} AN{t} adc_sampler",
+    "gate": "XADC{t} OUTP{t} OUTN{t} P2 P2B AP{t} AN{t} VDD adc_sampler_tg",
+}
 
 
-def stage(opamp_plus, network_plus, network_minus, cm1_opamp, cm1_cmfb, cm2_opamp, cm2_cmfb):
+def stage(t, opamp_plus, network_plus, network_minus, cm1_opamp, cm1_cmfb, cm2_opamp, cm2_cmfb):
+    """One copy of the stage; t names its nets and devices apart from the other copies."""
     return f"""\
+* bias and references, 20 uA from 1 Mohm, 100 ohm to VOCM and VICM, 200 ohm a side at the input
+IB{t} VDD IBIAS{t} 20u
+RIB{t} VDD IBIAS{t} 1meg
+ROCM{t} OCMS VOCM{t} 100
+RICM{t} ICMS VICM{t} 100
+XCDI{t} VICM{t} 0 cap_cmim w=36.5u l=36.5u
+XCDO{t} VOCM{t} 0 cap_cmim w=36.5u l=36.5u
+XCDR{t} VREF1{t} VDD cap_cmim w=36.5u l=36.5u
+RINP{t} INPS INP{t} 200
+RINN{t} INNS INN{t} 200
+
 * the stage around its ota, with the loops opened by 0 V sources
-XB IBIAS VBN VREF1 VDD 0 bias
-XO {opamp_plus} SN OUTP OUTN VOCM VREF1 VBN P1 P1B {cm1_cmfb} {cm1_opamp} {cm2_cmfb} {cm2_opamp} VDD 0 ota
-XS INP INN {network_plus} {network_minus} OUTP OUTN VICM P1 P1B P1D P1DB P2 P2B VDD 0 scnet
+XB{t} IBIAS{t} VBN{t} VREF1{t} VDD 0 bias
+XO{t} {opamp_plus} SN{t} OUTP{t} OUTN{t} VOCM{t} VREF1{t} VBN{t} P1 P1B {cm1_cmfb} {cm1_opamp} {cm2_cmfb} {cm2_opamp} VDD 0 ota
+XS{t} INP{t} INN{t} {network_plus} {network_minus} OUTP{t} OUTN{t} VICM{t} P1 P1B P1D P1DB P2 P2B VDD 0 scnet
 """
 
 
-def hold(plus, minus, note):
+def hold(t, plus, minus):
     return f"""\
+RFP{t} OUTP{t} {plus} 1g noisy=0
+RFN{t} OUTN{t} {minus} 1g noisy=0
+RHP{t} HP {plus} 1g noisy=0
+RHN{t} HN {minus} 1g noisy=0
+"""
+
+
+HOLD_NOTE = """\
 * DC hold of the floating summing nodes in phase 2. Equal resistors to the
 * output and to VHP/VHN set the input at 0.8 V and OUTP - OUTN = VHN - VHP.
-{note}
-RFP OUTP {plus} 1g noisy=0
-RFN OUTN {minus} 1g noisy=0
-RHP HP {plus} 1g noisy=0
-RHN HN {minus} 1g noisy=0
-VHP HP 0 1.0
-VHN HN 0 1.0
 """
 
 
 # Loop gain
 
-BREAKS = """\
+def breaks(t):
+    return f"""\
 * breaks: the opamp side is the + node of each source, current injected there
-VLP SP SAP dc 0 ac 0
-VLN SN SAN dc 0 ac 0
-ILP 0 SP dc 0 ac 0
-ILN 0 SN dc 0 ac 0
-VL1 CM1B CM1A dc 0 ac 0
-IL1 0 CM1B dc 0 ac 0
-VL2 CM2B CM2A dc 0 ac 0
-IL2 0 CM2B dc 0 ac 0
+VLP{t} SP{t} SAP{t} dc 0 ac 0
+VLN{t} SN{t} SAN{t} dc 0 ac 0
+ILP{t} 0 SP{t} dc 0 ac 0
+ILN{t} 0 SN{t} dc 0 ac 0
+VL1{t} CM1B{t} CM1A{t} dc 0 ac 0
+IL1{t} 0 CM1B{t} dc 0 ac 0
+VL2{t} CM2B{t} CM2A{t} dc 0 ac 0
+IL2{t} 0 CM2B{t} dc 0 ac 0
 """
+
 
 LOOPGAIN_HOLD_NOTE = """\
 * They sit on the network side of the break, so the loop they close is the
 * one measured. 1 Gohm keeps the error from the input pair's gate current
-* near 1 mV, where 1 Tohm would move the summing nodes by volts."""
+* near 1 mV, where 1 Tohm would move the summing nodes by volts.
+"""
 
 # Injection into each loop: AC weights of the break sources, the node voltages
 # on the far and the opamp side of the break, and the current through it
 INJECTIONS = {
     "differential": {
-        "voltage": [("VLP", 0.5), ("VLN", -0.5)],
-        "current": [("ILP", 0.5), ("ILN", -0.5)],
-        "far_side": "(v(SAP)-v(SAN))",
-        "opamp_side": "(v(SP)-v(SN))",
-        "through": "(i(VLP)-i(VLN))",
+        "voltage": [("VLP{t}", 0.5), ("VLN{t}", -0.5)],
+        "current": [("ILP{t}", 0.5), ("ILN{t}", -0.5)],
+        "far_side": "(v(SAP{t})-v(SAN{t}))",
+        "opamp_side": "(v(SP{t})-v(SN{t}))",
+        "through": "(i(VLP{t})-i(VLN{t}))",
     },
     "cm1": {
-        "voltage": [("VL1", 1)],
-        "current": [("IL1", 1)],
-        "far_side": "v(CM1A)",
-        "opamp_side": "v(CM1B)",
-        "through": "i(VL1)",
+        "voltage": [("VL1{t}", 1)],
+        "current": [("IL1{t}", 1)],
+        "far_side": "v(CM1A{t})",
+        "opamp_side": "v(CM1B{t})",
+        "through": "i(VL1{t})",
     },
     "cm2": {
-        "voltage": [("VL2", 1)],
-        "current": [("IL2", 1)],
-        "far_side": "v(CM2A)",
-        "opamp_side": "v(CM2B)",
-        "through": "i(VL2)",
+        "voltage": [("VL2{t}", 1)],
+        "current": [("IL2{t}", 1)],
+        "far_side": "v(CM2A{t})",
+        "opamp_side": "v(CM2B{t})",
+        "through": "i(VL2{t})",
     },
 }
 
@@ -118,27 +126,28 @@ PHASES = {
 # Runs in order: loop, phase, VHP and VHN (None keeps the previous), printed names, label.
 # A loop left without a crossing prints -1 for both figures.
 RUNS = [
-    ("differential", 2, (1.0, 1.0), "pm_diff_deg", "ugf_diff_mhz", "differential loop, phase 2, zero output"),
-    ("differential", 2, (0.75, 1.25), "pm_diff_deg", "ugf_diff_pos_mhz", "differential loop, plus full scale"),
-    ("differential", 2, (1.25, 0.75), "pm_diff_deg", "ugf_diff_neg_mhz", "differential loop, minus full scale"),
-    ("cm1", 2, (1.0, 1.0), "pm_cm1_deg", "ugf_cm1_ph2_mhz", "stage-1 common-mode loop, phase 2"),
-    ("cm1", 1, None, "pm_cm1_deg", "ugf_cm1_ph1_mhz", "stage-1 common-mode loop, phase 1"),
-    ("cm2", 1, None, "pm_cm2_deg", "ugf_cm2_ph1_mhz", "stage-2 common-mode loop, phase 1"),
-    ("cm2", 2, None, "pm_cm2_deg", "ugf_cm2_ph2_mhz", "stage-2 common-mode loop, phase 2"),
+    ("differential", 2, (1.0, 1.0), "pm_diff_deg", "ugf_diff", "differential loop, phase 2, zero output"),
+    ("differential", 2, (0.75, 1.25), "pm_diff_deg", "ugf_diff_pos", "differential loop, plus full scale"),
+    ("differential", 2, (1.25, 0.75), "pm_diff_deg", "ugf_diff_neg", "differential loop, minus full scale"),
+    ("cm1", 2, (1.0, 1.0), "pm_cm1_deg", "ugf_cm1_ph2", "stage-1 common-mode loop, phase 2"),
+    ("cm1", 1, None, "pm_cm1_deg", "ugf_cm1_ph1", "stage-1 common-mode loop, phase 1"),
+    ("cm2", 1, None, "pm_cm2_deg", "ugf_cm2_ph1", "stage-2 common-mode loop, phase 1"),
+    ("cm2", 2, None, "pm_cm2_deg", "ugf_cm2_ph2", "stage-2 common-mode loop, phase 2"),
 ]
 
 
-def set_ac(sources):
-    return "".join(f"alter {source} ac={weight:g}\n" for source, weight in sources)
+def set_ac(sources, t):
+    return "".join(f"alter {source.format(t=t)} ac={weight:g}\n" for source, weight in sources)
 
 
-def clear_ac(sources):
-    return "".join(f"alter {source} ac=0\n" for source, _ in sources)
+def clear_ac(sources, t):
+    return "".join(f"alter {source.format(t=t)} ac=0\n" for source, _ in sources)
 
 
-def measurement(run_index, loop, phase, hold_levels, margin_name, crossing_name, label):
-    injection = INJECTIONS[loop]
-    text = f"\n* {label}\n"
+def measurement(run_index, t, loop, phase, hold_levels, margin_name, crossing_name, label):
+    injection = {key: value.format(t=t) if isinstance(value, str) else value
+                 for key, value in INJECTIONS[loop].items()}
+    text = f"\n* {label}, {t} front end\n"
     for source, level in zip(("VP1", "VP1B", "VP1D", "VP1DB", "VP2", "VP2B"), PHASES[phase]):
         text += f"alter {source} dc={level}\n"
     if hold_levels:
@@ -146,16 +155,16 @@ def measurement(run_index, loop, phase, hold_levels, margin_name, crossing_name,
 
     # Middlebrook's double injection, voltage then current. Each run adds two
     # AC plots, so the voltage result of this run is in plot ac(2n+1).
-    text += set_ac(injection["voltage"])
+    text += set_ac(injection["voltage"], t)
     text += "ac dec 20 1 10g\n"
     text += f"let tv = -{injection['far_side']}/{injection['opamp_side']}\n"
-    text += clear_ac(injection["voltage"])
-    text += set_ac(injection["current"])
+    text += clear_ac(injection["voltage"], t)
+    text += set_ac(injection["current"], t)
     text += "ac dec 20 1 10g\n"
     text += f"let ina = {injection['through']}\n"
     text += f"let tv2 = ac{2 * run_index + 1}.tv\n"
     text += "let ti = ina/(1-ina)\n"
-    text += clear_ac(injection["current"])
+    text += clear_ac(injection["current"], t)
 
     text += f"""\
 let tl = (tv2*ti - 1)/(tv2 + ti + 2)
@@ -180,29 +189,39 @@ else
   let fmhz = -1
 end
 echo "{margin_name} = $&pm"
-echo "{crossing_name} = $&fmhz"
+echo "{crossing_name}_{t}_mhz = $&fmhz"
 """
     return text
 
 
 def loopgain():
-    control = """
+    saved = " ".join(f"SP{t} SN{t} SAP{t} SAN{t} CM1A{t} CM1B{t} CM2A{t} CM2B{t} "
+                     f"vlp{t}#branch vln{t}#branch vl1{t}#branch vl2{t}#branch" for t in SAMPLERS)
+    control = f"""
 .control
-save SP SN SAP SAN OUTP OUTN CM1A CM1B CM2A CM2B vlp#branch vln#branch vl1#branch vl2#branch
+save {saved}
 let vddv = @VDD[dc]
 """
-    for run_index, run in enumerate(RUNS):
-        control += measurement(run_index, *run)
+    run_index = 0
+    for t in SAMPLERS:
+        for run in RUNS:
+            control += measurement(run_index, t, *run)
+            run_index += 1
     control += ".endc\n.end\n"
+
+    copies = ""
+    for t, sampler in SAMPLERS.items():
+        copies += f"\n* Stage into the {t} ADC front end\n"
+        copies += stage(t, f"SP{t}", f"SAP{t}", f"SAN{t}", f"CM1B{t}", f"CM1A{t}", f"CM2B{t}", f"CM2A{t}")
+        copies += "\n" + breaks(t)
+        copies += "\n" + HOLD_NOTE + LOOPGAIN_HOLD_NOTE + hold(t, f"SAP{t}", f"SAN{t}")
+        copies += sampler.format(t=t) + "\n"
     return (
-        "Umaveld loopgain: loop gain of the stage frozen in each phase, Middlebrook's double injection"
-        " (written out by tools/loop_decks.py)\n"
+        "Umaveld loopgain: loop gain of the stage frozen in each phase, Middlebrook's double injection,"
+        " with each ADC front end (written out by tools/loop_decks.py)\n"
         + ".include ../cells/ota.sp\n.include adc_sampler.sp\n\n"
-        + SOURCES
-        + "\n" + stage("SP", "SAP", "SAN", "CM1B", "CM1A", "CM2B", "CM2A")
-        + "\n" + BREAKS
-        + "\n" + hold("SAP", "SAN", LOOPGAIN_HOLD_NOTE)
-        + "\n" + SAMPLER
+        + SHARED
+        + copies
         + control
     )
 
@@ -212,11 +231,12 @@ let vddv = @VDD[dc]
 NOISE_HOLD_NOTE = """\
 * They are noiseless because the stage has no such resistors. 1 Gohm keeps
 * the error from the input pair's gate current near 1 mV, where 1 Tohm would
-* move the summing nodes by volts."""
+* move the summing nodes by volts.
+"""
 
 NOISE_CONTROL = """
 .control
-noise v(OUTP,OUTN) VNI lin 2 1meg 1.01meg
+noise v(OUTPboot,OUTNboot) VNIboot lin 2 1meg 1.01meg
 setplot noise1
 let vnin = inoise_spectrum[0]
 if (vnin > 0)
@@ -231,15 +251,17 @@ end
 
 
 def noise():
+    t = "boot"
     return (
         "Umaveld noise: stage frozen in phase 2, referred to the opamp input"
         " (written out by tools/loop_decks.py)\n"
         + ".include ../cells/ota.sp\n.include adc_sampler.sp\n\n"
-        + SOURCES
-        + "\n" + stage("SPI", "SP", "SN", "CM1", "CM1", "CM2", "CM2")
-        + "\n* noise input, in series with the opamp's SP input\nVNI SPI SP dc 0 ac 0\n"
-        + "\n" + hold("SP", "SN", NOISE_HOLD_NOTE)
-        + "\n" + SAMPLER
+        + SHARED
+        + f"\n* Stage into the {t} ADC front end\n"
+        + stage(t, f"SPI{t}", f"SP{t}", f"SN{t}", f"CM1{t}", f"CM1{t}", f"CM2{t}", f"CM2{t}")
+        + f"\n* noise input, in series with the opamp's SP input\nVNI{t} SPI{t} SP{t} dc 0 ac 0\n"
+        + "\n" + HOLD_NOTE + NOISE_HOLD_NOTE + hold(t, f"SP{t}", f"SN{t}")
+        + SAMPLERS[t].format(t=t) + "\n"
         + NOISE_CONTROL
     )
 
