@@ -63,21 +63,32 @@ if (rise3 > 100n & fall3 > rise3 & rise4 > fall3 & fall4 > rise4)
   let hold = -1
   let step = -1
   let final = 1
+  let stepped = 0
   meas tran hold max cm from=rise3 to=end3
   meas tran step max cm from=rise4 to=end4
   meas tran final find cmsigned at=end4
-  if (hold >= 0 & step >= 0 & final < 1)
-    let hold_mv = 1e3*hold
-    let step_mv = 1e3*step
-    compose both values $&hold $&step
-    let worst_mv = 1e3*vecmax(both)
-    let final_mv = 1e3*final
-    echo "cm_hold_mv = $&hold_mv"
-    echo "cm_step_mv = $&step_mv"
-    echo "cm_final_mv = $&final_mv"
-    echo "cm_worst_mv = $&worst_mv"
+  let vd = v(outp) - v(outn)
+  meas tran stepped find vd at=end4
+  echo "step_v = $&stepped"
+
+  * A stage that never steps would hold its common mode well, so the step itself must land
+  * within 5% of +0.5 V. Gain error and the worst offset sample take under 2% of it.
+  if (abs(stepped - 0.5) > 0.025)
+    echo "error: the output stepped to $&stepped V, not +0.5 V; cm_worst_mv not printed"
   else
-    echo "error: a common-mode measure found nothing; cm_worst_mv not printed"
+    if (hold >= 0 & step >= 0 & final < 1)
+      let hold_mv = 1e3*hold
+      let step_mv = 1e3*step
+      compose both values $&hold $&step
+      let worst_mv = 1e3*vecmax(both)
+      let final_mv = 1e3*final
+      echo "cm_hold_mv = $&hold_mv"
+      echo "cm_step_mv = $&step_mv"
+      echo "cm_final_mv = $&final_mv"
+      echo "cm_worst_mv = $&worst_mv"
+    else
+      echo "error: a common-mode measure found nothing; cm_worst_mv not printed"
+    end
   end
 else
   echo "error: the CK2 edges were not found; cm_worst_mv not printed"
