@@ -11,5 +11,5 @@ XMN1 NR VBN VSS VSS sg13_lv_nmos w=32.5u l=1u ng=13 ad=5.95p as=5.95p pd=39.76u 
 * that sets M12, so that I2 and M12 drift together over corners. It is wide, so that MN1 keeps
 * 50 mV over VDSAT at ss_cold.
 XMN1C VREF1 VREF1 NR VSS sg13_lv_nmos w=150u l=1u ng=30 ad=25.5p as=27.2p pd=160.2u ps=170.9u
-XMP1 VREF1 VREF1 VDD VDD sg13_lv_pmos w=11.6u l=0.2u ng=4 ad=1.972p as=2.958p pd=12.96u ps=19.44u $ 4 of the 20 fingers of M11, 4.6 um^2 for the replica's share of the common-mode sigma
+XMP1 VREF1 VREF1 VDD VDD sg13_lv_pmos w=11.6u l=0.2u ng=4 ad=1.972p as=2.958p pd=12.96u ps=19.44u $ 4 of the 20 fingers of M11, 2.3 um^2 for the replica's share of the common-mode sigma
 .ends bias

@@ -27,7 +27,7 @@ XM6 O1N VPC FN VDD sg13_lv_pmos w=120u l=0.3u ng=15 ad=21.76p as=21.76p pd=133.4
 * folded-branch sinks and cascodes
 XM15 O1P VNC BP VSS sg13_lv_nmos w=40u l=1u ng=10 ad=6.8p as=8.16p pd=43.4u ps=52.08u $ long for stage-1 gain
 XM16 O1N VNC BN VSS sg13_lv_nmos w=40u l=1u ng=10 ad=6.8p as=8.16p pd=43.4u ps=52.08u
-XM9 BP VBN VSS VSS sg13_lv_nmos w=57.5u l=1u ng=23 ad=10.2p as=10.2p pd=68.16u ps=68.16u $ 23 fingers, 115 uA, balances 40 fingers of M3 against half the tail
+XM9 BP VBN VSS VSS sg13_lv_nmos w=57.5u l=1u ng=23 ad=10.2p as=10.2p pd=68.16u ps=68.16u $ 23 fingers, 115 uA, balances M3 against half the tail
 XM10 BN VBN VSS VSS sg13_lv_nmos w=57.5u l=1u ng=23 ad=10.2p as=10.2p pd=68.16u ps=68.16u
 
 * cascode biases
