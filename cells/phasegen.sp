@@ -3,11 +3,11 @@
 
 * Each phase and its complement must switch together, because the switches cancel their charge
 * between the NMOS and PMOS halves and their dummies on the complementary line. A plain inverter
-* after the phase put the complement 50 to 95 ps late, and the outputs took that skew as a common-
-* mode kick of 60 to 100 mV. The complement now comes through one more inverter than the phase,
-* with its first stage sized so that both paths take the same time, and a cross-coupled inverter
-* pair at the lines pulls them closer. The edges land within 27 ps at ss_hot (P1 against P1B) and
-* 14 ps (P2 against P2B).
+* after the phase put the complement 50 to 95 ps late, and the outputs took that skew as a
+* common-mode kick of 60 to 100 mV. The complement now comes through one more inverter than the
+* phase, with its first stage sized so that both paths take the same time, and a cross-coupled
+* inverter pair at the lines pulls them closer. The edges land within 27 ps at ss_hot (P1 against
+* P1B) and 14 ps (P2 against P2B).
 
 * Phase 1 request, CK1 or not EN
 Xp1req P1REQN CK1 EN VDD VSS sg13g2_nor2b_1
