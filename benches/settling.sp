@@ -77,19 +77,20 @@ Xadcgate outp_gate outn_gate ck2_adc ck2b_adc adcp_gate adcn_gate vdd adc_sample
 
 * 20 ps steps resolve 0.1% of a 2 ns time constant
 .tran 20p 856n 0 20p
-.save v(ck2_boot) v(outp_boot) v(outn_boot) v(vocm_boot) v(xboot.xota.xamp.fp) v(xboot.xota.xamp.fn)
-.save v(ck2_gate) v(outp_gate) v(outn_gate) v(vocm_gate) v(xgate.xota.xamp.fp) v(xgate.xota.xamp.fn)
+.save v(ck2_boot) v(outp_boot) v(outn_boot) v(vocm_boot) v(xboot.xota.xamp_fp) v(xboot.xota.xamp_fn)
+.save v(ck2_gate) v(outp_gate) v(outn_gate) v(vocm_gate) v(xgate.xota.xamp_fp) v(xgate.xota.xamp_fn)
 
-* Folding nodes under short names, one column each
+* Folding nodes under short names, one column each. The extracted ota is flat, so its
+* inner nets are named xamp_fp and xamp_fn.
 .control
 set wr_singlescale
 set wr_vecnames
 option numdgt=10
 run
-let fp_boot = v(xboot.xota.xamp.fp)
-let fn_boot = v(xboot.xota.xamp.fn)
-let fp_gate = v(xgate.xota.xamp.fp)
-let fn_gate = v(xgate.xota.xamp.fn)
+let fp_boot = v(xboot.xota.xamp_fp)
+let fn_boot = v(xboot.xota.xamp_fn)
+let fp_gate = v(xgate.xota.xamp_fp)
+let fn_gate = v(xgate.xota.xamp_fn)
 wrdata settling.dat v(ck2_boot) v(outp_boot) v(outn_boot) v(vocm_boot) fp_boot fn_boot v(ck2_gate) v(outp_gate) v(outn_gate) v(vocm_gate) fp_gate fn_gate
 .endc
 
