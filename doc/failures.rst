@@ -78,6 +78,33 @@ Stubs crossing after the mirror fix
 Stage-1 output wiring above its estimate
    The first extraction gave 58 fF of wiring on O1P and 56 fF on O1N, against the 15 to 30 fF that the design review expected, because their Metal4 trunks sat beside M11 and M13 at the row ends. Moving the trunks in between the FP and VCMFB1 trunks gave 55 and 52 fF. On the extracted ota at ff_cold the differential margin is 58.7 degrees and the stage-1 loop's 53.1 degrees (`signoff sim` of the loop-gain bench in a scratch configuration that lists the drawn ota in place of its three cells), so no further change was made.
 
+Layout script behind the resized cells
+   After the folded stage and both loops were reworked, `make layout` stopped with 'device MT1: not in the netlists', because cmfb2 now has one tail and no degeneration resistor. The floor plan was drawn again. Each row now takes its devices from the cells finger by finger (a device may be split over several PCells, as MT is in two halves of 7), and the script stops if any finger is left undrawn.
+
+Metal3 below its minimum area
+   The kit's deck reported M3.d in four places. A net with a single stub in a channel got a track no longer than its via pad, 0.09 um^2 against 0.144. Every track is now at least 0.5 um long.
+
+Metal3 notch at the detector resistors
+   M3.b in two places: the lower ends of Rdp and Rdn landed 0.3 um beside the CMD track, and their via stacks made a notch with it. An end less than 1 um from its track now joins it on Metal3.
+
+Margins lost to the stage-1 output wiring
+   The first extraction of the redrawn ota gave 89 fF of wiring on O1P and 82 fF on O1N. With the PMOS rows facing up like the NMOS rows, O1P reached four channels through a Metal4 trunk over three rows, with both clock trunks beside it. On the extracted ota at ff_cold the loop-gain bench gave 55.07 degrees of differential margin, 49.8 for the stage-1 loop and 50.5 for the stage-2 loop, against 57.07, 54.5 and 57.4 on the schematic. Taking only the wiring capacitance of O1P and O1N out of the extracted netlist gave back 2.0 degrees. Both PMOS rows are now flipped, with their gates facing down, so that every device on O1P and O1N (M15/M16, the cmfb1 pairs, the reset switches, M5/M6 and M11/M13) meets in the one channel between the pairs row and the PMOS cascodes. That gave 66 and 52 fF and 55.9 degrees.
+
+Clock stubs crossing at the reset switches
+   The layout script's own check reported P1 against P1B at the reset switches. The NMOS and PMOS switches sit on the centre line of their rows, facing each other across one channel, and their gates take complementary clocks at the same x, so a stub from below crossed a stub from above whatever the track order. The switches are now in the order MR3, MR5, MR1 and MR2, MR6, MR4, which puts one net at each x, and the tracks are ordered from the stubs: a net reached from below at the x of a net reached from above lies under it.
+
+Via2 width at stubs that meet
+   V2.a in three places: a stub from below and a stub from above of one net landed 0.1 to 0.3 um apart on their track, and their two vias overlapped into one odd shape. Such stubs now share one via.
+
+Long stubs of the small devices
+   In a row whose tallest device has 10 or 12 um fingers, the switches, M15 and M11 reached the channel over stubs of up to 10 um. Every device now meets the gate side of its row, and its source columns reach down to the bus instead. O1P and O1N came down to 50 and 48 fF. Empty tracks beside O1P, O1N, SP, SN, FP and FN changed the differential margin by less than 0.1 degree and were left out. The differential margin on the extracted ota is 55.96 degrees at ff_cold (`signoff sim signoff/umaveld.toml loopgain --corner ff_cold`).
+
+Outputs loaded unequally by the port lines
+   The extraction gave 37.9 fF of wiring on OUTP and 29.3 fF on OUTN. The VOCM port line ran beside the OUTP track for 64 um (11 fF), and the VCMFB2G port line ran two tracks above OUTN to the right edge (4.6 fF to OUTN against 1.8 fF to OUTP). A step on the outputs then moves VOCM and VCMFB2G and with them the output common mode. VOCM now leaves the ota in the detector channel, VCMFB2 and VCMFB2G in the channel above the PMOS rows (with P1 and P1B on the other edge), and the tracks beside OUTP and OUTN stay empty. Both outputs now have 27.4 fF, with equal coupling to every other net within 0.1 fF.
+
+Folding-node probe on the extracted ota
+   The settling bench stopped with 'no such vector fp_boot' on the extracted ota. Its netlist is flat, so the folding nodes are xamp_fp and xamp_fn inside the ota, not nodes of a subcircuit xamp. The bench now probes those names.
+
 Phase-edge kicks at the 0.2 ns clock gap
 ----------------------------------------
 

@@ -58,16 +58,19 @@ DEVICES = read_netlists()
 undrawn = {key: spec["ng"] for key, spec in DEVICES.items()}  # fingers not drawn yet
 
 
-def device(name, fingers=None):
-    """The qualified name of a device, and its fingers taken for one PCell (all that are left by default)."""
-    if name not in DEVICES:
-        found = [key for key in DEVICES if key.split(".", 1)[1] == name]
-        assert len(found) == 1, "device %s: %s" % (name, found or "not in the netlists")
-        name = found[0]
-    fingers = fingers or undrawn[name]
-    assert 0 < fingers <= undrawn[name], "%s: %d fingers asked, %d left" % (name, fingers, undrawn[name])
-    undrawn[name] -= fingers
-    return name, fingers
+def device(name):
+    found = [name] if name in DEVICES else [key for key in DEVICES if key.split(".", 1)[1] == name]
+    assert len(found) == 1, "device %s: %s" % (name, found or "not in the netlists")
+    return found[0]
+
+
+def take(name, fingers=None):
+    """Fingers of a device for one PCell, all that are left by default; every finger is drawn exactly once."""
+    key = device(name)
+    fingers = fingers or undrawn[key]
+    assert 0 < fingers <= undrawn[key], "%s: %d fingers asked, %d left" % (key, fingers, undrawn[key])
+    undrawn[key] -= fingers
+    return key, fingers
 
 
 # Layout and layers
@@ -222,7 +225,7 @@ def expand(item, kind):
     """A device ("M3"), some of its fingers ("MT/7"), or an interleaved pair as
     (pattern, [A devices], [B devices], fingers a unit), with a dummy at each end."""
     def mos(name, fingers=None):
-        key, fingers = device(name, fingers)
+        key, fingers = take(name, fingers)
         spec = DEVICES[key]
         assert spec["model"] == "sg13_lv_" + kind, "%s is not a %s" % (key, kind)
         return Mos(key, tuple(spec["nets"][:3]), spec["w"] / spec["ng"], spec["l"], fingers, kind)
@@ -232,14 +235,10 @@ def expand(item, kind):
         return [mos(name, int(count) if count else None)]
     pattern, group_a, group_b, unit = item
     groups = {"A": group_a, "B": group_b}
-    units = [mos(next(n for n in groups[letter] if undrawn[device_key(n)]), unit) for letter in pattern]
+    units = [mos(next(n for n in groups[letter] if undrawn[device(n)]), unit) for letter in pattern]
     rail = {"nmos": "VSS", "pmos": "VDD"}[kind]
     dummy = lambda: Mos("dummy", (rail, rail, rail), units[0].finger, units[0].l, 1, kind)
     return [dummy()] + units + [dummy()]
-
-
-def device_key(name):
-    return name if name in DEVICES else next(key for key in DEVICES if key.split(".", 1)[1] == name)
 
 
 def span(units):
@@ -303,9 +302,9 @@ core = max(row.half for row in ROWS) + 0.6
 # Ports on the edge, as (row under the channel that holds the track, side), in the order of their tracks
 PORTS = {
     "VBN": ("tail", -1), "SP": ("pairs", -1), "SN": ("pairs", 1), "VREF1": ("pairs", -1),
-    "VCMFB1G": ("cascodes", 1), "VCMFB1": ("cascodes", 1), "P1": ("sources", 1), "P1B": ("sources", 1),
-    "OUTP": ("outputs", -1), "OUTN": ("outputs", 1), "VOCM": ("outputs", -1),
-    "VCMFB2G": ("outputs", 1), "VCMFB2": ("outputs", 1),
+    "VCMFB1G": ("cascodes", 1), "VCMFB1": ("cascodes", 1), "P1": ("sources", -1), "P1B": ("sources", -1),
+    "VCMFB2G": ("sources", 1), "VCMFB2": ("sources", 1), "OUTP": ("outputs", -1), "OUTN": ("outputs", 1),
+    "VOCM": ("detector", -1),
 }
 MIRROR = {"O1P": "O1N", "OUTP": "OUTN", "SP": "SN", "amp_FP": "amp_FN", "amp_BP": "amp_BN",
           "cm2_DA": "cm2_DB", "cm1_SA": "cm1_SB", "cm1_NXD": "cm1_NYD"}
@@ -357,7 +356,7 @@ for _, net, row_name, x in COLUMN_ENDS:
 
 # Capacitors over the last row: Miller caps outside, detector caps beside the lag cap in the middle
 CAP_ORDER = ["Cc1", "Cdp", "Clag", "Cdn", "Cc2"]
-cap_width = {name: DEVICES[device_key(name)]["w"] + 1.2 for name in CAP_ORDER}
+cap_width = {name: DEVICES[device(name)]["w"] + 1.2 for name in CAP_ORDER}
 cap_x = {}
 x = -(sum(cap_width.values()) + len(CAP_ORDER) - 1) / 2
 for name in CAP_ORDER:
@@ -409,9 +408,19 @@ for net, (x, low, high) in trunks.items():
 # Tracks. A net reached from below at the x of another net reached from above must lie under it, or their
 # stubs would cross; each net then takes the lowest track that it can share. The stage-1 outputs take the
 # lowest tracks and the clocks the highest, so that the switches' stubs of the two run side by side for as
-# short a way as can be.
+# short a way as can be. The tracks beside the outputs stay empty where they run, so that no port line
+# couples to one output more than to the other.
 LOW = ["O1P", "O1N"]
 HIGH = {"P1", "P1B"}
+QUIET = {"OUTP", "OUTN"}
+
+
+def fits(used, number, low, high, quiet):
+    for near in (number - 1, number, number + 1):
+        for a, b, other in (used[near] if 0 <= near < len(used) else []):
+            if (near == number or quiet or other) and low < b + LINE_GAP and a < high + LINE_GAP:
+                return False
+    return True
 
 
 def reach(xs):
@@ -439,10 +448,10 @@ for channel in range(len(ROWS)):
         waiting.remove(net)
         low, high = reach(points[(channel, net)])
         number = max([lines[(channel, n)] + 1 for n in below.get(net, ())], default=0)
-        while number < len(used) and any(low < b + LINE_GAP and a < high + LINE_GAP for a, b in used[number]):
+        while not fits(used, number, low, high, net in QUIET):
             number += 1
         used.extend([] for _ in range(number + 1 - len(used)))
-        used[number].append((low, high))
+        used[number].append((low, high, net in QUIET))
         lines[(channel, net)] = number
     counts.append(len(used))
 
@@ -503,7 +512,7 @@ for (channel, net), xs in points.items():
 base = snap(height + 1.0)
 caps = {}
 for name in CAP_ORDER:
-    key, _ = device(name)
+    key, _ = take(name)
     spec = DEVICES[key]
     trans = at(cap_x[name] + 0.6, base + 0.6)
     cell = pcell("cmim", dict(w=um(spec["w"]), l=um(spec["l"])), trans)
@@ -551,7 +560,7 @@ for net, (x, low, high) in trunks.items():
 
 # Resistor columns: each hangs from its upper end, and an end that meets a track drops to it on Metal4
 def column(name, x, top_y, top_net):
-    key, _ = device(name)
+    key, _ = take(name)
     spec = DEVICES[key]
     cell = layout.create_cell(spec["model"], "SG13_dev", dict(w=um(spec["w"]), l=um(spec["l"]), b="0", ps="0.18u"))
     heads = sorted((s.dbox for s in cell.shapes(layer("M1")).each()), key=lambda box: box.center().y)
