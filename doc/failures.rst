@@ -96,14 +96,17 @@ Clock stubs crossing at the reset switches
 Via2 width at stubs that meet
    V2.a in three places: a stub from below and a stub from above of one net landed 0.1 to 0.3 um apart on their track, and their two vias overlapped into one odd shape. Such stubs now share one via.
 
+Folding-node probe on the extracted ota
+   The settling bench stopped with 'no such vector fp_boot' on the extracted ota. Its netlist is flat, so the folding nodes are xamp_fp and xamp_fn inside the ota, not nodes of a subcircuit xamp. The bench now probes those names.
+
 Long stubs of the small devices
-   In a row whose tallest device has 10 or 12 um fingers, the switches, M15 and M11 reached the channel over stubs of up to 10 um. Every device now meets the gate side of its row, and its source columns reach down to the bus instead. O1P and O1N came down to 50 and 48 fF. Empty tracks beside O1P, O1N, SP, SN, FP and FN changed the differential margin by less than 0.1 degree and were left out. The differential margin on the extracted ota is 55.96 degrees at ff_cold (`signoff sim signoff/umaveld.toml loopgain --corner ff_cold`).
+   In a row whose tallest device has 10 or 12 um fingers, the switches, M15 and M11 reached the channel over stubs of up to 10 um. Every device now meets the gate side of its row, and its source columns reach down to the bus instead. O1P and O1N came down to 50 and 48 fF. Empty tracks beside O1P, O1N, SP, SN, FP and FN changed the differential margin by less than 0.1 degree and were left out. The differential margin on the extracted ota was then 55.96 degrees at ff_cold (`signoff sim signoff/umaveld.toml loopgain --corner ff_cold`).
 
 Outputs loaded unequally by the port lines
    The extraction gave 37.9 fF of wiring on OUTP and 29.3 fF on OUTN. The VOCM port line ran beside the OUTP track for 64 um (11 fF), and the VCMFB2G port line ran two tracks above OUTN to the right edge (4.6 fF to OUTN against 1.8 fF to OUTP). A step on the outputs then moves VOCM and VCMFB2G and with them the output common mode. VOCM now leaves the ota in the detector channel, VCMFB2 and VCMFB2G in the channel above the PMOS rows (with P1 and P1B on the other edge), and the tracks beside OUTP and OUTN stay empty. Both outputs now have 27.4 fF, with equal coupling to every other net within 0.1 fF.
 
-Folding-node probe on the extracted ota
-   The settling bench stopped with 'no such vector fp_boot' on the extracted ota. Its netlist is flat, so the folding nodes are xamp_fp and xamp_fn inside the ota, not nodes of a subcircuit xamp. The bench now probes those names.
+Clock trunks beside the detector trunks
+   With the bootstrapped front end the settling bench gave 23.9 mV of output common mode at tt on the extracted ota, against 16.3 mV on the schematic. The P1B trunk ran 0.7 um beside the CMD trunk and the P1 trunk beside the VOCM trunk over three rows (4.6 and 4.0 fF), so every clock edge kicked the stage-2 loop's detector. A clock trunk now keeps 3 um from every other trunk, which leaves 0.7 fF on each, and the bench gives 17.0 mV (`signoff sim signoff/umaveld.toml settling --corner tt`).
 
 Phase-edge kicks at the 0.2 ns clock gap
 ----------------------------------------

@@ -370,13 +370,16 @@ FIXED = {"OUTP": cap_x["Cc1"] + cap_width["Cc1"] / 2, "OUTN": cap_x["Cc2"] + cap
 
 
 # Trunks on Metal4 join a net's tracks in several channels, mirrored for mirrored nets
+CLOCKS = {"P1", "P1B"}
 
 def channels_of(net):
     return {channel for channel, name in points if name == net} | ({TOP} if net in FIXED else set())
 
 
-def free(x, low, high):
-    return abs(x) < core and all(abs(x - tx) >= PITCH for tx, tl, th in trunks.values() if tl <= high and low <= th)
+def free(x, low, high, net):
+    """Whether a trunk fits at x; a clock trunk keeps 3 um from every trunk of another net but a clock."""
+    return abs(x) < core and all(abs(x - tx) >= (3.0 if (net in CLOCKS) != (other in CLOCKS) else PITCH)
+                                 for other, (tx, tl, th) in trunks.items() if tl <= high and low <= th)
 
 
 trunks = {net: (snap(x), min(channels_of(net)), max(channels_of(net))) for net, x in FIXED.items()}
@@ -392,7 +395,7 @@ for net, (x, low, high) in sorted(wanted.items(), key=lambda item: item[1][1] - 
     partner = MIRROR.get(net)
     for step in range(400):
         candidate = snap(x + (step + 1) // 2 * PITCH / 2 * (1 if step % 2 else -1))
-        if free(candidate, low, high) and (partner is None or (free(-candidate, low, high) and candidate * x > 0)):
+        if free(candidate, low, high, net) and (partner is None or (free(-candidate, low, high, partner) and candidate * x > 0)):
             break
     else:
         raise AssertionError("no room for the trunk of %s" % net)
@@ -411,7 +414,6 @@ for net, (x, low, high) in trunks.items():
 # short a way as can be. The tracks beside the outputs stay empty where they run, so that no port line
 # couples to one output more than to the other.
 LOW = ["O1P", "O1N"]
-HIGH = {"P1", "P1B"}
 QUIET = {"OUTP", "OUTN"}
 
 
@@ -439,7 +441,7 @@ for channel in range(len(ROWS)):
                 below.setdefault(b, set()).add(a)
     order = {net: i for i, net in enumerate(LOW + list(PORTS))}
     waiting = sorted((net for c, net in points if c == channel),
-                     key=lambda n: (n in HIGH, order.get(n, 99), min(points[(channel, n)])))
+                     key=lambda n: (n in CLOCKS, order.get(n, 99), min(points[(channel, n)])))
     used = []
     while waiting:
         placed = {net for c, net in lines if c == channel}
