@@ -372,6 +372,7 @@ FIXED = {"OUTP": cap_x["Cc1"] + cap_width["Cc1"] / 2, "OUTN": cap_x["Cc2"] + cap
 # Trunks on Metal4 join a net's tracks in several channels, mirrored for mirrored nets
 CLOCKS = {"P1", "P1B"}
 
+
 def channels_of(net):
     return {channel for channel, name in points if name == net} | ({TOP} if net in FIXED else set())
 
