@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work began, by reading and hand calculation against the specification. Each finding below was folded into the plan. This table keeps the failing case, how serious it was, what was done about it, and the row or run that now covers it. A second reading of the plan added the cases S1 to S3 at the end.
+The plan was reviewed before design work began, by reading and hand calculation against the specification. Each finding below was folded into the plan. This table keeps the failing case, how serious it was, what was done about it, and the row or run that now covers it. A second reading of the plan added the cases S1 to S3. The first cut, whose stage 1 had become a folded cascode, was reviewed again (F1 to F3, n1 to n6, with H1 and H2 from our own runs of the first cut under a clock and an ADC load that the benches did not use then), and the changes made for those cases had a review of their own (C1 to C6).
 
 Findings of the first review
 ----------------------------
@@ -119,9 +119,122 @@ Cases of the second reading
      - The start-up hold of the phasegen RTL is a four-stage shift register that shifts in ones and is cleared by EN low, so any state flushes in four clocks, and its reset test also runs with EN high from time zero. The present phasegen has no hold and no state beyond its interlock, and the startup row already runs EN high through the supply ramp.
      - the phasegen RTL item of the pending list, startup row
 
-Changes since the review
-------------------------
+Cases of the review of the first cut
+------------------------------------
 
-Stage 1 became a folded cascode, because the NMOS pair into cascoded PMOS loads could not reach the gain budget in this kit (see Design failures). The folding sources keep their gates on VCMFB1, so the split-pair loop and its replica work as planned, but the first stage now draws current twice and the PMOS folding sources set most of the noise. The change has been simulated in every state of the loop-gain bench and at every corner, and has not had a review of its own yet. It is listed on the pending list until it has.
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 30 20
 
-In phase 2 the stage-1 common-mode loop has a second, positive path from the outputs through Cf, the summing nodes and the tail back to the stage-1 outputs. Its loop gain is negative at DC, so the open loop has one unstable pole and a stable closed loop needs one counter-clockwise encirclement of -1. The loop-gain bench reads this loop's margin at its crossover, which assumes that encirclement. What shows the stage stable in that phase is the transient benches (function, startup, settling), which settle cleanly at all five corners.
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - F1
+     - Each folding source carried half the tail plus one sink (155 uA against a 180 uA tail at tt), so on a full-scale step one folding cascode carried under 1 uA for 3.7 ns at ss_cold and the output common mode took a +19 mV bump 6.6 ns into amplification.
+     - serious
+     - The tail is 34 fingers (170 uA), the sinks 23 (115 uA) and M3/M4 200 uA, 1.18 times the whole tail. Every current source keeps 50 mV above VDSAT at ss_cold and at ss, 1.26 V (Headroom).
+     - settling bench, which prints the least folding-node voltage of both steps (fold_min_v); the headroom bench at ss_cold and at ss, 1.26 V
+   * - F2
+     - The output common mode under mismatch had no budget, and no bench combined mismatch with a full-scale step. About 6 mV sigma reached the output through a stage-2 loop of 20 dB.
+     - serious
+     - The cmstep bench runs one full-scale step for every sample; the cm_mismatch row holds its worst output common mode to 25 mV in 30 fixed-seed samples at tt and at ss_hot. The replica PMOS is 4 of M11's 20 fingers, the stage-2 loop has an undegenerated pair with cross-coupled loads (about 32 dB), and the stage-1 loop cancels its tails with a mirror. The static output common mode is 2.0 mV sigma at tt and 2.3 mV at ss_hot (100 samples of the headroom bench), against a budget of 2 mV.
+     - cm_mismatch and offset_cm rows
+   * - F3
+     - The phase-edge kicks were set by switch charge, and no width ratio cancels them at every corner.
+     - serious
+     - Half-size dummies on the complementary phase beside the output reset, the O1 reset, the summing-node switches, the Cf switches, the Cs short and the input switches; the complements in phasegen come through inverter chains matched to their phases, within 1 to 20 ps. With the bootstrapped front end the kicks from the settled value are still 15 to 21 mV against the 10 mV aimed at (Design failures, kicks).
+     - output_cm row at every corner with both ADC front ends (the bench also prints kick_boot_mv and kick_gate_mv)
+   * - H1
+     - With a 0.2 ns clock gap the end of phase 1 fell inside amplification and the output common mode reached 82 mV at tt.
+     - serious
+     - The stated smallest gap is 0.2 ns in both directions, every transient bench runs at it, and the P1 kick is cut at its cause (F3).
+     - settling, function, startup, offset and cmstep benches, all at the 0.2 ns gap
+   * - H2
+     - With a plain transmission gate as the ADC's switch the output common mode reached 25 to 36 mV.
+     - serious
+     - The settling bench drives two copies of the stage, one with the bootstrapped NMOS and one with a kit transmission gate of 94 ohm at 0.6 V at ss_cold, and prints the worse; the loop-gain bench also loads both. With the transmission gate the output common mode misses 25 mV at every corner (Design failures, transmission-gate front end), and the row is pending.
+     - output_cm and settling rows (worse of both front ends); pm_diff, pm_cm1 and pm_cm2 rows (both front ends)
+   * - n1
+     - The note that read the phase-2 stage-1 common-mode loop as having one unstable open-loop pole was wrong: the loop is an ordinary negative loop at ss_cold (+56.5 dB at 1 Hz, 73 degrees).
+     - minor
+     - The note is corrected below.
+     - pm_cm1 row in both phases
+   * - n2
+     - The replica's source MN1 was out of saturation at ss_cold, so M11 carried 314 uA instead of 350; M3, MD and the cmfb1 tails had 11 to 26 mV to saturation.
+     - minor
+     - Every current source keeps 50 mV or more above VDSAT: at least 52 mV at ss_cold and 54 mV at ss, 1.26 V.
+     - headroom bench (make headroom), table in Headroom
+   * - n3
+     - The input common-mode range of 0.55 to 0.65 V was stated but never run.
+     - minor
+     - The transient benches take the input common mode as a parameter, and both ends run at ss_cold and ff_hot with the crossings.
+     - crossings run (Crossings)
+   * - n4
+     - VREF1 is measured down from VDD but was decoupled to VSS.
+     - minor
+     - VREF1 is decoupled to VDD in the umaveld cell.
+     - the umaveld cell
+   * - n5
+     - Extraction adds wiring on each stage-1 output and on VCMFB1, which costs pm_diff and pm_cm1.
+     - minor
+     - At least 58 degrees of pm_diff and 50 of pm_cm1 on the schematic at every corner; the rows are judged on the extracted ota.
+     - pm_diff, pm_cm1 rows on the extracted ota
+   * - n6
+     - MIM area is about 6400 um^2, 62% of it the decoupling.
+     - minor
+     - Kept; the drawn ota holds only its own capacitors.
+     - the ota layout
+
+Review of the changes
+---------------------
+
+The changes made for the cases above (the cmfb1 cancelling mirror and fixed replica current, the cmfb2 pair with cross-coupled loads and lag capacitor, the resized folded stage, the dummies, the phasegen complements, the replica at 4 of 20 fingers, and the benches at the 0.2 ns gap with both front ends) were reviewed by a reviewer who had no part in them. The reviewer read the specification, the plan, the first-cut review, the cells and the benches, worked the cases by hand and confirmed them with single-bench runs. It found these faults.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 30 20
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - C1
+     - The loop-gain bench loaded the stage with the bootstrapped front end only. With the transmission-gate front end pm_diff was 50 degrees at ff_cold on the schematic.
+     - serious
+     - The loop-gain bench loads two copies of the stage, one with each front end, and every margin it prints is judged. Cc is 0.79 pF and Rz 120 squares.
+     - pm_diff, pm_cm1, pm_cm2 rows
+   * - C2
+     - pm_diff kept less than the 58 degrees that the plan holds on the schematic for the wiring, and at ff, 1.14 V, 0 C it was 55.5 degrees.
+     - serious
+     - Cc and Rz retuned (above); the crossing ff, 1.14 V, 0 C was added to the crossings run.
+     - pm_diff row; crossings run
+   * - C3
+     - CK2 to P2 is 1.04 ns at ss_hot, against the 0.7 ns of the settling budget.
+     - serious
+     - The settling row counts from the CK2 pin, so the delay is inside the measured time; the budget is redone with 1.04 ns.
+     - settling row
+   * - C4
+     - The pending list held a row that the runs met, so signoff could not end open.
+     - minor
+     - The pending list was rewritten from the runs.
+     - signoff run
+   * - C5
+     - Several device comments gave finger counts and currents that the devices did not have.
+     - minor
+     - The comments were corrected.
+     - the cells
+   * - C6
+     - A stage whose outputs never step would pass the cmstep bench, whose only figure is the output common mode.
+     - minor
+     - The cmstep bench stops with an error when the differential step is more than 25 mV from 0.5 V.
+     - cm_mismatch row
+
+Checked and found to close: headroom of every device in the new loops at ss_cold, at ss, 1.26 V and at ff_hot; no false equilibrium or latch in the cross-coupled loads, including start-up from a dead supply and with EN low; both common-mode loops stable in both phases with the lag capacitor; the phasegen interlock at the 0.2 ns gap and with CK2 overlapping CK1; the dummies' load on the loop nodes.
+
+The stage-1 common-mode loop in phase 2
+---------------------------------------
+
+In phase 2 the stage-1 common-mode loop also reaches the stage-1 outputs through the outputs, Cf, the summing nodes and the tail. It is an ordinary negative loop, with its DC loop gain positive in the bench's sign (+56.5 dB at 1 Hz at ss_cold), and the loop-gain bench reads its margin at its crossover as it does for every other loop.

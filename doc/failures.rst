@@ -134,6 +134,24 @@ Transmission-gate front end, where its kick comes from
 Differential phase margin after the dummies
    The dummies cost differential phase margin. `signoff sim signoff/umaveld.toml loopgain` gave 56.6 degrees at ff_cold, against 59.2 before the change and the 58 degrees that the architecture keeps on the schematic for the drawn ota's wiring. The output-reset dummies are on in phase 2 and load each output with about 80 fF of gate, and the Cf-switch dummies add junction capacitance on the outputs and bottom plates. Each group costs about 1 degree at ff_cold (runs with the group taken out gave 57.6 and 57.6 degrees), and the O1-reset dummies cost 0.2 degrees. The row (55 degrees) still holds. The margin must come back in the compensation.
 
+Differential margin with the transmission-gate front end
+   The design review of the changes found that the loop-gain bench loaded the stage with the bootstrapped front end only, and that with the transmission gate, whose 192 and 276 um halves add their junctions to each output, pm_diff was 50 degrees at ff_cold on the schematic. The loop-gain bench now loads one copy of the stage with each front end and judges every margin. Cc went from 0.70 to 0.79 pF and Rz from 78 to 120 squares, which gave 58.9 degrees at ff_cold and 57.4 at ff, 1.14 V, 0 C on the schematic (`signoff sim signoff/umaveld.toml loopgain --schematic` at each corner).
+
+Differential margin with best-case passives at ss
+   The crossings run found 54.0 degrees of pm_diff on the drawn ota with ss transistors, best-case resistors and capacitors, 1.14 V and 0 C (the transmission-gate copy at zero output; 59.7 with the bootstrapped front end). The smaller Cc raises the crossover and the smaller Rz lowers the zero's lead, while the same transistors with worst-case passives gave 62.1 degrees. More Rz alone overdamps ss_hot, where rsil is highest: at 180 squares the crossing gave 59.4 degrees but the bootstrapped step at ss_hot took 17.4 ns against 11.0, with a tail of about 2 ns time constant. We ran the loop-gain deck of that crossing and the settling decks at ss_hot, ss_cold and ff_cold of the drawn ota in scratch copies, with Cc and Rz changed in their netlists. Worse settling of the two front ends at ss_hot, ss_cold and ff_cold, and the crossing's margin, for each pair of Cc and Rz:
+
+   ============  ======  ======  =======  ========
+   Cc, Rz        ss_hot  ss_cold  ff_cold  crossing
+   ============  ======  ======  =======  ========
+   0.79 pF, 120  14.0    15.4    12.3     54.0
+   0.88 pF, 120  14.7    13.0    12.7     56.8
+   0.88 pF, 125  14.7    n/r     n/r      57.3
+   0.88 pF, 130  15.2    13.0    12.4     57.8
+   0.95 pF, 120  16.4    13.9    12.5     59.5
+   ============  ======  ======  =======  ========
+
+   (ns, ns, ns, degrees; n/r: not run.) Cc is now 24 by 24 um (0.88 pF) and Rz 125 squares (0.96 by 120 um, so that it keeps its drawn column).
+
 Folded stage, headroom and common mode under mismatch
 -----------------------------------------------------
 

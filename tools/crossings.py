@@ -17,6 +17,7 @@ OUT = ROOT / "build" / "crossings"
 # name, base corner, settings for --at, passive corner swapped in (None keeps the corner's), what it is
 CROSSINGS = [
     ("ff_1v14_hot", "ff_hot", {"vdd": "1.14"}, None, "ff, 1.14 V, 100 C, best-case passives"),
+    ("ff_1v14_cold", "ff_cold", {"vdd": "1.14"}, None, "ff, 1.14 V, 0 C, best-case passives"),
     ("ss_1v26_27c", "ss_cold", {"vdd": "1.26", "temp": "27"}, None, "ss, 1.26 V, 27 C, worst-case passives"),
     ("ss_bcs_cold", "ss_cold", {}, "bcs", "ss, 1.14 V, 0 C, best-case passives"),
     ("ss_bcs_hot", "ss_hot", {}, "bcs", "ss, 1.14 V, 100 C, best-case passives"),
@@ -55,7 +56,10 @@ def signoff_sim(bench, corner, settings, out):
         command += ["--at", f"{name}={value}"]
     result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
     (out.parent / f"{bench}.log").write_text(result.stdout + result.stderr)
-    if result.returncode != 0 or "SIGNOFF ERROR" in result.stdout:
+    # signoff sim exits non-zero when a row misses, which a crossing reports rather than stops on;
+    # a run that printed no row, or printed an error, did not run
+    judged = re.findall(r"(?m)^row \w+, (?:met|missed)\b", result.stdout)
+    if "SIGNOFF ERROR" in result.stdout or re.search(r"(?im)^\s*error\b", result.stdout + result.stderr) or not judged:
         raise CrossingError(f"signoff sim {bench} at {corner} failed: {result.stdout.strip().splitlines()[-1:]}")
     runs = list((out / "spec" / bench).glob("*/run.sp"))
     if len(runs) != 1:
