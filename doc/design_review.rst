@@ -204,7 +204,7 @@ The changes made for the cases above (the cmfb1 cancelling mirror and fixed repl
    * - C1
      - The loop-gain bench loaded the stage with the bootstrapped front end only. With the transmission-gate front end pm_diff was 50 degrees at ff_cold on the schematic.
      - serious
-     - The loop-gain bench loads two copies of the stage, one with each front end, and every margin it prints is judged. Cc is 0.79 pF and Rz 120 squares.
+     - The loop-gain bench loads two copies of the stage, one with each front end, and every margin it prints is judged. Cc went to 0.79 pF and Rz to 120 squares, and after the crossings run to 0.88 pF and 125 squares (Design failures).
      - pm_diff, pm_cm1, pm_cm2 rows
    * - C2
      - pm_diff kept less than the 58 degrees that the plan holds on the schematic for the wiring, and at ff, 1.14 V, 0 C it was 55.5 degrees.
@@ -214,7 +214,7 @@ The changes made for the cases above (the cmfb1 cancelling mirror and fixed repl
    * - C3
      - CK2 to P2 is 1.04 ns at ss_hot, against the 0.7 ns of the settling budget.
      - serious
-     - The settling row counts from the CK2 pin, so the delay is inside the measured time; the budget is redone with 1.04 ns.
+     - Kept: the settling row counts from the 50% point of the CK2 edge at the pin, so the 1.04 ns is inside every measured settling time, and the row is met with it.
      - settling row
    * - C4
      - The pending list held a row that the runs met, so signoff could not end open.
