@@ -23,10 +23,10 @@ Vck2 ck2_src 0 PULSE(0 {vdd} 25.1n 100p 100p 24.7n 50n)
 Rck2 ck2_src ck2 50
 
 * Input, 0.6 V common mode
-* Minus full scale for three periods, then plus full scale, changed inside phase 2 while the
-* input switches are open. The ADC capacitor holds minus full scale into the fourth phase 2.
-Vinp inp_src 0 PWL(0 0.475 135n 0.475 136n 0.725)
-Vinn inn_src 0 PWL(0 0.725 135n 0.725 136n 0.475)
+* Minus full scale for two periods, then plus full scale, changed inside phase 2 while the
+* input switches are open. The ADC capacitor holds minus full scale into the third phase 2.
+Vinp inp_src 0 PWL(0 0.475 85n 0.475 86n 0.725)
+Vinn inn_src 0 PWL(0 0.725 85n 0.725 86n 0.475)
 Rinp inp_src inp 200
 Rinn inn_src inn 200
 
@@ -42,33 +42,33 @@ Xadc outp outn ck2 adcp adcn adc_sampler
 
 .control
 save v(ck2) v(outp) v(outn) v(vocm)
-tran 20p 201n 0 20p
+tran 20p 151n 0 20p
 
-* Amplification windows of the third and fourth periods, from the rising CK2 edge at the
+* Amplification windows of the second and third periods, from the rising CK2 edge at the
 * cell's pin to 0.5 ns before its falling edge, as the settling measure takes them
 let half = vsup/2
+let rise2 = -1
+let fall2 = -1
 let rise3 = -1
 let fall3 = -1
-let rise4 = -1
-let fall4 = -1
+meas tran rise2 when v(ck2)=half rise=2
+meas tran fall2 when v(ck2)=half fall=2
 meas tran rise3 when v(ck2)=half rise=3
 meas tran fall3 when v(ck2)=half fall=3
-meas tran rise4 when v(ck2)=half rise=4
-meas tran fall4 when v(ck2)=half fall=4
-if (rise3 > 100n & fall3 > rise3 & rise4 > fall3 & fall4 > rise4)
+if (rise2 > 50n & fall2 > rise2 & rise3 > fall2 & fall3 > rise3)
+  let end2 = fall2 - 0.5n
   let end3 = fall3 - 0.5n
-  let end4 = fall4 - 0.5n
   let cmsigned = (v(outp) + v(outn))/2 - v(vocm)
   let cm = abs(cmsigned)
   let hold = -1
   let step = -1
   let final = 1
   let stepped = 0
-  meas tran hold max cm from=rise3 to=end3
-  meas tran step max cm from=rise4 to=end4
-  meas tran final find cmsigned at=end4
+  meas tran hold max cm from=rise2 to=end2
+  meas tran step max cm from=rise3 to=end3
+  meas tran final find cmsigned at=end3
   let vd = v(outp) - v(outn)
-  meas tran stepped find vd at=end4
+  meas tran stepped find vd at=end3
   echo "step_v = $&stepped"
 
   * A stage that never steps would hold its common mode well, so the step itself must land
