@@ -2,7 +2,7 @@
 
 Umaveld is a fully differential switched-capacitor stage with a gain of two, on IHP SG13G2 at 1.2 V. It samples a differential input in phase 1 and amplifies it in phase 2, and drives the 1 pF sampling capacitor of a 10-bit column ADC that digitizes analog in-memory-compute tiles. A full-scale output step of 1.0 V differential must settle to 0.1% within 20 ns at 20 MS/s, over 1.14 to 1.26 V and 0 to 100 C.
 
-The opamp has two stages with Miller compensation, and each stage has its own common-mode loop. The stage-1 loop merges detector and transconductor as split NMOS pairs at the gates of the stage-1 outputs, so no resistor loads those high-impedance nodes. Its reference VREF1 comes from a replica of the second-stage PMOS at a tenth of its width and current, so the second-stage current tracks process. The stage-2 loop has an rhigh and cap_cmim detector feeding a low-gain degenerated OTA.
+The opamp has two stages with Miller compensation, and each stage has its own common-mode loop. Stage 1 is an NMOS pair into a folded cascode, whose PMOS folding sources take their gates from the stage-1 loop. That loop merges detector and transconductor as split NMOS pairs at the gates of the stage-1 outputs, so no resistor loads those high-impedance nodes. Its reference VREF1 comes from a replica of the second-stage PMOS at a fifth of its width and current, so the second-stage current tracks process. The stage-2 loop has an rhigh and cap_cmim detector feeding a wide NMOS pair with cross-coupled loads, and a replica diode of the second-stage NMOS sources.
 
 ```
              CK1 CK2 EN
@@ -16,63 +16,70 @@ The opamp has two stages with Miller compensation, and each stage has its own co
  IBIAS ---[ bias: mirror, replica of M11 ]--------------+-- VBN to every tail
 ```
 
+opamp, cmfb1 and cmfb2 together are the ota, which is drawn (`tools/ota_layout.py`) and extracted; every bench simulates the extracted ota, with bias, scnet and phasegen from their schematics.
+
 ## Results
 
-The figures below come from `signoff run signoff/umaveld.toml` as `bash .ci/run` ran it on a clean clone of commit 3e3b62c (its spec/table.md and spec/values.csv). Every figure is from the schematic with estimated wire loads, because nothing is drawn yet. Typical is the tt corner, and where a bench prints a row several times (the loop states) the table gives the worst of them. The verdict of that run is SIGNOFF OPEN.
-
-| Row | Limit | Typical (tt) | Worst | Worst at | Status |
-|---|---|---|---|---|---|
-| settling | at most 20 ns | 11.7 | 12.1 | ss_hot | met |
-| dc_gain | at least 60 dB | 74.1 | 70.2 | ff_hot | met |
-| pm_diff | at least 55 deg | 62.6 | 59.2 | ff_cold | met |
-| pm_cm1 | at least 45 deg | 59.4 | 51.4 | ff_cold | met |
-| pm_cm2 | at least 45 deg | 76.1 | 67.3 | ff_cold | met |
-| output_cm | at most 25 mV | 20.5 | 28 | ss_hot | missed |
-| offset | sigma at most 3 mV | 1.46 | 1.46 | tt, sigma of 30 samples | met |
-| power | at most 2.0 mW | 1.66 | 1.66 | tt | met |
-| function_tt | at most 1.0 % | 0.232 | 0.232 | tt | met |
-| function | at most 1.0 % | 0.232 | 0.269 | ff_hot | met |
-| startup | at most 1.0 % | 0.231 | 0.269 | ff_hot | met |
-| noise | at most 12 nV/rtHz | 12.9 | 16 | ss_hot | missed (stretch) |
-| offset_cm | at most 25 mV in every sample | 29.7 (worst sample) | 29.7 | tt sample 21 | missed |
-
-The rows model_settling, logic_bench, logic_reset and the three flow rows are not measured yet, because the real-number model, the phasegen RTL and its flow are not built. Output common mode misses at ss_hot (28.0 mV) and ff_hot (25.04 mV), and in one mismatch sample of 30 at tt (29.7 mV). The noise stretch row misses at four corners, mostly from the flicker noise of the PMOS folding sources. `signoff/pending` lists each open item with its reason.
-
-Outside CI, `signoff sim` ran the offset bench's 30 mismatch samples at the other four corners too. The offset sigma was 1.38 to 1.63 mV, and the worst output common mode of a sample reached 44 mV at ss_hot.
+RESULTS
 
 ## Getting started
 
-The project needs the machine's EDA set on PATH (ngspice 45 and `signoff`, the project's sign-off command), the IHP SG13G2 kit under `$PDK_ROOT`, Python 3.11 and GNU make. `signoff` judges every row of the specification at every corner and prints a verdict as its last line. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list, `signoff/pending`.
+The project needs the machine's EDA set on PATH (ngspice 45, KLayout and `signoff`, the project's sign-off command), the IHP SG13G2 kit under `$PDK_ROOT`, Python 3.11 and GNU make. `signoff` judges every row of the specification at every corner and prints a verdict as its last line. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list, `signoff/pending`, which `make test` prints at its end.
 
-Two commands set up and run everything on a fresh machine. The first installs the Python packages and runs the tests (`make test`, pytest and `signoff run` on every configuration in `signoff/`), as CI does:
+Two commands set up and run everything on a fresh machine. The first installs the Python packages and runs the tests (`make test`: pytest, our own layout-rule measurement of the drawn ota, and `signoff run` on every configuration in `signoff/`), as CI does:
 
 ```
 bash .ci/run
 make settle
 ```
 
-The second runs the stage's main job at the typical corner: the settling testbench with both full-scale steps, its figures, and a plot in `doc/settling_tt.png` (`make settle CORNER=ss_hot` for another corner).
+The second runs the stage's main job at the typical corner: the settling testbench with both full-scale steps and both ADC front ends, its figures, and a plot in `doc/settling_tt.png` (`make settle CORNER=ss_hot` for another corner).
 
 ![Full-scale steps at tt](doc/settling_tt.png)
 
-Other targets are `make bench BENCH=loopgain CORNER=ss_cold` for one bench at one corner and `make sweep` for the switch sweep at ss_cold, whose table is in `doc/switch_sweep.rst`.
+Other targets:
+
+| Target | What it does |
+|---|---|
+| `make bench BENCH=loopgain CORNER=ss_cold` | one bench at one corner |
+| `make layout` | the drawn ota, `build/gds/ota.gds`, from `tools/ota_layout.py` |
+| `make layout-check` | signoff's DRC, LVS and extraction of the drawn ota, and its open-loop gain at one corner |
+| `make rules` | our measurement of LU.b and the wide-metal spacing rules on the drawn ota |
+| `make layout-png` | the picture of the drawn ota, `doc/ota_layout.png` |
+| `make headroom` | VDS - VDSAT of every current source at ss_cold and at ss, 1.26 V (`doc/headroom.rst`) |
+| `make crossings` | the shortest benches at the crossings that the locked corners leave out (`doc/crossings.rst`) |
+| `make sweep` | the switch sweep at ss_cold (`doc/switch_sweep.rst`) |
 
 ## Blocks
 
 | Cell | Ports | Contents |
 |---|---|---|
 | umaveld | INP INN OUTP OUTN VOCM VICM IBIAS CK1 CK2 EN VDD VSS | ota, bias, scnet, phasegen, and 2 pF decoupling of VICM and VOCM to VSS and of VREF1 to VDD |
-| ota | SP SN OUTP OUTN VOCM VREF1 VBN P1 P1B VCMFB1 VCMFB1G VCMFB2 VCMFB2G VDD VSS | opamp, cmfb1 and cmfb2. Each common-mode loop closes outside the cell (VCMFB1 to VCMFB1G, VCMFB2 to VCMFB2G), so that the loop-gain bench can break it in the drawn ota too. |
-| opamp | SP SN OUTP OUTN O1P O1N VCMFB1 VCMFB2 VBN P1 P1B VDD VSS | NMOS input pair (four units a side) into a folded cascode, PMOS common-source M11/M13 at L = 0.2 um, NMOS sources M12/M14 on VCMFB2, Cc 0.73 pF with a 60-square rsil Rz, O1 reset on P1 |
-| cmfb1 | O1P O1N VREF1 VCMFB1 VBN VDD VSS | split NMOS pairs, cascoded PMOS replica diode that sets VCMFB1 |
-| cmfb2 | OUTP OUTN VOCM VCMFB2 VBN VDD VSS | rhigh and cap_cmim detector, degenerated NMOS OTA with diode loads, NMOS replica diode that sets VCMFB2 |
-| bias | IBIAS VBN VREF1 VDD VSS | 20 uA NMOS diode and the M11 replica at a tenth of its width and current |
-| scnet | INP INN SP SN OUTP OUTN VICM P1 P1B P1D P1DB P2 P2B VDD VSS | Cs = Cf = 0.5 pF a side, flip-around with bottom-plate sampling, transmission gates at L = 0.3 um |
-| phasegen | CK1 CK2 EN P1 P1B P1D P1DB P2 P2B VDD VSS | sg13g2 standard cells, P1D from a delay cell, two-way P1/P2 interlock |
+| ota | SP SN OUTP OUTN VOCM VREF1 VBN P1 P1B VCMFB1 VCMFB1G VCMFB2 VCMFB2G VDD VSS | opamp, cmfb1 and cmfb2. Each common-mode loop closes outside the cell (VCMFB1 to VCMFB1G, VCMFB2 to VCMFB2G), so that the loop-gain bench can break it in the drawn ota too. Drawn: 132 by 133 um. |
+| opamp | SP SN OUTP OUTN O1P O1N VCMFB1 VCMFB2 VBN P1 P1B VDD VSS | NMOS input pair (four units a side, ABBA in the layout) into a folded cascode: 170 uA tail, PMOS folding sources of 200 uA on VCMFB1, 115 uA sinks. PMOS common-source M11/M13 at L = 0.2 um, NMOS sources M12/M14 on VCMFB2, about 325 uA a side. Cc 0.88 pF with a 125-square rsil Rz. O1 reset on P1 with half-size dummies. |
+| cmfb1 | O1P O1N VREF1 VCMFB1 VBN VDD VSS | split NMOS pairs at O1P and O1N against VREF1, their O1-side currents mirrored into VCMFB1 so that the tails cancel at balance, and a PMOS replica diode of the folding sources with a fixed cascoded current |
+| cmfb2 | OUTP OUTN VOCM VCMFB2 VBN VDD VSS | rhigh and cap_cmim detector with a 0.22 pF lag capacitor to VOCM, an undegenerated 96/1 um NMOS pair with diode and cross-coupled half-size PMOS loads, and an NMOS replica diode at one of M12's eight fingers |
+| bias | IBIAS VBN VREF1 VDD VSS | 20 uA NMOS diode and the replica of M11 at a fifth of its width and current |
+| scnet | INP INN SP SN OUTP OUTN VICM P1 P1B P1D P1DB P2 P2B VDD VSS | Cs = Cf = 0.5 pF a side, flip-around with bottom-plate sampling, transmission gates at L = 0.3 um, each half with a half-size dummy on the complementary phase |
+| phasegen | CK1 CK2 EN P1 P1B P1D P1DB P2 P2B VDD VSS | sg13g2 standard cells, P1D from a delay cell, two-way P1/P2 interlock, complements through inverter chains matched to their phases |
 
-The cells are hand-written SPICE subcircuits in `cells/`, with the reason for each size beside its device. The loop-gain and noise decks are written out by `tools/loop_decks.py`, and the other decks are hand-written. The testbenches are plain ngspice decks in `benches/`, and `tools/settling.py` measures the settling bench's two steps. The design review and its coverage are in `doc/design_review.rst`, and the failures met during design in `doc/failures.rst`.
+The cells are hand-written SPICE subcircuits in `cells/`, with the reason for each size beside its device. The loop-gain and noise decks are written out by `tools/loop_decks.py`, and the other decks are hand-written. The testbenches are plain ngspice decks in `benches/`, and `tools/settling.py` measures the settling bench's steps. The ota's layout is drawn by `tools/ota_layout.py` from the kit's PCells and takes every device and net from the cells.
 
-## Phases
+![The drawn ota](doc/ota_layout.png)
+
+The design review and the test or run that covers each case are in `doc/design_review.rst`, the failures met during design in `doc/failures.rst`, the crossings in `doc/crossings.rst`, the headroom table in `doc/headroom.rst` and the switch sweep in `doc/switch_sweep.rst`.
+
+## Clock and phases
+
+The stage takes two non-overlapping clocks. Every transient bench runs the smallest gaps that the stage accepts, 100 ps edges and 50% points at the cell's pins:
+
+| Timing | Value |
+|---|---|
+| CK1 falling to CK2 rising, smallest gap | 0.2 ns |
+| CK2 falling to CK1 rising, smallest gap | 0.2 ns |
+| CK2 rising to P2 closing | CK2P2_FIGURES |
+| Amplification begins | at the 50% point of CK2 rising at the pin; the settling time counts from there |
+| Conversion rate | 20 MS/s, phase 2 of 25 ns less the gap |
 
 | Phase | Made from | Closes |
 |---|---|---|
@@ -80,4 +87,4 @@ The cells are hand-written SPICE subcircuits in `cells/`, with the reason for ea
 | P1D | P1 through a delay cell, 0.24 to 0.45 ns later | Cs and Cf bottom plates to INP, INN |
 | P2 | CK2 and EN, once P1D is low | Cf bottom plates to the outputs, Cs bottom plates together |
 
-Amplification begins at the 50% point of the rising CK2 edge at the cell's pin. The input common mode must stay within 0.55 to 0.65 V, because charge balance puts the summing nodes back at 1.4 V minus the input common mode in phase 2.
+The input common mode must stay within 0.55 to 0.65 V, because charge balance puts the summing nodes back at 1.4 V minus the input common mode in phase 2. Both ends are run in the crossings.
