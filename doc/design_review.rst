@@ -139,7 +139,7 @@ Cases of the review of the first cut
    * - F2
      - The output common mode under mismatch had no budget, and no bench combined mismatch with a full-scale step. About 6 mV sigma reached the output through a stage-2 loop of 20 dB.
      - serious
-     - The cmstep bench runs one full-scale step for every sample; the cm_mismatch row holds its worst output common mode to 25 mV in 30 fixed-seed samples at tt and at ss_hot. The replica PMOS is 4 of M11's 20 fingers, the stage-2 loop has an undegenerated pair with cross-coupled loads (about 32 dB), and the stage-1 loop cancels its tails with a mirror. The static output common mode is 2.0 mV sigma at tt and 2.3 mV at ss_hot (100 samples of the headroom bench), against a budget of 2 mV.
+     - The cmstep bench runs one full-scale step for every sample; the cm_mismatch row holds its worst output common mode to 25 mV in 30 fixed-seed samples at tt and at ss_hot. The replica PMOS is 4 of M11's 20 fingers, the stage-2 loop has an undegenerated pair with cross-coupled loads (about 32 dB), and the stage-1 loop cancels its tails with a mirror. On the schematic the static output common mode is 2.0 mV sigma at tt and 2.3 mV at ss_hot (100 samples of the headroom bench), so the 2 mV budget holds at tt and is 0.3 mV over at ss_hot; the row holds with 4.2 mV to spare.
      - cm_mismatch and offset_cm rows
    * - F3
      - The phase-edge kicks were set by switch charge, and no width ratio cancels them at every corner.

@@ -140,15 +140,15 @@ Differential margin with the transmission-gate front end
 Differential margin with best-case passives at ss
    The crossings run found 54.0 degrees of pm_diff on the drawn ota with ss transistors, best-case resistors and capacitors, 1.14 V and 0 C (the transmission-gate copy at zero output; 59.7 with the bootstrapped front end). The smaller Cc raises the crossover and the smaller Rz lowers the zero's lead, while the same transistors with worst-case passives gave 62.1 degrees. More Rz alone overdamps ss_hot, where rsil is highest: at 180 squares the crossing gave 59.4 degrees but the bootstrapped step at ss_hot took 17.4 ns against 11.0, with a tail of about 2 ns time constant. We ran the loop-gain deck of that crossing and the settling decks at ss_hot, ss_cold and ff_cold of the drawn ota in scratch copies, with Cc and Rz changed in their netlists. Worse settling of the two front ends at ss_hot, ss_cold and ff_cold, and the crossing's margin, for each pair of Cc and Rz:
 
-   ============  ======  ======  =======  ========
+   ============  ======  =======  =======  ========
    Cc, Rz        ss_hot  ss_cold  ff_cold  crossing
-   ============  ======  ======  =======  ========
-   0.79 pF, 120  14.0    15.4    12.3     54.0
-   0.88 pF, 120  14.7    13.0    12.7     56.8
-   0.88 pF, 125  14.7    n/r     n/r      57.3
-   0.88 pF, 130  15.2    13.0    12.4     57.8
-   0.95 pF, 120  16.4    13.9    12.5     59.5
-   ============  ======  ======  =======  ========
+   ============  ======  =======  =======  ========
+   0.79 pF, 120  14.0    15.4     12.3     54.0
+   0.88 pF, 120  14.7    13.0     12.7     56.8
+   0.88 pF, 125  14.7    n/r      n/r      57.3
+   0.88 pF, 130  15.2    13.0     12.4     57.8
+   0.95 pF, 120  16.4    13.9     12.5     59.5
+   ============  ======  =======  =======  ========
 
    (ns, ns, ns, degrees; n/r: not run.) Cc is now 24 by 24 um (0.88 pF) and Rz 125 squares (0.96 by 120 um, so that it keeps its drawn column).
 

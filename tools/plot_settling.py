@@ -15,6 +15,15 @@ import settling  # noqa: E402
 SPAN_NS = (-2.0, 30.0)
 
 
+def netlist_kind(folder):
+    """The run's ota as signoff gave it: the schematic keeps the opamp subcircuit, the extracted ota is flat."""
+    cells = folder / "cells.spice"
+    if not cells.is_file():
+        raise settling.MeasureError(f"no netlist {cells}")
+    text = cells.read_text().lower()
+    return "schematic" if ".subckt opamp " in text else "extracted ota"
+
+
 def main(argv):
     if len(argv) != 3:
         print("usage: plot_settling.py RUN_FOLDER OUTPUT.png", file=sys.stderr)
@@ -23,6 +32,7 @@ def main(argv):
     try:
         records = settling.read_record(folder / settling.DATA_NAME)
         steps = settling.measure(records)
+        kind = netlist_kind(folder)
     except settling.MeasureError as error:
         print(f"plot_settling.py: error: {error}", file=sys.stderr)
         return 1
@@ -51,7 +61,7 @@ def main(argv):
     lower.legend(loc="upper right")
     upper.grid(True, linewidth=0.3)
     lower.grid(True, linewidth=0.3)
-    figure.suptitle(f"Umaveld full-scale steps, schematic, {folder.name}")
+    figure.suptitle(f"Umaveld full-scale steps, {kind}, {folder.name}")
     figure.tight_layout()
     figure.savefig(output, dpi=80)
     print(f"wrote {output}")

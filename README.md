@@ -20,7 +20,38 @@ opamp, cmfb1 and cmfb2 together are the ota, which is drawn (`tools/ota_layout.p
 
 ## Results
 
-RESULTS
+The figures below come from `bash .ci/run` on a clean clone of commit f731983, with an empty HOME, which took 1594 s on 8 cores (its `build/signoff/umaveld/spec/table.md` and `values.csv`, and the settling and function run logs of each corner). `signoff run signoff/ota.toml` ended SIGNOFF PASS: DRC, LVS and extraction of the drawn ota pass, and dc_gain on the extracted ota is 68.2 dB at ff_hot to 73.4 dB at ff_cold. `signoff run signoff/umaveld.toml` ended SIGNOFF OPEN, with every failure on the pending list, and its planted fault (Rz shorted) failed pm_diff as it must.
+
+Every bench simulated the extracted ota (the drawn opamp, cmfb1 and cmfb2 with their wiring capacitance), with bias, scnet and phasegen from their schematics, which have no layout; signoff's table labels such runs "schematic" for that reason. Typical is the tt corner. Where a bench prints a row several times (the loop states, both ADC front ends) the table gives the worst of them, and the margin is the worst figure's distance from the limit.
+
+| Row | Limit | Typical (tt) | Worst | Worst at | Margin | Status |
+|---|---|---|---|---|---|---|
+| settling | at most 20 ns | 11.4 | 14.7 | ss_hot | 5.3 ns | met |
+| dc_gain | at least 60 dB | 72.5 | 68.2 | ff_hot | 8.2 dB | met |
+| pm_diff | at least 55 deg | 65.2 | 61.1 | ff_cold | 6.1 deg | met |
+| pm_cm1 | at least 45 deg | 67.2 | 61.1 | ff_cold | 16.1 deg | met |
+| pm_cm2 | at least 45 deg | 68.5 | 62.5 | ff_cold | 17.5 deg | met |
+| output_cm | at most 25 mV | 54.6 | 59.2 | ff_cold | -34.2 mV | missed, pending |
+| offset | sigma at most 3 mV | 2.36 | 2.36 | tt, 30 samples | 0.64 mV | met |
+| power | at most 2.0 mW | 1.76 | 1.76 | tt | 0.24 mW | met |
+| function_tt | at most 1.0 % | 0.227 | 0.227 | tt | 0.77 % | met |
+| function | at most 1.0 % | 0.227 | 0.273 | ff_hot | 0.73 % | met |
+| startup | at most 1.0 % | 0.226 | 0.273 | ff_hot | 0.73 % | met |
+| offset_cm | at most 25 mV in every sample | 19.1 (worst of 30) | 19.1 | tt sample 15 | 5.9 mV | met |
+| cm_mismatch | at most 25 mV in every sample | 20.8 (worst of 30) | 20.8 | tt sample 15 | 4.2 mV | met |
+| noise (stretch) | at most 12 nV/rtHz | 17.3 | 21.5 | ss_hot | -9.5 | missed (stretch) |
+
+Each ADC front end separately, from the settling bench's post script:
+
+| Corner | settling, bootstrapped | settling, transmission gate | output_cm, bootstrapped | output_cm, transmission gate | least folding node |
+|---|---|---|---|---|---|
+| tt | 7.9 ns | 11.4 ns | 17.3 mV | 54.6 mV | 0.89 V |
+| ss_hot | 14.7 ns | 14.3 ns | 12.8 mV | 49.0 mV | 0.79 V |
+| ss_cold | 11.2 ns | 13.0 ns | 16.2 mV | 54.4 mV | 0.85 V |
+| ff_cold | 9.2 ns | 12.5 ns | 20.2 mV | 59.2 mV | 0.96 V |
+| ff_hot | 8.2 ns | 11.0 ns | 18.6 mV | 51.7 mV | 0.91 V |
+
+output_cm is met with the bootstrapped ADC front end at every corner (12.8 to 20.2 mV) and missed with the plain transmission gate (49.0 to 59.2 mV), whose two halves close 20 to 30 ps apart on the two outputs at the CK2 edge (Design failures). cm_mismatch reads 12.1 to 20.8 mV over its 30 samples at tt and 11.5 to 16.9 mV at ss_hot. The rows model_settling, logic_bench, logic_reset and the three flow rows are not measured yet, because the real-number model, the phasegen RTL and its flow are not built. The noise stretch row misses at every corner, mostly from the flicker noise of the PMOS folding sources. `signoff/pending` lists each open item with its reason, and `doc/crossings.rst` the crossings of supply, temperature, passives and input common mode that the locked corners leave out.
 
 ## Getting started
 
@@ -77,7 +108,8 @@ The stage takes two non-overlapping clocks. Every transient bench runs the small
 |---|---|
 | CK1 falling to CK2 rising, smallest gap | 0.2 ns |
 | CK2 falling to CK1 rising, smallest gap | 0.2 ns |
-| CK2 rising to P2 closing | CK2P2_FIGURES |
+| CK2 rising to P2 closing | 0.71 ns at tt, 0.48 ns at ff_cold to 1.05 ns at ss_hot (function bench); inside every settling time |
+| P1D falling to P2 rising | 0.29 ns at tt, 0.21 ns at ff_cold to 0.39 ns at ss_hot |
 | Amplification begins | at the 50% point of CK2 rising at the pin; the settling time counts from there |
 | Conversion rate | 20 MS/s, phase 2 of 25 ns less the gap |
 
