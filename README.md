@@ -22,7 +22,7 @@ opamp, cmfb1 and cmfb2 together are the ota, which is drawn (`tools/ota_layout.p
 
 The figures below come from `bash .ci/run` on a clean clone of commit f731983, with an empty HOME, which took 1594 s on 8 cores (its `build/signoff/umaveld/spec/table.md` and `values.csv`, and the settling and function run logs of each corner). `signoff run signoff/ota.toml` ended SIGNOFF PASS: DRC, LVS and extraction of the drawn ota pass, and dc_gain on the extracted ota is 68.2 dB at ff_hot to 73.4 dB at ff_cold. `signoff run signoff/umaveld.toml` ended SIGNOFF OPEN, with every failure on the pending list, and its planted fault (Rz shorted) failed pm_diff as it must.
 
-Every bench simulated the extracted ota (the drawn opamp, cmfb1 and cmfb2 with their wiring capacitance), with bias, scnet and phasegen from their schematics, which have no layout; signoff's table labels such runs "schematic" for that reason. Typical is the tt corner. Where a bench prints a row several times (the loop states, both ADC front ends) the table gives the worst of them, and the margin is the worst figure's distance from the limit.
+Every bench simulated the extracted ota (the drawn opamp, cmfb1 and cmfb2 with their wiring capacitance), with bias, scnet and phasegen from their schematics, which have no layout. signoff's table labels these runs "schematic" and notes that bias, scnet and phasegen had no layout extracted; the run folders hold the extracted ota (`build/signoff/umaveld/netlists/ota.spice`, with its wiring capacitors) and its flat device names. Typical is the tt corner. Where a bench prints a row several times (the loop states, both ADC front ends) the table gives the worst of them, and the margin is the worst figure's distance from the limit.
 
 | Row | Limit | Typical (tt) | Worst | Worst at | Margin | Status |
 |---|---|---|---|---|---|---|
