@@ -136,17 +136,23 @@ RUNS = [
 ]
 
 
-def set_ac(sources, t):
-    return "".join(f"alter {source.format(t=t)} ac={weight:g}\n" for source, weight in sources)
+def set_ac(sources):
+    return "".join(f"alter {source} ac={weight:g}\n" for source, weight in sources)
 
 
-def clear_ac(sources, t):
-    return "".join(f"alter {source.format(t=t)} ac=0\n" for source, _ in sources)
+def clear_ac(sources):
+    return "".join(f"alter {source} ac=0\n" for source, _ in sources)
+
+
+def named(value, t):
+    """An injection entry with the copy's suffix in every net and source name."""
+    if isinstance(value, str):
+        return value.format(t=t)
+    return [(source.format(t=t), weight) for source, weight in value]
 
 
 def measurement(run_index, t, loop, phase, hold_levels, margin_name, crossing_name, label):
-    injection = {key: value.format(t=t) if isinstance(value, str) else value
-                 for key, value in INJECTIONS[loop].items()}
+    injection = {key: named(value, t) for key, value in INJECTIONS[loop].items()}
     text = f"\n* {label}, {t} front end\n"
     for source, level in zip(("VP1", "VP1B", "VP1D", "VP1DB", "VP2", "VP2B"), PHASES[phase]):
         text += f"alter {source} dc={level}\n"
@@ -155,16 +161,16 @@ def measurement(run_index, t, loop, phase, hold_levels, margin_name, crossing_na
 
     # Middlebrook's double injection, voltage then current. Each run adds two
     # AC plots, so the voltage result of this run is in plot ac(2n+1).
-    text += set_ac(injection["voltage"], t)
+    text += set_ac(injection["voltage"])
     text += "ac dec 20 1 10g\n"
     text += f"let tv = -{injection['far_side']}/{injection['opamp_side']}\n"
-    text += clear_ac(injection["voltage"], t)
-    text += set_ac(injection["current"], t)
+    text += clear_ac(injection["voltage"])
+    text += set_ac(injection["current"])
     text += "ac dec 20 1 10g\n"
     text += f"let ina = {injection['through']}\n"
     text += f"let tv2 = ac{2 * run_index + 1}.tv\n"
     text += "let ti = ina/(1-ina)\n"
-    text += clear_ac(injection["current"], t)
+    text += clear_ac(injection["current"])
 
     text += f"""\
 let tl = (tv2*ti - 1)/(tv2 + ti + 2)
