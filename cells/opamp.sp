@@ -46,7 +46,7 @@ XM12 OUTP VCMFB2 VSS VSS sg13_lv_nmos w=28u l=0.7u ng=8 ad=4.76p as=5.95p pd=30.
 XM14 OUTN VCMFB2 VSS VSS sg13_lv_nmos w=28u l=0.7u ng=8 ad=4.76p as=5.95p pd=30.72u ps=38.4u
 
 * Miller compensation
-XCc1 OUTP Z1 cap_cmim w=24u l=24u $ 0.88 pF, for 55 degrees at ss with best-case passives, 0 C, on the drawn ota
+XCc1 OUTP Z1 cap_cmim w=24u l=24u $ 0.88 pF, 57 degrees at ss with best-case passives, 0 C, on the drawn ota
 XCc2 OUTN Z2 cap_cmim w=24u l=24u
 XRz1 Z1 O1P VSS rsil w=0.96u l=120u b=0 $ 125 squares, about 2.9 over gm11, puts the zero near 320 MHz; more overdamps ss_hot
 XRz2 Z2 O1N VSS rsil w=0.96u l=120u b=0
