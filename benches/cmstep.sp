@@ -42,7 +42,9 @@ Xadc outp outn ck2 adcp adcn adc_sampler
 
 .control
 save v(ck2) v(outp) v(outn) v(vocm)
-tran 20p 151n 0 20p
+
+* A 50 ps cap on the step moved the nominal tt figure by 0.01 mV against 20 ps, in 0.6 of the time
+tran 50p 151n 0 50p
 
 * Amplification windows of the second and third periods, from the rising CK2 edge at the
 * cell's pin to 0.5 ns before its falling edge, as the settling measure takes them

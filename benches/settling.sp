@@ -75,8 +75,9 @@ Xadcgate outp_gate outn_gate ck2_adc ck2b_adc adcp_gate adcn_gate vdd adc_sample
 .nodeset v(xboot.p1)={vdd} v(xboot.p1b)=0 v(xboot.p1d)={vdd} v(xboot.p1db)=0 v(xboot.p2)=0 v(xboot.p2b)={vdd}
 .nodeset v(xgate.p1)={vdd} v(xgate.p1b)=0 v(xgate.p1d)={vdd} v(xgate.p1db)=0 v(xgate.p2)=0 v(xgate.p2b)={vdd}
 
-* 20 ps steps resolve 0.1% of a 2 ns time constant
-.tran 20p 856n 0 20p
+* Steps are capped at 50 ps, where the stage sits settled in its held phases. Against a 20 ps cap
+* the tt figures moved by under 0.01 ns and 0.12 mV, in half the run time.
+.tran 50p 856n 0 50p
 .save v(ck2_boot) v(outp_boot) v(outn_boot) v(vocm_boot) v(xboot.xota.xamp_fp) v(xboot.xota.xamp_fn)
 .save v(ck2_gate) v(outp_gate) v(outn_gate) v(vocm_gate) v(xgate.xota.xamp_fp) v(xgate.xota.xamp_fn)
 
