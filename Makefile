@@ -12,7 +12,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 JOBS ?= $(shell nproc)
 
-.PHONY: setup test pytest rules signoff settle bench sweep headroom crossings layout layout-check layout-png clean
+.PHONY: setup test pytest rules signoff settle bench sweep headroom crossings layout layout-check layout-png datasheet clean
 
 # Python packages, in a folder of the clone so that an empty HOME is enough
 setup:
@@ -76,6 +76,11 @@ crossings:
 headroom:
 	$(SIGNOFF) sim $(CONFIG) headroom --schematic --corner ss_cold
 	$(SIGNOFF) sim $(CONFIG) headroom --schematic --corner ss_cold --at vdd=1.26
+
+# The datasheet's curves, from the run folders of a whole signoff run such as make test leaves
+RUN ?= build/signoff/umaveld
+datasheet: layout-png
+	$(PYTHON) tools/datasheet_plots.py $(RUN) doc
 
 clean:
 	rm -rf build

@@ -145,6 +145,9 @@ else
 end
 echo "pm_diff_deg = $&pm"
 echo "ugf_diff_boot_mhz = $&fmhz"
+set wr_singlescale
+set wr_vecnames
+wrdata loopgain_diff.dat tdb tph
 
 * differential loop, plus full scale, boot front end
 alter VP1 dc=0

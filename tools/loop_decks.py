@@ -197,6 +197,9 @@ end
 echo "{margin_name} = $&pm"
 echo "{crossing_name}_{t}_mhz = $&fmhz"
 """
+    # the datasheet's loop-gain curve
+    if run_index == 0:
+        text += "set wr_singlescale\nset wr_vecnames\nwrdata loopgain_diff.dat tdb tph\n"
     return text
 
 
