@@ -108,7 +108,7 @@ def loop_gain(spec, output):
     for axis in (upper, lower):
         axis.grid(True, which="both", linewidth=0.3)
     kind = netlist_kind(corner_folder(spec, "loopgain", "tt"))
-    figure.suptitle(f"Differential loop gain, phase 2, zero output, bootstrapped front end, {kind}")
+    figure.suptitle(f"Differential loop gain in phase 2 at zero output, {kind}", fontsize=11)
     figure.tight_layout()
     figure.savefig(output, dpi=DPI)
 
