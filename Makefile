@@ -12,7 +12,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 JOBS ?= $(shell nproc)
 
-.PHONY: setup test pytest rules signoff settle bench sweep headroom crossings layout layout-check layout-png clean
+.PHONY: setup test pytest rules signoff settle bench model sweep headroom crossings layout layout-check layout-png clean
 
 # Python packages, in a folder of the clone so that an empty HOME is enough
 setup:
@@ -42,6 +42,10 @@ settle:
 # Any one bench while designing: make bench BENCH=openloop CORNER=ss_cold
 bench:
 	$(SIGNOFF) sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+# The real-number model against the transistors at one corner, its parameters from its own runs there
+model:
+	$(SIGNOFF) sim $(CONFIG) model --corner $(CORNER)
 
 # One-device switch sweep at ss_cold, kept in doc/switch_sweep.rst
 sweep:

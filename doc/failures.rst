@@ -184,3 +184,24 @@ Output common mode while the second stage slews
 
 Input noise (stretch row)
    The noise estimate rose from 12.9 to 17.3 nV/rtHz at 1 MHz at tt (21.4 at ss_hot). The folding sources now carry 200 uA at L = 0.35 um, so their transconductance is 1.4 times the input pair's, and the sinks carry 115 uA. M3/M4 back at L = 0.5 um gave 15.0 nV/rtHz but pm_cm1 fell to 43 degrees at ff_cold, so it was not kept.
+
+Real-number model and its bench
+-------------------------------
+
+Integrated noise read from the wrong plot
+   The first small-signal deck read ``noise2.onoise_total``, but the plot numbers run on over the deck's earlier analyses, so ngspice found no such vector and printed an empty figure. The bench stopped, as it must. The deck now reads ``onoise_total`` from the current plot, which after ``noise`` is the integrated one.
+
+Feedback factor at 10 kHz
+   The feedback factor read as the loop gain over the open-loop gain at 10 kHz came out 0.59, against 0.413 from 1 to 10 MHz. The opamp's gain inside the loop equals the open-loop copy's there (72.4 dB), so the difference is in the double-injection loop gain below 1 MHz, where the hold resistors and the first pole both act. We did not trace it further. The bench reads the feedback factor between 1 and 10 MHz, where both gains fall with gm1 over Cc.
+
+Step source that took the input capacitance out of the loop
+   The first frozen steps came from voltage sources in series with the opamp inputs, sized for 0.5 V at the output. The output moved only 0.437 V, because such a source charges the input pair's gates itself, so the network saw a feedback factor of 0.472 and the loop ran faster than the stage does. The steps are now charge put into the summing nodes over 10 ps, which leaves the loop whole and moves the output by 0.500 and 0.020 V at tt.
+
+Model settling 19 to 25% slow
+   A second-order fit over the whole small step gave 1.068 rad/ns and a damping of 0.868, with 1.5% rms error, because the injected charge first couples through Cf and pulls the output the wrong way. In a Python run of the model's equations against the transistor step of the bench (7.88 ns at tt) this put the model at 9.85 ns (25%), and at 9.4 ns (19%) with the slew taken as a limit on the output's rate instead of the integrator's. Both overshot by 0.25 to 0.27%, where the transistors overshoot by 0.09%. The fit now starts where the output first reaches half the step, which gave 1.12 rad/ns and a damping of 0.903 with 0.12% rms error, and 7.41 ns in the model (5.9%). The model keeps the saturating integrator, which is how a Miller opamp slews.
+
+Verilator stopped on a delay it could not prove nonzero
+   Verilator 5.046 treated the testbench's ``#(held)`` as a possible zero delay (ZERODLY) and stopped. Every delay in the testbench is nonzero, so the build uses ``--no-sched-zero-delay``.
+
+Model SNDR below the stretch row
+   The model gave 58.45 dB at tt against the stretch row's 62 dB. It is set by the stage's sampled noise, 424 uV rms (339 uV from the outputs in phase 2, 255 uV left on the summing nodes in phase 1), and the model only reports it. The plan's 62.5 to 63 dB assumed 170 to 200 uV from the opamp, and the opamp's input noise is above the plan as well (see the input noise note above).

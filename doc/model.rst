@@ -1,0 +1,114 @@
+Real-number model
+=================
+
+``model/umaveld_model.sv`` is a real-number SystemVerilog model of the whole stage for chip simulations. It runs in Verilator 5.046 (``--binary --timing``) and Icarus 13 (``-g2012``), and both give the same samples, because the model moves in fixed 10 ps steps. Its parameters come from the model bench (``tools/model_bench.py``), which characterises the stage at the run's corner through the netlist that signoff gives, then runs the same full-scale step on the transistors and in the model.
+
+How it works
+------------
+
+In phase 1 the model tracks the differential input and holds its outputs at the common mode. When phase 1 ends, the last input is the sample ``vs``. Phase 2 starts ``PHASE_DELAY`` after CK2 rises (with EN high), as P2 does in the phase generator, and the stage then behaves as a two-pole opamp in its loop. We write the differential output as ``y`` and the integrator of the first stage as ``x``::
+
+    G     = 2 * A0 * beta / (1 + A0 * beta)
+    yf    = G * vs + n                     n: one normal draw of rms NOISE_RMS a sample
+    wu    = wn / (2 * zeta)                loop unity-gain frequency
+    p2    = 2 * zeta * wn                  output pole
+    dx/dt = wu * clip(yf - y, -SR / wu, +SR / wu)
+    dy/dt = p2 * (x - y)
+
+For a small error this is the second-order loop ``y'' + 2 zeta wn y' + wn^2 y = wn^2 yf``. For a large one the integrator's input saturates, as the input pair does, so ``x`` moves at the slew rate ``SR`` and ``y`` follows it through the output pole. The outputs are ``VOCM + COMMON_MODE_ERROR +- y/2``, each clipped to the rails.
+
+The phase logic follows the phase generator. Phase 1 is CK1, or EN low, or the start-up hold not yet full. The hold is a four-stage shift register that shifts in a one on every CK1 rising edge and is cleared by EN low, so phase 2 comes only after four CK1 rising edges with EN high. Between the phases (the clock gaps and the CK2-to-P2 delay) the state is held. The model takes the stage as unpowered below 1.0 V of supply or 10 uA of bias current and then puts both outputs at VSS. These two thresholds only flag a missing supply or bias and are not measured.
+
+The update runs half a step off the 10 ps grid (at 5 ps, 15 ps and so on), so that a clock edge placed on the grid never races it in either simulator. The noise comes from a seeded 64-bit generator of our own, because the simulators' random functions differ.
+
+Ports
+-----
+
+=====================  =========  ====================================================
+Port                   Type       Use
+=====================  =========  ====================================================
+inp, inn               real, in   input, tracked in phase 1
+vocm                   real, in   output common-mode reference
+vicm                   real, in   opamp input reference (not used by the model)
+ibias                  real, in   bias current in A, 20 uA nominal
+vdd, vss               real, in   supply rails, which also clip the outputs
+ck1, ck2, en           logic, in  two-phase clock and enable
+outp, outn             real, out  outputs
+=====================  =========  ====================================================
+
+Parameters
+----------
+
+The defaults are the figures of ``make model`` at tt (1.20 V, 27 C) on the extracted ota.
+
+=====================  ===========  =========  ===========================================================
+Parameter              Default      Unit       Measured by
+=====================  ===========  =========  ===========================================================
+OPEN_LOOP_GAIN         4199.6       V/V        open-loop AC of the ota with bias, loaded as in phase 2, at 1 Hz
+FEEDBACK_FACTOR        0.41328                 loop gain (double injection) over open-loop gain, 1 to 10 MHz
+SLEW_RATE              0.14536      V/ns       large charge step in the frozen phase-2 stage, 20 to 60% of the step
+NATURAL_FREQUENCY      1.1149       rad/ns     second-order fit to a 20 mV step near plus full scale
+DAMPING                0.90335                 the same fit
+PHASE_DELAY            0.6989       ns         phase generator driving the network's switches, CK2 to P2 at 50%
+COMMON_MODE_ERROR      -2.139e-3    V          operating point of the frozen phase-2 stage, outputs' mean less VOCM
+NOISE_RMS              424.0e-6     V          .noise in phase 1 (charge left on the summing nodes) and phase 2 (outputs)
+SEED                   1                       seed of the noise
+=====================  ===========  =========  ===========================================================
+
+The frozen stage is the one of the loop-gain testbench, with the bootstrapped ADC front end closed on the outputs. The steps are charge put into the summing nodes over 10 ps, so the loop stays whole and the summing nodes jump as they do when P2 closes. The fit of the small step starts where the output first reaches half the step, because before that the injected charge couples through Cf straight to the outputs. The phase-1 noise is weighed as output volts: the summing-node voltage over the feedback factor less the two bottom plates at the gain of two. The bench's 200 ohm input resistors are noiseless there, because they stand for the driver.
+
+The bench
+---------
+
+``signoff sim signoff/umaveld.toml model --corner tt`` (or ``make model``) runs, one after another in ``$SIGNOFF_DIR``:
+
+===============  =====================================================================  ==========
+Run              What it simulates                                                      CPU at tt
+===============  =====================================================================  ==========
+smallsignal      open-loop ota, frozen phase-2 stage: operating point, AC, .noise       15.0 s
+frozen           frozen stage: phase-1 .noise, then the large and the small step        15.7 s
+phase            phase generator and network, one CK2 edge                              2.8 s
+transistor       one stage with the bootstrapped ADC front end, 105 ns at 20 MS/s       39.7 s
+model builds     Icarus and Verilator (one job)                                         about 9 s
+model runs       the step in both simulators, 4096 samples of the tone in Verilator     about 7 s
+===============  =====================================================================  ==========
+
+The whole bench took 89.6 s of one core at tt. The transistor step has the clocks of the settling testbench (100 ps edges, 0.2 ns gaps, 20 MS/s). The ADC capacitor holds minus full scale from one ordinary phase 2, and the compared phase 2 steps to plus full scale and is held for 50 ns. The model's testbench (``model/umaveld_model_tb.sv``) runs the same clocks and the same step, but after six cycles, because the model's start-up hold needs four CK1 rising edges and the standard-cell phase generator has none. Each settling time is measured by ``settle_step`` of ``tools/settling.py`` (0.1% of the final value, from the 50% point of the CK2 edge). ``model.settle_error_pct`` is the worse of the two simulators against the transistors. ``model.sndr_db`` comes from the samples that Verilator's model holds when CK2 falls, for a full-scale tone of 2047 cycles in 4096 samples (9.995 MHz), with every bin but DC and the tone's counted as noise and distortion.
+
+Results
+-------
+
+From ``signoff sim signoff/umaveld.toml model --corner tt`` (``make model``), on the extracted ota with bias, scnet and phasegen from their schematics:
+
+===========================  ==========
+Figure                       tt
+===========================  ==========
+gain_db                      72.464
+feedback_factor              0.41328
+crossover_mhz                87.269
+phase_margin_deg             71.897
+slew_v_per_ns                0.14535
+natural_rad_per_ns           1.1149
+damping                      0.90335
+phase_delay_ns               0.6989
+cm_error_mv                  -2.1387
+noise_phase1_uv              254.87
+noise_phase2_uv              338.88
+noise_uv                     424.02
+settle_transistor_ns         7.8767
+settle_icarus_ns             7.4349
+settle_verilator_ns          7.4349
+settle_error_pct             5.608
+sndr_db                      58.450
+===========================  ==========
+
+The model_settling row (at most 15%) is met at 5.6%. The model_sndr stretch row (at least 62 dB) is missed at 58.5 dB, because the sampled noise is 424 uV rms against 354 mV rms of the full-scale tone. The opamp's share (339 uV in phase 2) is above the plan's 170 to 200 uV, and the phase-1 share (255 uV) is above the 200 uV that kT (Cs + Cf + Cp) / Cf^2 gives at the measured feedback factor. We have not traced the phase-1 difference.
+
+With the replica PMOS of bias at twice its width (8 fingers, 23.2 um, in a copy that is not committed) the same command at tt gave a slew rate of 0.127 V/ns, a natural frequency of 0.767 rad/ns, a damping of 0.617, 60.3 degrees of margin and -19.9 mV of common-mode error. The transistors then settled in 15.60 ns and the model in 15.67 ns in both simulators (0.46%).
+
+Limits of the model
+-------------------
+
+The parameters hold for the load they were measured with, the bootstrapped ADC front end of 1 pF a side. The slew rate and the loop's poles move with the load, so a different sampler needs the bench run again with that load. The input is taken without the bandwidth of the input switches. The clocks are ideal edges at their 50% points.
+
+The settling time is a sensitive figure. The transistor step overshoots by about 0.09% and decays slowly, just inside the 0.1% band, and the model's damping sets whether its own overshoot clears the band. In a Python run of the same equations, a fit over the whole small step (1.068 rad/ns, damping 0.868) put the model at 9.85 ns against the transistors' 7.88 ns. Design failures keeps that attempt.
