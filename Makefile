@@ -12,7 +12,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 JOBS ?= $(shell nproc)
 
-.PHONY: setup test pytest rules signoff settle bench model sweep headroom crossings layout layout-check layout-png datasheet clean
+.PHONY: setup test pytest rules signoff settle bench model sweep headroom crossings layout layout-check layout-png datasheet fault-model clean
 
 # Python packages, in a folder of the clone so that an empty HOME is enough
 setup:
@@ -80,6 +80,13 @@ crossings:
 headroom:
 	$(SIGNOFF) sim $(CONFIG) headroom --schematic --corner ss_cold
 	$(SIGNOFF) sim $(CONFIG) headroom --schematic --corner ss_cold --at vdd=1.26
+
+# The model bench on a copy with the replica PMOS at twice its width (a planted fault), to see its slew move
+fault-model: layout
+	rm -rf build/fault_model && mkdir -p build/fault_model/build
+	git archive HEAD | tar -x -C build/fault_model
+	cp -r build/gds build/fault_model/build/
+	cd build/fault_model && patch -p1 < tests/faults/replica_width.patch && $(SIGNOFF) sim signoff/umaveld.toml model --corner $(CORNER)
 
 # The datasheet's curves, from the run folders of a whole signoff run such as make test leaves
 RUN ?= build/signoff/umaveld
