@@ -12,7 +12,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 JOBS ?= $(shell nproc)
 
-.PHONY: setup test pytest rules signoff settle bench sweep headroom crossings layout layout-check layout-png clean
+.PHONY: setup test pytest rules signoff settle bench sweep headroom crossings layout layout-check layout-png flow logic clean
 
 # Python packages, in a folder of the clone so that an empty HOME is enough
 setup:
@@ -26,7 +26,7 @@ pytest:
 
 # Every configuration, whole; SIGNOFF OPEN lists what is still pending.
 # The drawn ota's configuration reads the GDS, which is built and never committed.
-signoff: layout
+signoff: layout flow
 	@for config in $(CONFIGS); do \
 		echo "== signoff run $$config"; \
 		$(SIGNOFF) run $$config -j $(JOBS) || exit 1; \
@@ -59,6 +59,17 @@ layout: build/gds/ota.gds
 
 build/gds/ota.gds: tools/ota_layout.py cells/opamp.sp cells/cmfb1.sp cells/cmfb2.sp cells/ota.sp
 	klayout -zz -r tools/ota_layout.py -rd out=$@
+
+# phasegen through the kit's OpenROAD flow, its timing at the slow and fast corners, and the
+# subcircuit that the transistor benches simulate
+flow: build/flow/phasegen.sp
+
+build/flow/phasegen.sp: rtl/phasegen.sv rtl/phasegen_keeper.sv $(wildcard flow/*) tools/flow.sh tools/flow_netlist.py
+	bash tools/flow.sh
+
+# phasegen's logic bench and reset test in Icarus, with the flow's delays
+logic: flow
+	$(SIGNOFF) sim $(CONFIG) logic --corner tt
 
 # DRC, LVS and extraction of the drawn ota, then its one row at one corner
 layout-check: layout

@@ -5,6 +5,14 @@ Xbias IBIAS VBN VREF1 VDD VSS bias
 Xsc INP INN SP SN OUTP OUTN VICM P1 P1B P1D P1DB P2 P2B VDD VSS scnet
 Xphase CK1 CK2 EN P1 P1B P1D P1DB P2 P2B VDD VSS phasegen
 
+* estimated wire load of the phase lines to the switches
+CwP1 P1 VSS 20f
+CwP1B P1B VSS 20f
+CwP1D P1D VSS 20f
+CwP1DB P1DB VSS 20f
+CwP2 P2 VSS 30f
+CwP2B P2B VSS 30f
+
 * reference decoupling, 2 pF each
 * VREF1 is measured down from VDD, so it is decoupled to VDD and follows supply ripple as M11 does.
 XCdvicm VICM VSS cap_cmim w=36.5u l=36.5u

@@ -184,3 +184,39 @@ Output common mode while the second stage slews
 
 Input noise (stretch row)
    The noise estimate rose from 12.9 to 17.3 nV/rtHz at 1 MHz at tt (21.4 at ss_hot). The folding sources now carry 200 uA at L = 0.35 um, so their transconductance is 1.4 times the input pair's, and the sinks carry 115 uA. M3/M4 back at L = 0.5 um gave 15.0 nV/rtHz but pm_cm1 fell to 43 degrees at ff_cold, so it was not kept.
+
+Phase generator RTL and flow
+----------------------------
+
+Keepers rejected by synthesis
+   The flow's Yosys ends synthesis with `check -assert`, which counts two cell outputs on one net as conflicting drivers, and every keeper drives a phase line beside the line's own inverter. The keepers are now a module of their own (rtl/phasegen_keeper.sv) whose ports are inout, kept as a hierarchy through synthesis, so the check sees one driver on each line.
+
+Power grid wider than the block
+   At 30% utilization the core was 46 um wide, and the kit's stock grid stopped with PDN-0185 because its TopMetal1 straps need about 60 um. The core is now set at 15% utilization (66 um).
+
+Supplies skipped on kept cells
+   global_connect skips dont_touch instances (ODB-0383), so the kept cells would have had no VDD or VSS. The floorplan hook now connects the supplies before it marks anything dont_touch.
+
+Clock tree through the phase gates
+   The clock tree builder follows CK1 through every gate it reaches, so it treated the P1 request gate as a sink to be driven from a clock buffer, walked on through the P1 chain and stopped with ODB-0370 on a kept keeper. A clock sense stop in the SDC does not reach it. The hold register now takes CK1 through a buffer of its own (hold_clock), and the tree is built on that net alone (CTS_ARGS with -clk_nets), so the CK1 path to the phase request carries no clock buffer.
+
+Global placement on eight threads
+   With the flow's default of every core, global placement took 21 s and 113 s of CPU for 33 cells, and the whole flow 75 s on eight threads. On one thread (NUM_CORES = 1) it takes 0.4 s and the whole flow about 50 s.
+
+Zero delays from the flow's SDF in Icarus
+   OpenSTA writes each delay as (min::max) with no typical value, and Icarus annotates the typical one, so every cell kept its zero delay and the bench ran with no timing at all. The bench now writes its own copy with the late value at the slow corner and the early value at the fast corner, and it fails when the least P1D-to-P2 gap is under 0.05 ns.
+
+Phase lines stuck at x in Icarus
+   In the kit's Verilog the keeper inverters drive as strongly as the line drivers, so from power-up the x on each keeper held its line at x for good, and every output stayed unknown (3840 unknown bits over the reset tests). The benches model the keeper as a weak pair (benches/logic/keeper_model.sv), as it is on silicon against the line's own driver, while the flow builds the kit cells of rtl/phasegen_keeper.sv.
+
+Wire delays on the keeper lines
+   Icarus cannot annotate a wire on a net that a keeper also drives, and after three such errors it gave up on the rest of the SDF without failing. The bench's copy of the SDF now holds the cell delays only, and the bench fails on any SDF error in the simulator's log.
+
+Keeper arcs cut for timing
+   Disabling the keepers' timing arcs in the SDC, to keep the timing reports off their loops, made OpenSTA give the line drivers no delay at all in the SDF, and the logic bench's least P1D-to-P2 gap fell from 0.64 to 0.25 ns at the slow corner. The arcs stay, and the flow writes no report of the phase paths.
+
+Stage held in reset by the hold register
+   With EN high from the start, a hold register that powers up empty keeps the stage in phase 1 for four CK1 clocks, which the function, settling, offset and common-mode step benches would have measured as errors. Those benches now start it full with a nodeset, as in a stage that has been running, and the startup bench runs the flush from power-up.
+
+Kit cells missing from the flow's netlist
+   signoff includes a cell's `netlist` file as it is, so the first run stopped with "unknown subckt sg13g2_tiehi". tools/flow_netlist.py now copies the kit cells that the netlist uses from the kit's SPICE into the file.
