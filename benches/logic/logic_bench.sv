@@ -83,8 +83,8 @@ module logic_bench;
 `endif
 
     // Gain of two within 3 mV: at tt the model's loop gain (4200 and a feedback factor of 0.413)
-    // leaves 0.3 mV of gain error at full scale, and its sampled noise is 0.43 mV rms, six sigma of
-    // which is 2.6 mV.
+    // leaves 0.3 mV of gain error at full scale, and its sampled noise is 0.42 mV rms, six sigma of
+    // which is 2.5 mV.
     localparam real model_tolerance = 3.0e-3;
     int model_checks = 0;
     real model_error_max = 0.0;
