@@ -46,12 +46,12 @@ def slack(corner, name):
 
 
 def main():
-    print(f"flow.route_violations = {route_violations()}")
+    print(f"route_violations = {route_violations()}")
     for name in ("setup_slack_ns", "hold_slack_ns"):
         values = {corner: slack(corner, name) for corner in ("slow", "fast")}
         for corner, value in values.items():
             print(f"{corner} {name} {value:.3f}")
-        print(f"flow.{name} = {min(values.values()):.3f}")
+        print(f"{name} = {min(values.values()):.3f}")
 
 
 if __name__ == "__main__":

@@ -134,8 +134,8 @@ def main():
                         print(f"{name}: {count:.0f} unknown output bits in {samples:.0f} samples")
                         unknowns += count
 
-    print(f"logic.failures = {failures:.0f}")
-    print(f"logic.reset_unknowns = {unknowns:.0f}")
+    print(f"failures = {failures:.0f}")
+    print(f"reset_unknowns = {unknowns:.0f}")
 
 
 if __name__ == "__main__":
