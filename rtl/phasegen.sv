@@ -45,7 +45,8 @@ module phasegen (
 
     // P1 waits for the driven P2 line to fall
     // The complement goes through one more inverter, with its first stage sized so that both
-    // paths take the same time.
+    // paths take the same time. A plain inverter after the phase put the complement 50 to 95 ps
+    // late, and the outputs took that skew as a common-mode kick of 60 to 100 mV.
     wire p1_x, p1_y, p1_u, p1_v;
     (* keep *) sg13g2_nor2_2 p1_gate (.Y(p1_x), .A(p1_request_n), .B(P2));
     (* keep *) sg13g2_inv_4 p1_inv (.Y(p1_y), .A(p1_x));

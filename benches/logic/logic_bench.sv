@@ -189,7 +189,7 @@ module logic_bench;
         // A gap of nothing means that the SDF never reached the cells
         if (gap_min < 0.05 || gap_min > 2.0) begin
             failures++;
-            $display("error: P1D to P2 gap of %0.3f ns, the cells have no delays", gap_min);
+            $display("error: least P1D to P2 gap of %0.3f ns, outside 0.05 to 2 ns", gap_min);
         end
         $display("gap_min_ns = %0.3f", gap_min);
         $display("model_error_mv = %0.3f", model_error_max * 1.0e3);
