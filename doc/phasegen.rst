@@ -91,6 +91,7 @@ Figure                          slow SDF   fast SDF
 =============================== ========== ==========
 Failed checks                   0          0
 Least P1D-to-P2 gap             0.640 ns   0.190 ns
+Worst model error at phase end  0.659 mV   0.659 mV
 Unknown bits after EN low       0          0
 Unknown bits from power-up      0          0
 =============================== ========== ==========
@@ -111,4 +112,4 @@ output_cm, transmission gate    53.5 mV        54.6 mV
 startup error                   0.226 %        0.226 %
 =============================== ============== ==============
 
-P2 closes 23 ps later after CK2 than with the hand netlist, from the routed wiring on the phase chain. The planted fault tests/faults/p2_interlock.patch (P2 waits for P1 only) gave 63 failed checks in the logic bench, 35 with the slow SDF and 28 with the fast one.
+P2 closes 23 ps later after CK2 than with the hand netlist, from the routed wiring on the phase chain. The planted fault tests/faults/p2_interlock.patch (P2 waits for P1 only), applied to a copy with the same flow results, gave 63 failed checks in the logic bench (`python3 tools/logic_bench.py`), 35 with the slow SDF and 28 with the fast one.
