@@ -34,5 +34,5 @@ export CTS_ARGS = -sink_clustering_enable -repair_clock_nets -clk_nets hold_cloc
 # Fillers only, no decap cells
 export FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2
 
-# One thread, as every run on the shared machine
+# One thread. On eight, global placement of these 33 cells took fifty times as long.
 export NUM_CORES = 1

@@ -35,7 +35,7 @@ def sdf_for_rtl(source, target, corner, instances):
 
     Icarus reads the typical value of a triple, which the flow leaves empty, so the slow corner
     takes the late value and the fast corner the early one. Cells that the RTL does not hold as
-    instances (the hold register, the clock tree, the keepers, which the bench models) are left
+    instances (the hold register, the clock tree, and the keepers, which the bench models) are left
     out, and so are the wires. Icarus cannot annotate a wire on a line that a keeper also drives,
     and gives up on the file after a few such errors.
     """
