@@ -35,12 +35,12 @@ signoff: layout flow
 	@cat signoff/pending
 
 # The stage's main job at one corner, with a plot of both steps
-settle:
+settle: flow
 	$(SIGNOFF) sim $(CONFIG) settling --corner $(CORNER)
 	$(PYTHON) tools/plot_settling.py build/signoff/umaveld.sim.settling/spec/settling/$(CORNER) doc/settling_$(CORNER).png
 
 # Any one bench while designing: make bench BENCH=openloop CORNER=ss_cold
-bench:
+bench: flow
 	$(SIGNOFF) sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
 # One-device switch sweep at ss_cold, kept in doc/switch_sweep.rst
@@ -80,7 +80,7 @@ layout-png: build/gds/ota.gds
 	klayout -zz -r tools/ota_picture.py -rd gds=$< -rd out=doc/ota_layout.png
 
 # The shortest benches at the crossings that the locked corners leave out, kept in doc/crossings.rst
-crossings:
+crossings: flow
 	$(PYTHON) tools/crossings.py
 
 # Headroom of every current source on the schematic, kept in doc/headroom.rst
