@@ -73,7 +73,7 @@ model builds     Icarus and Verilator (one job)                                 
 model runs       the step in both simulators, 4096 samples of the tone in Verilator     about 7 s
 ===============  =====================================================================  ==========
 
-The whole bench took 75.0 s of one core at tt (its ``cpu_s``), and 87 to 90 s in earlier runs on a busier machine. The transistor step has the clocks of the settling testbench (100 ps edges, 0.2 ns gaps, 20 MS/s). The ADC capacitor holds minus full scale from one ordinary phase 2, and the compared phase 2 steps to plus full scale and is held for 50 ns. The model's testbench (``model/umaveld_model_tb.sv``) runs the same clocks and the same step, but after six cycles, because the model's start-up hold needs four CK1 rising edges and the standard-cell phase generator has none. Each settling time is measured by ``settle_step`` of ``tools/settling.py`` (0.1% of the final value, from the 50% point of the CK2 edge). ``model.settle_error_pct`` is the worse of the two simulators against the transistors. ``model.sndr_db`` comes from the samples that Verilator's model holds when CK2 falls, for a full-scale tone of 2047 cycles in 4096 samples (9.995 MHz), with every bin but DC and the tone's counted as noise and distortion.
+The whole bench took 75.0 s of one core at tt (its ``cpu_s``), and 87 to 90 s in earlier runs on a busier machine. The transistor step has the clocks of the settling testbench (100 ps edges, 0.2 ns gaps, 20 MS/s). The ADC capacitor holds minus full scale from one ordinary phase 2, and the compared phase 2 steps to plus full scale and is held for 50 ns. The model's testbench (``model/umaveld_model_tb.sv``) runs the same clocks and the same step, but after six cycles, because the model's start-up hold needs four CK1 rising edges, where the transistor decks start phasegen's hold register full by a nodeset, as the settling testbench does. Each settling time is measured by ``settle_step`` of ``tools/settling.py`` (0.1% of the final value, from the 50% point of the CK2 edge). ``model.settle_error_pct`` is the worse of the two simulators against the transistors. ``model.sndr_db`` comes from the samples that Verilator's model holds when CK2 falls, for a full-scale tone of 2047 cycles in 4096 samples (9.995 MHz), with every bin but DC and the tone's counted as noise and distortion.
 
 Results
 -------

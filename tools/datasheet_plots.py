@@ -154,11 +154,52 @@ def offset_histogram(spec, output):
     figure.savefig(output, dpi=DPI)
 
 
+def last_edge_record(path):
+    """Time from the last rising CK2 edge, in ns, and the differential output of a step record."""
+    # ngspice names its columns v(ck2) and counts seconds, the model's testbench ck2 and nanoseconds
+    if path.name.startswith("transistor"):
+        time, clock, plus, minus = read_columns(path, ("time", "v(ck2)", "v(outp)", "v(outn)"))
+    else:
+        time, clock, plus, minus = read_columns(path, ("time", "ck2", "outp", "outn"))
+        time = time * 1e-9
+    edges = settling.crossings(time, clock, (clock.max() + clock.min()) / 2, True)
+    if not edges.size:
+        raise PlotError(f"no rising CK2 edge in {path}")
+    return (time - edges[-1]) * 1e9, plus - minus
+
+
+def model_steps(spec, output):
+    folder = corner_folder(spec, "model", "tt")
+    figure, (upper, lower) = plt.subplots(2, 1, figsize=(6.4, 5.6), sharex=True)
+    runs = (("transistor.dat", "transistors", "black", "-"),
+            ("step_icarus.dat", "model, Icarus", "tab:red", "--"),
+            ("step_verilator.dat", "model, Verilator", "tab:blue", ":"))
+    for name, label, colour, style in runs:
+        time, differential = last_edge_record(folder / name)
+        shown = (time >= SPAN_NS[0]) & (time <= SPAN_NS[1])
+        final = differential[-1]
+        upper.plot(time[shown], differential[shown], color=colour, linestyle=style, linewidth=1.0, label=label)
+        error = np.abs(differential[shown] - final) / abs(final)
+        lower.semilogy(time[shown], np.maximum(error, 1e-6), color=colour, linestyle=style, linewidth=1.0)
+    lower.axhline(settling.BAND, color="grey", linestyle="--", linewidth=0.8)
+    lower.set_ylim(1e-5, 3)
+    upper.set_ylabel("OUTP - OUTN (V)")
+    lower.set_ylabel("error / final")
+    lower.set_xlabel("time from the CK2 edge (ns)")
+    upper.legend(loc="lower right", fontsize=8)
+    for axis in (upper, lower):
+        axis.grid(True, linewidth=0.3)
+    figure.suptitle(f"Model against the transistors, full-scale step at tt, {netlist_kind(folder)}", fontsize=11)
+    figure.tight_layout()
+    figure.savefig(output, dpi=DPI)
+
+
 PLOTS = {
     "datasheet_steps.png": steps,
     "datasheet_loopgain.png": loop_gain,
     "datasheet_output_cm.png": output_cm,
     "datasheet_offset.png": offset_histogram,
+    "datasheet_model.png": model_steps,
 }
 
 

@@ -319,6 +319,13 @@ def step_clocks():
     return ck1, ck2
 
 
+def hold_full(prefix):
+    """Nodesets that start phasegen's hold register full, as the settling testbench does."""
+    nets = " ".join(f"v({prefix}xhold{stage}.net4)={{vdd}} v({prefix}xhold{stage}.net6)=0 v({prefix}xhold{stage}.net5)={{vdd}}"
+                    for stage in range(4))
+    return f".nodeset {nets}"
+
+
 def phase_deck():
     """The phase generator driving the network's switches, for the CK2-to-P2 delay."""
     ck1, ck2 = step_clocks()
@@ -337,6 +344,7 @@ Vsum SUM 0 0.8
 Vout OUT 0 0.6
 Xsc IN IN SUM SUM OUT OUT SUM P1 P1B P1D P1DB P2 P2B VDD 0 scnet
 .nodeset v(P1)={{vdd}} v(P1B)=0 v(P1D)={{vdd}} v(P1DB)=0 v(P2)=0 v(P2B)={{vdd}}
+{hold_full("xphase.")}
 
 .tran 5p {ck2[0] + 3:g}n 0 5p
 .save v(CK2) v(P2)
@@ -378,6 +386,7 @@ Rinn inn_src inn 200
 Xdut inp inn outp outn vocm vicm ibias ck1 ck2 en vdd 0 umaveld
 Xadc outp outn ck2 adcp adcn adc_sampler
 .nodeset v(xdut.p1)={{vdd}} v(xdut.p1b)=0 v(xdut.p1d)={{vdd}} v(xdut.p1db)=0 v(xdut.p2)=0 v(xdut.p2b)={{vdd}}
+{hold_full("xdut.xphase.")}
 
 .tran 20p {end:g}n 0 20p
 .save v(ck2) v(outp) v(outn) v(vocm)
