@@ -35,9 +35,10 @@ Xdut inp inn outp outn vocm vicm ibias ck1 ck2 en vdd 0 umaveld
 * The phase generator's interlock is a latch, so the operating point gets a first guess in phase 1.
 .nodeset v(xdut.p1)={vdd} v(xdut.p1b)=0 v(xdut.p1d)={vdd} v(xdut.p1db)=0 v(xdut.p2)=0 v(xdut.p2b)={vdd}
 
-* The hold register starts full, as in a stage that has been running. The startup bench runs its
-* flush from power-up.
-.nodeset v(xdut.xphase.xhold0.net4)={vdd} v(xdut.xphase.xhold0.net6)=0 v(xdut.xphase.xhold0.net5)={vdd} v(xdut.xphase.xhold1.net4)={vdd} v(xdut.xphase.xhold1.net6)=0 v(xdut.xphase.xhold1.net5)={vdd} v(xdut.xphase.xhold2.net4)={vdd} v(xdut.xphase.xhold2.net6)=0 v(xdut.xphase.xhold2.net5)={vdd} v(xdut.xphase.xhold3.net4)={vdd} v(xdut.xphase.xhold3.net6)=0 v(xdut.xphase.xhold3.net5)={vdd}
+* The hold register starts full, as in a stage that has been running, and .ic holds it there through
+* the operating point. A nodeset let a third of the mismatch samples start it part empty. The
+* startup bench runs its flush from power-up.
+.ic v(xdut.xphase.xhold0.net4)={vdd} v(xdut.xphase.xhold0.net6)=0 v(xdut.xphase.xhold0.net5)={vdd} v(xdut.xphase.xhold1.net4)={vdd} v(xdut.xphase.xhold1.net6)=0 v(xdut.xphase.xhold1.net5)={vdd} v(xdut.xphase.xhold2.net4)={vdd} v(xdut.xphase.xhold2.net6)=0 v(xdut.xphase.xhold2.net5)={vdd} v(xdut.xphase.xhold3.net4)={vdd} v(xdut.xphase.xhold3.net6)=0 v(xdut.xphase.xhold3.net5)={vdd}
 
 * ADC sampler
 Xadc outp outn ck2 adcp adcn adc_sampler

@@ -75,10 +75,11 @@ Xadcgate outp_gate outn_gate ck2_adc ck2b_adc adcp_gate adcn_gate vdd adc_sample
 .nodeset v(xboot.p1)={vdd} v(xboot.p1b)=0 v(xboot.p1d)={vdd} v(xboot.p1db)=0 v(xboot.p2)=0 v(xboot.p2b)={vdd}
 .nodeset v(xgate.p1)={vdd} v(xgate.p1b)=0 v(xgate.p1d)={vdd} v(xgate.p1db)=0 v(xgate.p2)=0 v(xgate.p2b)={vdd}
 
-* The hold register starts full, as in a stage that has been running. The startup bench runs its
-* flush from power-up.
-.nodeset v(xboot.xphase.xhold0.net4)={vdd} v(xboot.xphase.xhold0.net6)=0 v(xboot.xphase.xhold0.net5)={vdd} v(xboot.xphase.xhold1.net4)={vdd} v(xboot.xphase.xhold1.net6)=0 v(xboot.xphase.xhold1.net5)={vdd} v(xboot.xphase.xhold2.net4)={vdd} v(xboot.xphase.xhold2.net6)=0 v(xboot.xphase.xhold2.net5)={vdd} v(xboot.xphase.xhold3.net4)={vdd} v(xboot.xphase.xhold3.net6)=0 v(xboot.xphase.xhold3.net5)={vdd}
-.nodeset v(xgate.xphase.xhold0.net4)={vdd} v(xgate.xphase.xhold0.net6)=0 v(xgate.xphase.xhold0.net5)={vdd} v(xgate.xphase.xhold1.net4)={vdd} v(xgate.xphase.xhold1.net6)=0 v(xgate.xphase.xhold1.net5)={vdd} v(xgate.xphase.xhold2.net4)={vdd} v(xgate.xphase.xhold2.net6)=0 v(xgate.xphase.xhold2.net5)={vdd} v(xgate.xphase.xhold3.net4)={vdd} v(xgate.xphase.xhold3.net6)=0 v(xgate.xphase.xhold3.net5)={vdd}
+* The hold register starts full, as in a stage that has been running, and .ic holds it there through
+* the operating point. A nodeset let a third of the mismatch samples start it part empty. The
+* startup bench runs its flush from power-up.
+.ic v(xboot.xphase.xhold0.net4)={vdd} v(xboot.xphase.xhold0.net6)=0 v(xboot.xphase.xhold0.net5)={vdd} v(xboot.xphase.xhold1.net4)={vdd} v(xboot.xphase.xhold1.net6)=0 v(xboot.xphase.xhold1.net5)={vdd} v(xboot.xphase.xhold2.net4)={vdd} v(xboot.xphase.xhold2.net6)=0 v(xboot.xphase.xhold2.net5)={vdd} v(xboot.xphase.xhold3.net4)={vdd} v(xboot.xphase.xhold3.net6)=0 v(xboot.xphase.xhold3.net5)={vdd}
+.ic v(xgate.xphase.xhold0.net4)={vdd} v(xgate.xphase.xhold0.net6)=0 v(xgate.xphase.xhold0.net5)={vdd} v(xgate.xphase.xhold1.net4)={vdd} v(xgate.xphase.xhold1.net6)=0 v(xgate.xphase.xhold1.net5)={vdd} v(xgate.xphase.xhold2.net4)={vdd} v(xgate.xphase.xhold2.net6)=0 v(xgate.xphase.xhold2.net5)={vdd} v(xgate.xphase.xhold3.net4)={vdd} v(xgate.xphase.xhold3.net6)=0 v(xgate.xphase.xhold3.net5)={vdd}
 
 * Steps are capped at 50 ps, where the stage sits settled in its held phases. Against a 20 ps cap
 * the tt figures moved by under 0.01 ns and 0.12 mV, in half the run time.

@@ -241,3 +241,9 @@ Stage held in reset by the hold register
 
 Kit cells missing from the flow's netlist
    signoff includes a cell's `netlist` file as it is, so the first run stopped with "unknown subckt sg13g2_tiehi". tools/flow_netlist.py now copies the kit cells that the netlist uses from the kit's SPICE into the file.
+
+Hold register part empty in mismatch samples
+   The first whole CI run with the flow's phasegen lost 10 of the 60 common-mode step samples (tt and ss_hot): the output never stepped, because the hold register started with a stage at zero and three periods were not enough to fill it. The benches had started the register full with a nodeset on its latch nodes, and with mismatch the operating point settled one latch the other way (tt sample 1 came up with hold_1_ at 0 V). The benches now give those nodes as .ic, which holds them through the operating point. tt sample 1 then stepped to 0.502 V.
+
+The flow's netlist under signoff's netlist key
+   With phasegen given by the netlist key, signoff run stopped the settling, function, startup and output_cm rows with "phasegen has no schematic", though `signoff sim` ran those benches. The flow's netlist now leaves out the kit cells, as the hand netlist did, and is phasegen's schematic.

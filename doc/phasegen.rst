@@ -1,7 +1,7 @@
 Phase generator
 ===============
 
-phasegen makes the stage's three phases, P1, P1D and P2, each with its complement, from the two clocks and EN. It is written in SystemVerilog (rtl/phasegen.sv and rtl/phasegen_keeper.sv) and goes through the kit's stock OpenROAD flow (`make flow`, which runs tools/flow.sh). The transistor benches simulate the routed netlist that the flow leaves, which tools/flow_netlist.py writes out as the SPICE subcircuit build/flow/phasegen.sp.
+phasegen makes the stage's three phases, P1, P1D and P2, each with its complement, from the two clocks and EN. It is written in SystemVerilog (rtl/phasegen.sv and rtl/phasegen_keeper.sv) and goes through the kit's stock OpenROAD flow (`make flow`, which runs tools/flow.sh). The transistor benches simulate the routed netlist that the flow leaves, which tools/flow_netlist.py writes out as the SPICE subcircuit build/flow/phasegen.sp, and which signoff/umaveld.toml gives as phasegen's schematic.
 
 Ports
 -----
@@ -36,7 +36,7 @@ ready is EN and a full hold register. The register has four stages, clocked by C
 
 For example, with EN rising in phase 1 of one period, the next four CK1 rising edges fill the register, and the first P2 follows the fourth, 150 to 200 ns after EN at 20 MS/s.
 
-The function, settling, offset and common-mode step benches start the register full with a nodeset, as in a stage that has been running. The startup bench runs the flush from power-up, with EN high through the supply ramp and with EN rising after it.
+The function, settling, offset, common-mode step and model benches start the register full with an .ic on its latch nodes, as in a stage that has been running. The .ic holds the nodes through the operating point and lets them go when the transient starts. The startup bench runs the flush from power-up, with EN high through the supply ramp and with EN rising after it.
 
 Flow
 ----

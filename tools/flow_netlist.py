@@ -5,8 +5,8 @@ Usage: flow_netlist.py FINAL.v FINAL.spef OUT.sp
 
 Connectivity comes from the flow's final Verilog, and every placed instance of its DEF beside it
 must be there unless its kit cell holds no device (fillers). Each routed net gets its wiring
-capacitance from the SPEF, lumped to VSS. The kit cells that it uses follow it, copied from the
-kit's SPICE. The hold register's flip-flops are named Xhold0 to
+capacitance from the SPEF, lumped to VSS. The kit cells stay out of the file, as in any
+schematic of kit cells, and signoff adds them. The hold register's flip-flops are named Xhold0 to
 Xhold3 after the net each one drives, so that the benches can find them.
 """
 import os
@@ -158,11 +158,6 @@ def main(verilog, spef, output):
             lines.append(f"Cw_{spice_name(net)} {spice_name(net)} VSS {capacitance[net]:.4e}")
             total += capacitance[net]
     lines.append(".ends phasegen")
-
-    # The kit cells it uses, copied from the kit's SPICE, because signoff includes the file as it is
-    lines.append("")
-    for master in sorted(counts):
-        lines.extend(cells[master]["text"])
     output.write_text("\n".join(lines) + "\n")
 
     cell_count = sum(counts.values())

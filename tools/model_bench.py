@@ -320,10 +320,10 @@ def step_clocks():
 
 
 def hold_full(prefix):
-    """Nodesets that start phasegen's hold register full, as the settling testbench does."""
+    """Initial conditions that start phasegen's hold register full, as the settling testbench does."""
     nets = " ".join(f"v({prefix}xhold{stage}.net4)={{vdd}} v({prefix}xhold{stage}.net6)=0 v({prefix}xhold{stage}.net5)={{vdd}}"
                     for stage in range(4))
-    return f".nodeset {nets}"
+    return f".ic {nets}"
 
 
 def phase_deck():
