@@ -49,12 +49,12 @@ Findings of the first review
      - With a 1 ns clock gap the P2 interlock is never exercised, and EN falling inside phase 2 overlapped P1 with P2.
      - serious
      - Two-way interlock in phasegen, P1D from a kit delay cell, fed back from the driven phase lines.
-     - function bench prints the P1D-to-P2 gap; the logic bench that drives overlapping clocks comes with the phasegen RTL
+     - function bench prints the P1D-to-P2 gap; logic_bench drives CK2 0.1 ns after CK1 falls, overlapping clocks and EN falling in phase 2, and the planted P2 interlock fault fails it
    * - R8
      - Cc of 0.4 pF leaves the opamp's sampled noise at 235 to 280 uV and the SNR short of the 62 dB stretch row.
      - serious
      - Cc of 0.6 to 0.8 pF, and the model takes its noise from .noise.
-     - noise stretch row, model_sndr stretch row with the model
+     - noise stretch row, model_sndr stretch row (58.5 dB, missed: the sampled noise is 424 uV rms)
    * - m1
      - Mirror legs at other drain voltages than their diodes cost 5 to 15 mV of output common mode.
      - minor
@@ -116,8 +116,8 @@ Cases of the second reading
    * - S3
      - phasegen has no reset pin, so with EN high from power-up an ordinary binary hold counter starts unknown in simulation, and in silicon can wake in an unused state.
      - serious
-     - The start-up hold of the phasegen RTL is a four-stage shift register that shifts in ones and is cleared by EN low, so any state flushes in four clocks, and its reset test also runs with EN high from time zero. The present phasegen has no hold and no state beyond its interlock, and the startup row already runs EN high through the supply ramp.
-     - the phasegen RTL item of the pending list, startup row
+     - The start-up hold of the phasegen RTL is a four-stage shift register that shifts in ones and is cleared by EN low, so any state flushes in four clocks, and its reset test also runs with EN high from time zero. It is built, and the startup row runs EN high through the supply ramp with the flow's netlist.
+     - logic_reset row, startup row
 
 Cases of the review of the first cut
 ------------------------------------

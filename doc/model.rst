@@ -73,7 +73,7 @@ model builds     Icarus and Verilator (one job)                                 
 model runs       the step in both simulators, 4096 samples of the tone in Verilator     about 7 s
 ===============  =====================================================================  ==========
 
-The whole bench took 75.0 s of one core at tt (its ``cpu_s``), and 87 to 90 s in earlier runs on a busier machine. The transistor step has the clocks of the settling testbench (100 ps edges, 0.2 ns gaps, 20 MS/s). The ADC capacitor holds minus full scale from one ordinary phase 2, and the compared phase 2 steps to plus full scale and is held for 50 ns. The model's testbench (``model/umaveld_model_tb.sv``) runs the same clocks and the same step, but after six cycles, because the model's start-up hold needs four CK1 rising edges, where the transistor decks start phasegen's hold register full by a nodeset, as the settling testbench does. Each settling time is measured by ``settle_step`` of ``tools/settling.py`` (0.1% of the final value, from the 50% point of the CK2 edge). ``model.settle_error_pct`` is the worse of the two simulators against the transistors. ``model.sndr_db`` comes from the samples that Verilator's model holds when CK2 falls, for a full-scale tone of 2047 cycles in 4096 samples (9.995 MHz), with every bin but DC and the tone's counted as noise and distortion.
+The whole bench took 75.0 s of one core at tt (its ``cpu_s``), and 87 to 90 s in earlier runs on a busier machine. The transistor step has the clocks of the settling testbench (100 ps edges, 0.2 ns gaps, 20 MS/s). The ADC capacitor holds minus full scale from one ordinary phase 2, and the compared phase 2 steps to plus full scale and is held for 50 ns. The model's testbench (``model/umaveld_model_tb.sv``) runs the same clocks and the same step, but after six cycles, because the model's start-up hold needs four CK1 rising edges, where the transistor decks start phasegen's hold register full with an .ic, as the settling testbench does. Each settling time is measured by ``settle_step`` of ``tools/settling.py`` (0.1% of the final value, from the 50% point of the CK2 edge). ``model.settle_error_pct`` is the worse of the two simulators against the transistors. ``model.sndr_db`` comes from the samples that Verilator's model holds when CK2 falls, for a full-scale tone of 2047 cycles in 4096 samples (9.995 MHz), with every bin but DC and the tone's counted as noise and distortion.
 
 Results
 -------
@@ -102,7 +102,7 @@ settle_error_pct             5.608
 sndr_db                      58.450
 ===========================  ==========
 
-The model_settling row (at most 15%) is met at 5.6%. The same command at ss_hot, outside CI, gave 14.58 ns on the transistors and 13.71 ns in both simulators (6.0%), with 0.124 V/ns, 1.177 rad/ns, a damping of 1.23, a CK2-to-P2 delay of 1.04 ns and 57.5 dB of SNDR. The model_sndr stretch row (at least 62 dB) is missed at 58.5 dB, because the sampled noise is 424 uV rms against 354 mV rms of the full-scale tone. The opamp's share (339 uV in phase 2) is above the plan's 170 to 200 uV, and the phase-1 share (255 uV) is above the 200 uV that kT (Cs + Cf + Cp) / Cf^2 gives at the measured feedback factor. We have not traced the phase-1 difference.
+The model_settling row (at most 15%) is met at 5.6%. In the CI run of commit 8205bed, with phasegen from the flow's netlist, the same bench gave 7.90 ns on the transistors and 7.43 ns in both simulators (5.9%), a CK2-to-P2 delay of 0.705 ns, and every other figure above unchanged to the digits shown. The same command at ss_hot, outside CI, gave 14.58 ns on the transistors and 13.71 ns in both simulators (6.0%), with 0.124 V/ns, 1.177 rad/ns, a damping of 1.23, a CK2-to-P2 delay of 1.04 ns and 57.5 dB of SNDR. The model_sndr stretch row (at least 62 dB) is missed at 58.5 dB, because the sampled noise is 424 uV rms against 354 mV rms of the full-scale tone. The opamp's share (339 uV in phase 2) is above the plan's 170 to 200 uV, and the phase-1 share (255 uV) is above the 200 uV that kT (Cs + Cf + Cp) / Cf^2 gives at the measured feedback factor. We have not traced the phase-1 difference.
 
 With the replica PMOS of bias at twice its width (8 fingers, 23.2 um, in a copy that is not committed) the same command at tt gave a slew rate of 0.127 V/ns, a natural frequency of 0.763 rad/ns, a damping of 0.612, 60.3 degrees of margin and -19.9 mV of common-mode error. The transistors then settled in 15.60 ns and the model in 15.73 ns in both simulators (0.89%).
 
