@@ -36,7 +36,7 @@ def spice_name(name):
 
 
 def kit_cells():
-    """Pin order, device count and text of every kit cell."""
+    """Pin order and device count of every kit cell."""
     cells = {}
     current = None
     for line in KIT.read_text().splitlines():
@@ -45,11 +45,10 @@ def kit_cells():
             continue
         if words[0].lower() == ".subckt":
             current = words[1]
-            cells[current] = {"pins": words[2:], "devices": 0, "text": [line]}
+            cells[current] = {"pins": words[2:], "devices": 0}
             continue
         if current is None:
             continue
-        cells[current]["text"].append(line)
         if words[0].lower() == ".ends":
             current = None
         elif words[0][0] in "XxMmDdRrCc":
