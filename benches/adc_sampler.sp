@@ -18,13 +18,16 @@ Rleakn OUTN ADCN 1G noisy=0
 .ends adc_sampler
 
 * The ADC front end as a plain kit transmission gate, NMOS gate on CK and PMOS gate on CKB
-* 192 um of NMOS beside 276 um of PMOS gives 94 ohm at 0.6 V at ss, 1.14 V, 0 C, as the
-* bootstrapped switch does, with equal conductance in the two halves there.
+* The datasheet's gate, 28 um of NMOS beside 40 um of PMOS, reads 724 ohm at 0.6 V at ss, 1.14 V,
+* 0 C in the switch sweep, a track time constant near 0.75 ns on 1 pF. Copies of other sizes pass
+* their own widths and junctions.
 .subckt adc_sampler_tg OUTP OUTN CK CKB ADCP ADCN VDD
-Xswpn OUTP CK ADCP 0 sg13_lv_nmos w=192u l=0.13u ng=16 ad=36.48p as=40.08p pd=198.1u ps=222.7u
-Xswpp OUTP CKB ADCP VDD sg13_lv_pmos w=276u l=0.13u ng=24 ad=52.44p as=55.89p pd=285.1u ps=308.7u
-Xswnn OUTN CK ADCN 0 sg13_lv_nmos w=192u l=0.13u ng=16 ad=36.48p as=40.08p pd=198.1u ps=222.7u
-Xswnp OUTN CKB ADCN VDD sg13_lv_pmos w=276u l=0.13u ng=24 ad=52.44p as=55.89p pd=285.1u ps=308.7u
++ wn=28u ngn=4 adn=5.32p asn=7.42p pdn=29.52u psn=44.12u
++ wp=40u ngp=4 adp=7.6p asp=10.6p pdp=41.52u psp=62.12u
+Xswpn OUTP CK ADCP 0 sg13_lv_nmos w={wn} l=0.13u ng={ngn} ad={adn} as={asn} pd={pdn} ps={psn}
+Xswpp OUTP CKB ADCP VDD sg13_lv_pmos w={wp} l=0.13u ng={ngp} ad={adp} as={asp} pd={pdp} ps={psp}
+Xswnn OUTN CK ADCN 0 sg13_lv_nmos w={wn} l=0.13u ng={ngn} ad={adn} as={asn} pd={pdn} ps={psn}
+Xswnp OUTN CKB ADCN VDD sg13_lv_pmos w={wp} l=0.13u ng={ngp} ad={adp} as={asp} pd={pdp} ps={psp}
 
 * 1 pF a side, with the same noiseless leaks
 Xcadcp ADCP 0 cap_cmim w=25.8u l=25.8u
