@@ -18,12 +18,12 @@ Rleakn OUTN ADCN 1G noisy=0
 .ends adc_sampler
 
 * The ADC front end as a plain kit transmission gate, NMOS gate on CK and PMOS gate on CKB
-* The datasheet's gate, 28 um of NMOS beside 40 um of PMOS, reads 724 ohm at 0.6 V at ss, 1.14 V,
-* 0 C in the switch sweep, a track time constant near 0.75 ns on 1 pF. Copies of other sizes pass
-* their own widths and junctions.
+* The datasheet's gate, 24 um of NMOS in two fingers beside 34.5 um of PMOS in three, reads
+* 709 ohm at 0.6 V at ss, 1.14 V, 0 C in the switch sweep, a track time constant near 0.75 ns on
+* 1 pF. Copies of other sizes pass their own widths and junctions.
 .subckt adc_sampler_tg OUTP OUTN CK CKB ADCP ADCN VDD
-+ wn=28u ngn=4 adn=5.32p asn=7.42p pdn=29.52u psn=44.12u
-+ wp=40u ngp=4 adp=7.6p asp=10.6p pdp=41.52u psp=62.12u
++ wn=24u ngn=2 adn=4.56p asn=8.16p pdn=24.76u psn=49.36u
++ wp=34.5u ngp=3 adp=8.28p asp=8.28p pdp=47.44u psp=47.44u
 Xswpn OUTP CK ADCP 0 sg13_lv_nmos w={wn} l=0.13u ng={ngn} ad={adn} as={asn} pd={pdn} ps={psn}
 Xswpp OUTP CKB ADCP VDD sg13_lv_pmos w={wp} l=0.13u ng={ngp} ad={adp} as={asp} pd={pdp} ps={psp}
 Xswnn OUTN CK ADCN 0 sg13_lv_nmos w={wn} l=0.13u ng={ngn} ad={adn} as={asn} pd={pdn} ps={psn}

@@ -84,21 +84,25 @@ Xadcgate outp_gate outn_gate ck2_adc ck2b_adc adcp_gate adcn_gate vdd adc_sample
 * Steps are capped at 50 ps, where the stage sits settled in its held phases. Against a 20 ps cap
 * the tt figures moved by under 0.01 ns and 0.12 mV, in half the run time.
 .tran 50p 856n 0 50p
-.save v(ck2_boot) v(outp_boot) v(outn_boot) v(vocm_boot) v(xboot.xota.xamp_fp) v(xboot.xota.xamp_fn)
-.save v(ck2_gate) v(outp_gate) v(outn_gate) v(vocm_gate) v(xgate.xota.xamp_fp) v(xgate.xota.xamp_fn)
+.save v(vocm_src)
+.save v(ck2_boot) v(outp_boot) v(outn_boot) v(adcp_boot) v(adcn_boot) v(xboot.xota.xamp_fp) v(xboot.xota.xamp_fn)
+.save v(ck2_gate) v(outp_gate) v(outn_gate) v(adcp_gate) v(adcn_gate) v(xgate.xota.xamp_fp) v(xgate.xota.xamp_fn)
 
-* Folding nodes under short names, one column each. The extracted ota is flat, so its
-* inner nets are named xamp_fp and xamp_fn.
+* Short names, one column each. The output common mode is taken against the VOCM source, since
+* the pins move behind their 100 ohm with every kick. The extracted ota is flat, so its inner
+* nets are named xamp_fp and xamp_fn.
 .control
 set wr_singlescale
 set wr_vecnames
 option numdgt=10
 run
+let ref_boot = v(vocm_src)
+let ref_gate = v(vocm_src)
 let fp_boot = v(xboot.xota.xamp_fp)
 let fn_boot = v(xboot.xota.xamp_fn)
 let fp_gate = v(xgate.xota.xamp_fp)
 let fn_gate = v(xgate.xota.xamp_fn)
-wrdata settling.dat v(ck2_boot) v(outp_boot) v(outn_boot) v(vocm_boot) fp_boot fn_boot v(ck2_gate) v(outp_gate) v(outn_gate) v(vocm_gate) fp_gate fn_gate
+wrdata settling.dat v(ck2_boot) v(outp_boot) v(outn_boot) ref_boot v(adcp_boot) v(adcn_boot) fp_boot fn_boot v(ck2_gate) v(outp_gate) v(outn_gate) ref_gate v(adcp_gate) v(adcn_gate) fp_gate fn_gate
 .endc
 
 .end

@@ -131,17 +131,48 @@ def test_worse_front_end_is_taken_in_either_order(name, slower):
 
 
 @pytest.mark.parametrize("name, lower", [("offset_boot.dat", "gate"), ("offset_gate.dat", "boot")])
-def test_kick_is_taken_from_the_settled_common_mode(name, lower):
+def test_common_mode_error_counts_the_settled_offset(name, lower):
     done = run(CASES / name)
     assert done.returncode == 0, done.stderr
     found = figures(done.stdout)
     higher = "gate" if lower == "boot" else "boot"
     assert found[f"cm_error_{higher}_mv"] == pytest.approx(20, abs=0.01)
     assert found[f"cm_error_{lower}_mv"] == pytest.approx(16, abs=0.01)
-    assert found[f"kick_{higher}_mv"] == pytest.approx(12, abs=0.01)
-    assert found[f"kick_{lower}_mv"] == pytest.approx(21, abs=0.01)
+    assert found[f"cm_settled_{higher}_mv"] == pytest.approx(8, abs=0.01)
+    assert found[f"cm_settled_{lower}_mv"] == pytest.approx(-5, abs=0.01)
     assert found["cm_error_mv"] == pytest.approx(20, abs=0.01)
-    assert found["kick_mv"] == pytest.approx(21, abs=0.01)
+
+
+def test_common_mode_parts_keep_their_sign_and_larger_step():
+    done = run(CASES / "cm_parts.dat")
+    assert done.returncode == 0, done.stderr
+    found = figures(done.stdout)
+    expected = {"boot": (2, 15, 12, -3, 17), "gate": (-4, -17, -9, 1, 21)}
+    for end, (phase1, edge, bump, settled, error) in expected.items():
+        assert found[f"cm_phase1_{end}_mv"] == pytest.approx(phase1, abs=0.01)
+        assert found[f"cm_edge_{end}_mv"] == pytest.approx(edge, abs=0.01)
+        assert found[f"cm_bump_{end}_mv"] == pytest.approx(bump, abs=0.01)
+        assert found[f"cm_settled_{end}_mv"] == pytest.approx(settled, abs=0.01)
+        assert found[f"cm_error_{end}_mv"] == pytest.approx(error, abs=0.01)
+    assert found["cm_error_mv"] == pytest.approx(21, abs=0.01)
+
+
+# The ADC capacitors, which the ADC samples, count as well as the outputs
+
+def test_slower_adc_capacitors_set_the_settling_time():
+    done = run(CASES / "adc_slower.dat")
+    assert done.returncode == 0, done.stderr
+    found = figures(done.stdout)
+    assert found["settle_gate_ns"] == pytest.approx(2.5 * math.log(1000), abs=TOLERANCE_NS)
+    assert found["settle_boot_ns"] == pytest.approx(2 * math.log(1000), abs=TOLERANCE_NS)
+    assert found["settle_ns"] == pytest.approx(2.5 * math.log(1000), abs=TOLERANCE_NS)
+
+
+def test_faster_adc_capacitors_leave_the_outputs_time():
+    steps = settling.measure(settling.read_record(CASES / "adc_faster.dat"))
+    boot = [step for step in steps if step.front_end == "boot"]
+    assert all(step.adc_settle * 1e9 == pytest.approx(1.5 * math.log(1000), abs=TOLERANCE_NS) for step in boot)
+    assert all(step.settle * 1e9 == pytest.approx(2 * math.log(1000), abs=TOLERANCE_NS) for step in boot)
 
 
 @pytest.mark.parametrize("name, front_end, node", [("fold_gate_fn.dat", "gate", "fn"), ("fold_boot_fp.dat", "boot", "fp")])
@@ -166,6 +197,8 @@ def test_folding_dip_outside_the_steps_is_not_counted():
     ("wrong_sign.dat", "boot: step 1"),
     ("late_edge.dat", "gate: step 1"),
     ("never_settles.dat", "gate: step 2"),
+    ("no_adc.dat", "missing or repeated: adcn_boot"),
+    ("adc_never_settles.dat", "ADC capacitors: the output never settles"),
 ])
 def test_fault_in_one_front_end_is_refused(name, says):
     with pytest.raises(settling.MeasureError, match=says):
@@ -174,3 +207,21 @@ def test_fault_in_one_front_end_is_refused(name, says):
     assert done.returncode != 0
     assert says in done.stderr
     assert "cm_error_mv" not in done.stdout and "fold_min_v" not in done.stdout
+
+
+# Other benches name their copies and steps
+
+def test_copies_and_steps_given_on_the_command_line():
+    done = run(CASES / "rc_tau2.dat", "--front-ends", "gate", "--steps", "+1,-1")
+    assert done.returncode == 0, done.stderr
+    found = figures(done.stdout)
+    assert found["settle_gate_ns"] == pytest.approx(2 * math.log(1000), abs=TOLERANCE_NS)
+    assert "settle_boot_ns" not in found
+
+    done = run(CASES / "rc_tau2.dat", "--front-ends", "gate", "--steps", "+1")
+    assert done.returncode != 0
+    assert "expected 1 held phase-2 steps, found 2" in done.stderr
+
+    done = run(CASES / "rc_tau2.dat", "--front-ends", "gate376")
+    assert done.returncode != 0
+    assert "missing or repeated: ck2_gate376" in done.stderr

@@ -42,7 +42,7 @@ def first_step(record):
     time = (record["time"] - rise) * 1e9
     shown = (time >= SPAN_NS[0]) & (time <= SPAN_NS[1])
     differential = (record["outp"] - record["outn"])[shown]
-    common = ((record["outp"] + record["outn"]) / 2 - record["vocm"])[shown]
+    common = ((record["outp"] + record["outn"]) / 2 - record["ref"])[shown]
     return time[shown], differential, common
 
 

@@ -504,14 +504,13 @@ def phase_delay(folder, vdd):
     return (crossing(time, p2, vdd / 2, True, edge) - edge) * 1e9
 
 
-def settle_of(time, outp, outn, vocm, clock, level, end, label):
+def settle_of(time, outp, outn, clock, level, end, label):
     """Settling time (ns) of the step that follows the last rising clock edge, measured by the settling tools."""
-    record = {"time": time, "outp": outp, "outn": outn, "vocm": vocm, "ck2": clock}
     rises = settling.crossings(time, clock, level, True)
     if not rises.size:
         raise BenchError(f"{label}: CK2 never rises")
     try:
-        settle, _, final, _ = settling.settle_step(record, float(rises[-1]), end, +1, label)
+        settle, final = settling.settle_time(time, outp - outn, float(rises[-1]), end, +1, label)
     except settling.MeasureError as error:
         raise BenchError(str(error)) from None
     return settle * 1e9, final
@@ -555,9 +554,9 @@ def build_models(folder):
 def model_settle(folder, simulator, command):
     data = folder / f"step_{simulator}.dat"
     run_tool([*command, "+mode=step", f"+out={data}"], folder, f"step_{simulator}.log")
-    time_ns, clock, outp, outn, vocm = read_columns(data, 5)
+    time_ns, clock, outp, outn, _common = read_columns(data, 5)
     level = (clock.max() + clock.min()) / 2
-    return settle_of(time_ns * 1e-9, outp, outn, vocm, clock, level, time_ns[-1] * 1e-9, f"{simulator} model")
+    return settle_of(time_ns * 1e-9, outp, outn, clock, level, time_ns[-1] * 1e-9, f"{simulator} model")
 
 
 def model_sndr(folder, command):
@@ -635,8 +634,8 @@ def main():
         # The compared step on the transistors
         run_deck(folder, "transistor", "full-scale step into the bootstrapped ADC front end", transistor_step_deck(),
                  header, netlist)
-        time_s, clock, outp, outn, vocm = read_columns(folder / "transistor.dat", 5)
-        transistor, transistor_final = settle_of(time_s, outp, outn, vocm, clock, vdd / 2, time_s[-1], "transistors")
+        time_s, clock, outp, outn, _common = read_columns(folder / "transistor.dat", 5)
+        transistor, transistor_final = settle_of(time_s, outp, outn, clock, vdd / 2, time_s[-1], "transistors")
 
         # The same step in the model, in both simulators, then the tone in one
         parameter_file(folder, parameters)

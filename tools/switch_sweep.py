@@ -25,8 +25,8 @@ LENGTHS = [0.13, 0.15, 0.18, 0.20, 0.25, 0.30, 0.40, 0.50, 0.75, 1.00]
 
 # Switches of cells/scnet.sp and the O1 reset of cells/opamp.sp: name, L, NMOS W, fingers,
 # PMOS W, fingers, budget (ohm), levels it must meet the budget at, and the range it sees in
-# operation. The ADC gates are the bench's transmission-gate front ends, each budget its nominal
-# on-resistance at 0.6 V. The output reset is two mirrored halves in the cell, taken here as one device of two
+# operation. The ADC gates are the bench's transmission-gate front ends in fingers of about 12 um,
+# each budget its nominal on-resistance at 0.6 V. The output reset is two mirrored halves in the cell, taken here as one device of two
 # fingers. Dummies carry no current and are left out.
 SWITCHES = [
     ("Cf to output (P2)", 0.30, 30.0, 4, 44.0, 4, 300, LEVELS, [0.35, 0.85]),
@@ -35,18 +35,20 @@ SWITCHES = [
     ("Input (P1D)", 0.30, 12.0, 2, 12.0, 2, 1000, LEVELS, [0.475, 0.725]),
     ("Summing node to VICM (P1)", 0.30, 2.0, 1, 12.0, 2, 1000, [0.80], []),
     ("O1 reset (P1)", 0.13, 4.0, 1, 4.0, 1, 10000, LEVELS, [0.65]),
-    ("ADC gate, datasheet (CK2)", 0.13, 28.0, 4, 40.0, 4, 750, [0.60], [0.35, 0.85]),
-    ("ADC gate, 376 ohm copy (CK2)", 0.13, 56.0, 8, 80.0, 8, 376, [0.60], [0.35, 0.85]),
+    ("ADC gate, datasheet (CK2)", 0.13, 24.0, 2, 34.5, 3, 750, [0.60], [0.35, 0.85]),
+    ("ADC gate, 376 ohm copy (CK2)", 0.13, 48.0, 4, 69.0, 6, 376, [0.60], [0.35, 0.85]),
     ("ADC gate, 94 ohm copy (CK2)", 0.13, 192.0, 16, 276.0, 24, 94, [0.60], [0.35, 0.85]),
 ]
 
 
 def junctions(width, fingers):
-    """Drain and source areas and perimeters as the kit computes them (ng = 1 or even)."""
+    """Drain and source areas and perimeters as the kit computes them."""
     z1, z2 = 0.34, 0.38
     finger = width / fingers
-    if fingers == 1:
-        area, perimeter = finger * z1, 2 * (finger + z1)
+    if fingers % 2:
+        inner = (fingers - 1) / 2
+        area = finger * (z1 + inner * z2)
+        perimeter = 2 * (finger + z1) + 2 * inner * (finger + z2)
         return area, area, perimeter, perimeter
     inner = (fingers - 2) / 2
     source_area = finger * (2 * z1 + inner * z2)

@@ -23,6 +23,14 @@ HOLD = 0.5e-9
 # The common mode sits this far off in phase 1, where no step measures it
 IDLE_CM = 0.030
 
+# Signal columns of each front end, as the settling bench writes them
+SIGNALS = ("ck2", "outp", "outn", "ref", "adcp", "adcn", "fp", "fn")
+
+# Common-mode parts of a held step are triangles: the edge kick peaks 0.2 ns after the edge and
+# lasts 0.4 ns, the bump peaks at 3 ns and the undershoot at 10 ns, each lasting 2 ns
+KICK_PEAK, KICK_HALF = 0.2e-9, 0.2e-9
+BUMP_PEAK, UNDERSHOOT_PEAK, SLOW_HALF = 3e-9, 10e-9, 1e-9
+
 # Folding nodes rest here, and dip this low in the second ordinary period, where no step measures them
 FOLD_REST = 0.55
 FOLD_IDLE_DIP = (0.05, 60e-9)
@@ -58,15 +66,19 @@ def grid(options):
             parts.append(fall + np.arange(-0.5e-9, 1.5e-9, 0.1e-9))
             if high == HELD:
                 begin = rise + EDGE / 2 - lead
-                parts.append(begin + np.arange(-1e-9, 20e-9, 0.2e-9))
+                parts.append(begin + np.arange(-3e-9, 20e-9, 0.2e-9))
                 parts.append(begin + np.arange(20e-9, 40e-9, 0.5e-9))
         parts.append([time for time, _ in dip_times([dip[1:] for dip in option["dips"]])])
     time = np.unique(np.concatenate(parts))
     return time[(time >= 0) & (time <= end)]
 
 
-def signals(time, taus, finals, bumps, starts, offsets, output_lead, kick, invert, dips, **_):
-    """CK2, OUTP, OUTN, VOCM and both folding nodes of one front end."""
+def triangle(time, peak, half, height):
+    return height * np.clip(1 - np.abs(time - peak) / half, 0, None)
+
+
+def signals(time, taus, finals, bumps, starts, offsets, output_lead, kick, invert, dips, adc_taus, parts, **_):
+    """CK2, OUTP, OUTN, the reference, both ADC capacitors and both folding nodes of one front end."""
     rises, highs = clock_schedule()
 
     # The ordinary periods step by a fifth of full scale, with a common-mode bump that no held step may count
@@ -76,10 +88,15 @@ def signals(time, taus, finals, bumps, starts, offsets, output_lead, kick, inver
     starts = (0.0, 0.0) + tuple(starts)
     offsets = (0.0, 0.0) + tuple(offsets)
 
+    adc_taus = (None, None) + tuple(adc_taus)
+    parts = (None, None) + tuple(parts)
+
     clock = np.zeros_like(time)
     differential = np.zeros_like(time)
     common = np.full_like(time, VOCM + IDLE_CM)
-    for rise, high, final, tau, bump, start, offset in zip(rises, highs, finals, taus, bumps, starts, offsets):
+    adc_steps = []
+    for rise, high, final, tau, bump, start, offset, adc_tau, part in zip(
+            rises, highs, finals, taus, bumps, starts, offsets, adc_taus, parts):
         fall = rise + high
         clock += np.interp(time, [rise, rise + EDGE, fall, fall + EDGE], [0, VDD, VDD, 0], left=0, right=0)
 
@@ -91,6 +108,19 @@ def signals(time, taus, finals, bumps, starts, offsets, output_lead, kick, inver
         amplify = (time >= begin) & (time < fall + HOLD)
         differential[amplify] = final + (start - final) * np.exp(-(time[amplify] - begin) / tau)
         common[amplify] = VOCM + offset + bump * np.exp(-(time[amplify] - begin) / CM_TAU)
+
+        # The ADC capacitors follow the outputs, or settle with a time constant of their own
+        if adc_tau is not None:
+            adc_steps.append((amplify, final + (start - final) * np.exp(-(time[amplify] - begin) / adc_tau)))
+
+        # Phase-1 level, edge kick, bump, undershoot and settled level, in place of the plain bump
+        if part is not None:
+            phase1, edge, rise_bump, undershoot, settled = part
+            common[(time >= begin - 3e-9) & (time < begin)] = VOCM + phase1
+            after = time[amplify] - begin
+            common[amplify] = (VOCM + settled + triangle(after, KICK_PEAK, KICK_HALF, edge)
+                               + triangle(after, BUMP_PEAK, SLOW_HALF, rise_bump)
+                               + triangle(after, UNDERSHOOT_PEAK, SLOW_HALF, undershoot))
         level = final + (start - final) * math.exp(-(fall + HOLD - begin) / tau)
 
         kicked = (time > fall) & (time < fall + HOLD)
@@ -108,16 +138,20 @@ def signals(time, taus, finals, bumps, starts, offsets, output_lead, kick, inver
         folds[node] = np.minimum(folds[node], idle_depth + (FOLD_REST - idle_depth) * np.abs(time - idle_time) / FOLD_WIDTH)
     for (node, _, _, _), (bottom, depth) in zip(dips, dip_times([dip[1:] for dip in dips])):
         folds[node] = np.minimum(folds[node], depth + (FOLD_REST - depth) * np.abs(time - bottom) / FOLD_WIDTH)
+    adc = differential.copy()
+    for amplify, values in adc_steps:
+        adc[amplify] = values
     return {"ck2": clock, "outp": common + differential / 2, "outn": common - differential / 2,
-            "vocm": np.full_like(time, VOCM), **folds}
+            "ref": np.full_like(time, VOCM), "adcp": common + adc / 2, "adcn": common - adc / 2, **folds}
 
 
 def front_end(taus=(2e-9, 2e-9), finals=(0.5, -0.5), bumps=(0.012, 0.020), starts=(0.0, 0.0), offsets=(0.0, 0.0),
-              output_lead=0.0, kick=0.0, invert=False, dips=()):
+              output_lead=0.0, kick=0.0, invert=False, dips=(), adc_taus=(None, None), parts=(None, None)):
     """One front end's waveforms; offsets are where the common mode settles, dips are
-    (node, step, delay after the held edge, depth)."""
+    (node, step, delay after the held edge, depth), adc_taus the ADC capacitors' own time
+    constants, and parts (phase 1, edge kick, bump, undershoot, settled) of each step's common mode."""
     return dict(taus=taus, finals=finals, bumps=bumps, starts=starts, offsets=offsets, output_lead=output_lead,
-                kick=kick, invert=invert, dips=tuple(dips))
+                kick=kick, invert=invert, dips=tuple(dips), adc_taus=tuple(adc_taus), parts=tuple(parts))
 
 
 def make(name, note, boot=None, gate=None, columns=None, cut=None, partial=False, garble=False, **both):
@@ -126,8 +160,9 @@ def make(name, note, boot=None, gate=None, columns=None, cut=None, partial=False
     time = grid(options.values())
     waveforms = {end: signals(time, **option) for end, option in options.items()}
 
-    names = columns or [f"{signal}_{end}" for end in FRONT_ENDS for signal in ("ck2", "outp", "outn", "vocm", "fp", "fn")]
-    header = ["time"] + [f"v({column})" if column[:2] not in ("fp", "fn") else column for column in names]
+    names = columns or [f"{signal}_{end}" for end in FRONT_ENDS for signal in SIGNALS]
+    header = ["time"] + [f"v({column})" if column.split("_")[0] not in ("fp", "fn", "ref") else column
+                         for column in names]
     table = [time] + [waveforms[column.rsplit("_", 1)[1]][column.rsplit("_", 1)[0]] for column in names]
     rows = [" ".join(f"{value:.9g}" if index else f"{value:.8e}" for index, value in enumerate(values))
             for values in zip(*table)]
@@ -167,6 +202,22 @@ def main():
          "error 20 mV, kick 21 mV", boot={"offsets": (-0.005, -0.005), "bumps": (0.021, 0.021)},
          gate={"offsets": (0.008, 0.008), "bumps": (0.012, 0.012)})
 
+    # The ADC capacitors settling after the outputs, or before them
+    make("adc_slower.dat", "Gate ADC capacitors tau 2.5 ns behind outputs of 2 ns: 17.2694 ns; bootstrapped 13.8155 ns",
+         gate={"adc_taus": (2.5e-9, 2.5e-9)})
+    make("adc_faster.dat", "Bootstrapped ADC capacitors tau 1.5 ns, outputs 2 ns: the outputs' 13.8155 ns",
+         boot={"adc_taus": (1.5e-9, 1.5e-9)})
+    make("adc_never_settles.dat", "The gate's ADC capacitors have tau 100 ns in the second step",
+         gate={"adc_taus": (2e-9, 100e-9)})
+
+    # Parts of the common mode, in mV: phase 1, edge kick, bump, undershoot, settled. The larger
+    # part sits in the first step of one front end and in the second of the other.
+    millivolts = lambda *values: tuple(value * 1e-3 for value in values)
+    make("cm_parts.dat", "Bootstrapped: phase 1 +2, edge +15, bump +12, settled -3, error 17 mV; "
+         "gate: phase 1 -4, edge -17, bump -9, settled +1, error 21 mV",
+         boot={"parts": (millivolts(2, 20, 12, -7, -3), millivolts(1, 10, 6, -3, -1))},
+         gate={"parts": (millivolts(-2, -10, 3, -4, 0.5), millivolts(-4, -22, 5, -9, 1))})
+
     # Folding nodes: the least in either node, front end and step, never the dip outside the steps
     make("fold_gate_fn.dat", "Least folding node 0.21 V, gate FN in step 2; bootstrapped FP 0.32 V in step 1",
          boot={"dips": [("fp", 1, 1.5e-9, 0.32)]}, gate={"dips": [("fn", 2, 3.1e-9, 0.21), ("fp", 1, 2e-9, 0.40)]})
@@ -182,10 +233,11 @@ def main():
     make("never_settles.dat", "The second step of the gate front end has tau 100 ns in a 300 ns phase",
          gate={"taus": (2e-9, 100e-9)})
     make("no_gate.dat", "The gate front end is missing",
-         columns=[f"{signal}_boot" for signal in ("ck2", "outp", "outn", "vocm", "fp", "fn")])
+         columns=[f"{signal}_boot" for signal in SIGNALS])
     make("no_fold.dat", "The gate front end has no FN column",
-         columns=[f"{signal}_{end}" for end in FRONT_ENDS for signal in ("ck2", "outp", "outn", "vocm", "fp", "fn")
-                  if (signal, end) != ("fn", "gate")])
+         columns=[f"{signal}_{end}" for end in FRONT_ENDS for signal in SIGNALS if (signal, end) != ("fn", "gate")])
+    make("no_adc.dat", "The bootstrapped front end has no ADCN column",
+         columns=[f"{signal}_{end}" for end in FRONT_ENDS for signal in SIGNALS if (signal, end) != ("adcn", "boot")])
     make("garbled.dat", "A number in the middle of the file is garbled", garble=True)
     make("truncated_line.dat", "The file stops in the middle of a line, inside the second held step", cut=600e-9, partial=True)
     make("truncated_record.dat", "The file stops after a whole line, inside the second held step", cut=600e-9)
