@@ -99,7 +99,7 @@ XADCgate OUTPgate OUTNgate P2 P2B APgate ANgate VDD adc_sampler_tg
 save SPboot SNboot SAPboot SANboot CM1Aboot CM1Bboot CM2Aboot CM2Bboot vlpboot#branch vlnboot#branch vl1boot#branch vl2boot#branch SPgate SNgate SAPgate SANgate CM1Agate CM1Bgate CM2Agate CM2Bgate vlpgate#branch vlngate#branch vl1gate#branch vl2gate#branch
 let vddv = @VDD[dc]
 
-* differential loop, phase 2, zero output, boot front end
+* differential loop, phase 2, zero output
 alter VP1 dc=0
 alter VP1B dc=$&vddv
 alter VP1D dc=0
@@ -108,20 +108,32 @@ alter VP2 dc=$&vddv
 alter VP2B dc=0
 alter VHP dc=1.0
 alter VHN dc=1.0
+alter VINPS dc=0.6
+alter VINNS dc=0.6
 alter VLPboot ac=0.5
 alter VLNboot ac=-0.5
+alter VLPgate ac=0.5
+alter VLNgate ac=-0.5
 ac dec 20 1 10g
-let tv = -(v(SAPboot)-v(SANboot))/(v(SPboot)-v(SNboot))
+let tvboot = -(v(SAPboot)-v(SANboot))/(v(SPboot)-v(SNboot))
+let tvgate = -(v(SAPgate)-v(SANgate))/(v(SPgate)-v(SNgate))
 alter VLPboot ac=0
 alter VLNboot ac=0
+alter VLPgate ac=0
+alter VLNgate ac=0
 alter ILPboot ac=0.5
 alter ILNboot ac=-0.5
+alter ILPgate ac=0.5
+alter ILNgate ac=-0.5
 ac dec 20 1 10g
-let ina = (i(VLPboot)-i(VLNboot))
-let tv2 = ac1.tv
-let ti = ina/(1-ina)
 alter ILPboot ac=0
 alter ILNboot ac=0
+alter ILPgate ac=0
+alter ILNgate ac=0
+* boot front end
+let ina = (i(VLPboot)-i(VLNboot))
+let tv2 = ac1.tvboot
+let ti = ina/(1-ina)
 let tl = (tv2*ti - 1)/(tv2 + ti + 2)
 let tdb = db(tl)
 let tph = 180/pi*cph(tl)
@@ -148,290 +160,10 @@ echo "ugf_diff_boot_mhz = $&fmhz"
 set wr_singlescale
 set wr_vecnames
 wrdata loopgain_diff.dat tdb tph
-
-* differential loop, plus full scale, boot front end
-alter VP1 dc=0
-alter VP1B dc=$&vddv
-alter VP1D dc=0
-alter VP1DB dc=$&vddv
-alter VP2 dc=$&vddv
-alter VP2B dc=0
-alter VHP dc=0.75
-alter VHN dc=1.25
-alter VLPboot ac=0.5
-alter VLNboot ac=-0.5
-ac dec 20 1 10g
-let tv = -(v(SAPboot)-v(SANboot))/(v(SPboot)-v(SNboot))
-alter VLPboot ac=0
-alter VLNboot ac=0
-alter ILPboot ac=0.5
-alter ILNboot ac=-0.5
-ac dec 20 1 10g
-let ina = (i(VLPboot)-i(VLNboot))
-let tv2 = ac3.tv
-let ti = ina/(1-ina)
-alter ILPboot ac=0
-alter ILNboot ac=0
-let tl = (tv2*ti - 1)/(tv2 + ti + 2)
-let tdb = db(tl)
-let tph = 180/pi*cph(tl)
-let t0 = tdb[0]
-let fc = -1
-let pc = 0
-if (t0 > 0)
-  meas ac fc when tdb=0 fall=1
-  if (fc > 0)
-    meas ac pc find tph at=fc
-    let pm = 180 + pc
-    let pm = pm - 360*floor((pm + 180)/360)
-    let fmhz = fc/1e6
-  else
-    let pm = -1
-    let fmhz = -1
-  end
-else
-  let pm = -1
-  let fmhz = -1
-end
-echo "pm_diff_deg = $&pm"
-echo "ugf_diff_pos_boot_mhz = $&fmhz"
-
-* differential loop, minus full scale, boot front end
-alter VP1 dc=0
-alter VP1B dc=$&vddv
-alter VP1D dc=0
-alter VP1DB dc=$&vddv
-alter VP2 dc=$&vddv
-alter VP2B dc=0
-alter VHP dc=1.25
-alter VHN dc=0.75
-alter VLPboot ac=0.5
-alter VLNboot ac=-0.5
-ac dec 20 1 10g
-let tv = -(v(SAPboot)-v(SANboot))/(v(SPboot)-v(SNboot))
-alter VLPboot ac=0
-alter VLNboot ac=0
-alter ILPboot ac=0.5
-alter ILNboot ac=-0.5
-ac dec 20 1 10g
-let ina = (i(VLPboot)-i(VLNboot))
-let tv2 = ac5.tv
-let ti = ina/(1-ina)
-alter ILPboot ac=0
-alter ILNboot ac=0
-let tl = (tv2*ti - 1)/(tv2 + ti + 2)
-let tdb = db(tl)
-let tph = 180/pi*cph(tl)
-let t0 = tdb[0]
-let fc = -1
-let pc = 0
-if (t0 > 0)
-  meas ac fc when tdb=0 fall=1
-  if (fc > 0)
-    meas ac pc find tph at=fc
-    let pm = 180 + pc
-    let pm = pm - 360*floor((pm + 180)/360)
-    let fmhz = fc/1e6
-  else
-    let pm = -1
-    let fmhz = -1
-  end
-else
-  let pm = -1
-  let fmhz = -1
-end
-echo "pm_diff_deg = $&pm"
-echo "ugf_diff_neg_boot_mhz = $&fmhz"
-
-* stage-1 common-mode loop, phase 2, boot front end
-alter VP1 dc=0
-alter VP1B dc=$&vddv
-alter VP1D dc=0
-alter VP1DB dc=$&vddv
-alter VP2 dc=$&vddv
-alter VP2B dc=0
-alter VHP dc=1.0
-alter VHN dc=1.0
-alter VL1boot ac=1
-ac dec 20 1 10g
-let tv = -v(CM1Aboot)/v(CM1Bboot)
-alter VL1boot ac=0
-alter IL1boot ac=1
-ac dec 20 1 10g
-let ina = i(VL1boot)
-let tv2 = ac7.tv
-let ti = ina/(1-ina)
-alter IL1boot ac=0
-let tl = (tv2*ti - 1)/(tv2 + ti + 2)
-let tdb = db(tl)
-let tph = 180/pi*cph(tl)
-let t0 = tdb[0]
-let fc = -1
-let pc = 0
-if (t0 > 0)
-  meas ac fc when tdb=0 fall=1
-  if (fc > 0)
-    meas ac pc find tph at=fc
-    let pm = 180 + pc
-    let pm = pm - 360*floor((pm + 180)/360)
-    let fmhz = fc/1e6
-  else
-    let pm = -1
-    let fmhz = -1
-  end
-else
-  let pm = -1
-  let fmhz = -1
-end
-echo "pm_cm1_deg = $&pm"
-echo "ugf_cm1_ph2_boot_mhz = $&fmhz"
-
-* stage-1 common-mode loop, phase 1, boot front end
-alter VP1 dc=$&vddv
-alter VP1B dc=0
-alter VP1D dc=$&vddv
-alter VP1DB dc=0
-alter VP2 dc=0
-alter VP2B dc=$&vddv
-alter VL1boot ac=1
-ac dec 20 1 10g
-let tv = -v(CM1Aboot)/v(CM1Bboot)
-alter VL1boot ac=0
-alter IL1boot ac=1
-ac dec 20 1 10g
-let ina = i(VL1boot)
-let tv2 = ac9.tv
-let ti = ina/(1-ina)
-alter IL1boot ac=0
-let tl = (tv2*ti - 1)/(tv2 + ti + 2)
-let tdb = db(tl)
-let tph = 180/pi*cph(tl)
-let t0 = tdb[0]
-let fc = -1
-let pc = 0
-if (t0 > 0)
-  meas ac fc when tdb=0 fall=1
-  if (fc > 0)
-    meas ac pc find tph at=fc
-    let pm = 180 + pc
-    let pm = pm - 360*floor((pm + 180)/360)
-    let fmhz = fc/1e6
-  else
-    let pm = -1
-    let fmhz = -1
-  end
-else
-  let pm = -1
-  let fmhz = -1
-end
-echo "pm_cm1_deg = $&pm"
-echo "ugf_cm1_ph1_boot_mhz = $&fmhz"
-
-* stage-2 common-mode loop, phase 1, boot front end
-alter VP1 dc=$&vddv
-alter VP1B dc=0
-alter VP1D dc=$&vddv
-alter VP1DB dc=0
-alter VP2 dc=0
-alter VP2B dc=$&vddv
-alter VL2boot ac=1
-ac dec 20 1 10g
-let tv = -v(CM2Aboot)/v(CM2Bboot)
-alter VL2boot ac=0
-alter IL2boot ac=1
-ac dec 20 1 10g
-let ina = i(VL2boot)
-let tv2 = ac11.tv
-let ti = ina/(1-ina)
-alter IL2boot ac=0
-let tl = (tv2*ti - 1)/(tv2 + ti + 2)
-let tdb = db(tl)
-let tph = 180/pi*cph(tl)
-let t0 = tdb[0]
-let fc = -1
-let pc = 0
-if (t0 > 0)
-  meas ac fc when tdb=0 fall=1
-  if (fc > 0)
-    meas ac pc find tph at=fc
-    let pm = 180 + pc
-    let pm = pm - 360*floor((pm + 180)/360)
-    let fmhz = fc/1e6
-  else
-    let pm = -1
-    let fmhz = -1
-  end
-else
-  let pm = -1
-  let fmhz = -1
-end
-echo "pm_cm2_deg = $&pm"
-echo "ugf_cm2_ph1_boot_mhz = $&fmhz"
-
-* stage-2 common-mode loop, phase 2, boot front end
-alter VP1 dc=0
-alter VP1B dc=$&vddv
-alter VP1D dc=0
-alter VP1DB dc=$&vddv
-alter VP2 dc=$&vddv
-alter VP2B dc=0
-alter VL2boot ac=1
-ac dec 20 1 10g
-let tv = -v(CM2Aboot)/v(CM2Bboot)
-alter VL2boot ac=0
-alter IL2boot ac=1
-ac dec 20 1 10g
-let ina = i(VL2boot)
-let tv2 = ac13.tv
-let ti = ina/(1-ina)
-alter IL2boot ac=0
-let tl = (tv2*ti - 1)/(tv2 + ti + 2)
-let tdb = db(tl)
-let tph = 180/pi*cph(tl)
-let t0 = tdb[0]
-let fc = -1
-let pc = 0
-if (t0 > 0)
-  meas ac fc when tdb=0 fall=1
-  if (fc > 0)
-    meas ac pc find tph at=fc
-    let pm = 180 + pc
-    let pm = pm - 360*floor((pm + 180)/360)
-    let fmhz = fc/1e6
-  else
-    let pm = -1
-    let fmhz = -1
-  end
-else
-  let pm = -1
-  let fmhz = -1
-end
-echo "pm_cm2_deg = $&pm"
-echo "ugf_cm2_ph2_boot_mhz = $&fmhz"
-
-* differential loop, phase 2, zero output, gate front end
-alter VP1 dc=0
-alter VP1B dc=$&vddv
-alter VP1D dc=0
-alter VP1DB dc=$&vddv
-alter VP2 dc=$&vddv
-alter VP2B dc=0
-alter VHP dc=1.0
-alter VHN dc=1.0
-alter VLPgate ac=0.5
-alter VLNgate ac=-0.5
-ac dec 20 1 10g
-let tv = -(v(SAPgate)-v(SANgate))/(v(SPgate)-v(SNgate))
-alter VLPgate ac=0
-alter VLNgate ac=0
-alter ILPgate ac=0.5
-alter ILNgate ac=-0.5
-ac dec 20 1 10g
+* gate front end
 let ina = (i(VLPgate)-i(VLNgate))
-let tv2 = ac15.tv
+let tv2 = ac1.tvgate
 let ti = ina/(1-ina)
-alter ILPgate ac=0
-alter ILNgate ac=0
 let tl = (tv2*ti - 1)/(tv2 + ti + 2)
 let tdb = db(tl)
 let tph = 180/pi*cph(tl)
@@ -456,7 +188,7 @@ end
 echo "pm_diff_deg = $&pm"
 echo "ugf_diff_gate_mhz = $&fmhz"
 
-* differential loop, plus full scale, gate front end
+* differential loop, plus full scale
 alter VP1 dc=0
 alter VP1B dc=$&vddv
 alter VP1D dc=0
@@ -465,20 +197,59 @@ alter VP2 dc=$&vddv
 alter VP2B dc=0
 alter VHP dc=0.75
 alter VHN dc=1.25
+alter VINPS dc=0.6
+alter VINNS dc=0.6
+alter VLPboot ac=0.5
+alter VLNboot ac=-0.5
 alter VLPgate ac=0.5
 alter VLNgate ac=-0.5
 ac dec 20 1 10g
-let tv = -(v(SAPgate)-v(SANgate))/(v(SPgate)-v(SNgate))
+let tvboot = -(v(SAPboot)-v(SANboot))/(v(SPboot)-v(SNboot))
+let tvgate = -(v(SAPgate)-v(SANgate))/(v(SPgate)-v(SNgate))
+alter VLPboot ac=0
+alter VLNboot ac=0
 alter VLPgate ac=0
 alter VLNgate ac=0
+alter ILPboot ac=0.5
+alter ILNboot ac=-0.5
 alter ILPgate ac=0.5
 alter ILNgate ac=-0.5
 ac dec 20 1 10g
-let ina = (i(VLPgate)-i(VLNgate))
-let tv2 = ac17.tv
-let ti = ina/(1-ina)
+alter ILPboot ac=0
+alter ILNboot ac=0
 alter ILPgate ac=0
 alter ILNgate ac=0
+* boot front end
+let ina = (i(VLPboot)-i(VLNboot))
+let tv2 = ac3.tvboot
+let ti = ina/(1-ina)
+let tl = (tv2*ti - 1)/(tv2 + ti + 2)
+let tdb = db(tl)
+let tph = 180/pi*cph(tl)
+let t0 = tdb[0]
+let fc = -1
+let pc = 0
+if (t0 > 0)
+  meas ac fc when tdb=0 fall=1
+  if (fc > 0)
+    meas ac pc find tph at=fc
+    let pm = 180 + pc
+    let pm = pm - 360*floor((pm + 180)/360)
+    let fmhz = fc/1e6
+  else
+    let pm = -1
+    let fmhz = -1
+  end
+else
+  let pm = -1
+  let fmhz = -1
+end
+echo "pm_diff_deg = $&pm"
+echo "ugf_diff_pos_boot_mhz = $&fmhz"
+* gate front end
+let ina = (i(VLPgate)-i(VLNgate))
+let tv2 = ac3.tvgate
+let ti = ina/(1-ina)
 let tl = (tv2*ti - 1)/(tv2 + ti + 2)
 let tdb = db(tl)
 let tph = 180/pi*cph(tl)
@@ -503,7 +274,7 @@ end
 echo "pm_diff_deg = $&pm"
 echo "ugf_diff_pos_gate_mhz = $&fmhz"
 
-* differential loop, minus full scale, gate front end
+* differential loop, minus full scale
 alter VP1 dc=0
 alter VP1B dc=$&vddv
 alter VP1D dc=0
@@ -512,20 +283,59 @@ alter VP2 dc=$&vddv
 alter VP2B dc=0
 alter VHP dc=1.25
 alter VHN dc=0.75
+alter VINPS dc=0.6
+alter VINNS dc=0.6
+alter VLPboot ac=0.5
+alter VLNboot ac=-0.5
 alter VLPgate ac=0.5
 alter VLNgate ac=-0.5
 ac dec 20 1 10g
-let tv = -(v(SAPgate)-v(SANgate))/(v(SPgate)-v(SNgate))
+let tvboot = -(v(SAPboot)-v(SANboot))/(v(SPboot)-v(SNboot))
+let tvgate = -(v(SAPgate)-v(SANgate))/(v(SPgate)-v(SNgate))
+alter VLPboot ac=0
+alter VLNboot ac=0
 alter VLPgate ac=0
 alter VLNgate ac=0
+alter ILPboot ac=0.5
+alter ILNboot ac=-0.5
 alter ILPgate ac=0.5
 alter ILNgate ac=-0.5
 ac dec 20 1 10g
-let ina = (i(VLPgate)-i(VLNgate))
-let tv2 = ac19.tv
-let ti = ina/(1-ina)
+alter ILPboot ac=0
+alter ILNboot ac=0
 alter ILPgate ac=0
 alter ILNgate ac=0
+* boot front end
+let ina = (i(VLPboot)-i(VLNboot))
+let tv2 = ac5.tvboot
+let ti = ina/(1-ina)
+let tl = (tv2*ti - 1)/(tv2 + ti + 2)
+let tdb = db(tl)
+let tph = 180/pi*cph(tl)
+let t0 = tdb[0]
+let fc = -1
+let pc = 0
+if (t0 > 0)
+  meas ac fc when tdb=0 fall=1
+  if (fc > 0)
+    meas ac pc find tph at=fc
+    let pm = 180 + pc
+    let pm = pm - 360*floor((pm + 180)/360)
+    let fmhz = fc/1e6
+  else
+    let pm = -1
+    let fmhz = -1
+  end
+else
+  let pm = -1
+  let fmhz = -1
+end
+echo "pm_diff_deg = $&pm"
+echo "ugf_diff_neg_boot_mhz = $&fmhz"
+* gate front end
+let ina = (i(VLPgate)-i(VLNgate))
+let tv2 = ac5.tvgate
+let ti = ina/(1-ina)
 let tl = (tv2*ti - 1)/(tv2 + ti + 2)
 let tdb = db(tl)
 let tph = 180/pi*cph(tl)
@@ -550,7 +360,7 @@ end
 echo "pm_diff_deg = $&pm"
 echo "ugf_diff_neg_gate_mhz = $&fmhz"
 
-* stage-1 common-mode loop, phase 2, gate front end
+* stage-1 common-mode loop, phase 2
 alter VP1 dc=0
 alter VP1B dc=$&vddv
 alter VP1D dc=0
@@ -559,16 +369,51 @@ alter VP2 dc=$&vddv
 alter VP2B dc=0
 alter VHP dc=1.0
 alter VHN dc=1.0
+alter VINPS dc=0.6
+alter VINNS dc=0.6
+alter VL1boot ac=1
 alter VL1gate ac=1
 ac dec 20 1 10g
-let tv = -v(CM1Agate)/v(CM1Bgate)
+let tvboot = -v(CM1Aboot)/v(CM1Bboot)
+let tvgate = -v(CM1Agate)/v(CM1Bgate)
+alter VL1boot ac=0
 alter VL1gate ac=0
+alter IL1boot ac=1
 alter IL1gate ac=1
 ac dec 20 1 10g
-let ina = i(VL1gate)
-let tv2 = ac21.tv
-let ti = ina/(1-ina)
+alter IL1boot ac=0
 alter IL1gate ac=0
+* boot front end
+let ina = i(VL1boot)
+let tv2 = ac7.tvboot
+let ti = ina/(1-ina)
+let tl = (tv2*ti - 1)/(tv2 + ti + 2)
+let tdb = db(tl)
+let tph = 180/pi*cph(tl)
+let t0 = tdb[0]
+let fc = -1
+let pc = 0
+if (t0 > 0)
+  meas ac fc when tdb=0 fall=1
+  if (fc > 0)
+    meas ac pc find tph at=fc
+    let pm = 180 + pc
+    let pm = pm - 360*floor((pm + 180)/360)
+    let fmhz = fc/1e6
+  else
+    let pm = -1
+    let fmhz = -1
+  end
+else
+  let pm = -1
+  let fmhz = -1
+end
+echo "pm_cm1_deg = $&pm"
+echo "ugf_cm1_ph2_boot_mhz = $&fmhz"
+* gate front end
+let ina = i(VL1gate)
+let tv2 = ac7.tvgate
+let ti = ina/(1-ina)
 let tl = (tv2*ti - 1)/(tv2 + ti + 2)
 let tdb = db(tl)
 let tph = 180/pi*cph(tl)
@@ -593,23 +438,216 @@ end
 echo "pm_cm1_deg = $&pm"
 echo "ugf_cm1_ph2_gate_mhz = $&fmhz"
 
-* stage-1 common-mode loop, phase 1, gate front end
+* stage-1 common-mode loop, phase 2, plus full scale
+alter VP1 dc=0
+alter VP1B dc=$&vddv
+alter VP1D dc=0
+alter VP1DB dc=$&vddv
+alter VP2 dc=$&vddv
+alter VP2B dc=0
+alter VHP dc=0.75
+alter VHN dc=1.25
+alter VINPS dc=0.6
+alter VINNS dc=0.6
+alter VL1boot ac=1
+alter VL1gate ac=1
+ac dec 20 1 10g
+let tvboot = -v(CM1Aboot)/v(CM1Bboot)
+let tvgate = -v(CM1Agate)/v(CM1Bgate)
+alter VL1boot ac=0
+alter VL1gate ac=0
+alter IL1boot ac=1
+alter IL1gate ac=1
+ac dec 20 1 10g
+alter IL1boot ac=0
+alter IL1gate ac=0
+* boot front end
+let ina = i(VL1boot)
+let tv2 = ac9.tvboot
+let ti = ina/(1-ina)
+let tl = (tv2*ti - 1)/(tv2 + ti + 2)
+let tdb = db(tl)
+let tph = 180/pi*cph(tl)
+let t0 = tdb[0]
+let fc = -1
+let pc = 0
+if (t0 > 0)
+  meas ac fc when tdb=0 fall=1
+  if (fc > 0)
+    meas ac pc find tph at=fc
+    let pm = 180 + pc
+    let pm = pm - 360*floor((pm + 180)/360)
+    let fmhz = fc/1e6
+  else
+    let pm = -1
+    let fmhz = -1
+  end
+else
+  let pm = -1
+  let fmhz = -1
+end
+echo "pm_cm1_deg = $&pm"
+echo "ugf_cm1_ph2_pos_boot_mhz = $&fmhz"
+* gate front end
+let ina = i(VL1gate)
+let tv2 = ac9.tvgate
+let ti = ina/(1-ina)
+let tl = (tv2*ti - 1)/(tv2 + ti + 2)
+let tdb = db(tl)
+let tph = 180/pi*cph(tl)
+let t0 = tdb[0]
+let fc = -1
+let pc = 0
+if (t0 > 0)
+  meas ac fc when tdb=0 fall=1
+  if (fc > 0)
+    meas ac pc find tph at=fc
+    let pm = 180 + pc
+    let pm = pm - 360*floor((pm + 180)/360)
+    let fmhz = fc/1e6
+  else
+    let pm = -1
+    let fmhz = -1
+  end
+else
+  let pm = -1
+  let fmhz = -1
+end
+echo "pm_cm1_deg = $&pm"
+echo "ugf_cm1_ph2_pos_gate_mhz = $&fmhz"
+
+* stage-1 common-mode loop, phase 2, minus full scale
+alter VP1 dc=0
+alter VP1B dc=$&vddv
+alter VP1D dc=0
+alter VP1DB dc=$&vddv
+alter VP2 dc=$&vddv
+alter VP2B dc=0
+alter VHP dc=1.25
+alter VHN dc=0.75
+alter VINPS dc=0.6
+alter VINNS dc=0.6
+alter VL1boot ac=1
+alter VL1gate ac=1
+ac dec 20 1 10g
+let tvboot = -v(CM1Aboot)/v(CM1Bboot)
+let tvgate = -v(CM1Agate)/v(CM1Bgate)
+alter VL1boot ac=0
+alter VL1gate ac=0
+alter IL1boot ac=1
+alter IL1gate ac=1
+ac dec 20 1 10g
+alter IL1boot ac=0
+alter IL1gate ac=0
+* boot front end
+let ina = i(VL1boot)
+let tv2 = ac11.tvboot
+let ti = ina/(1-ina)
+let tl = (tv2*ti - 1)/(tv2 + ti + 2)
+let tdb = db(tl)
+let tph = 180/pi*cph(tl)
+let t0 = tdb[0]
+let fc = -1
+let pc = 0
+if (t0 > 0)
+  meas ac fc when tdb=0 fall=1
+  if (fc > 0)
+    meas ac pc find tph at=fc
+    let pm = 180 + pc
+    let pm = pm - 360*floor((pm + 180)/360)
+    let fmhz = fc/1e6
+  else
+    let pm = -1
+    let fmhz = -1
+  end
+else
+  let pm = -1
+  let fmhz = -1
+end
+echo "pm_cm1_deg = $&pm"
+echo "ugf_cm1_ph2_neg_boot_mhz = $&fmhz"
+* gate front end
+let ina = i(VL1gate)
+let tv2 = ac11.tvgate
+let ti = ina/(1-ina)
+let tl = (tv2*ti - 1)/(tv2 + ti + 2)
+let tdb = db(tl)
+let tph = 180/pi*cph(tl)
+let t0 = tdb[0]
+let fc = -1
+let pc = 0
+if (t0 > 0)
+  meas ac fc when tdb=0 fall=1
+  if (fc > 0)
+    meas ac pc find tph at=fc
+    let pm = 180 + pc
+    let pm = pm - 360*floor((pm + 180)/360)
+    let fmhz = fc/1e6
+  else
+    let pm = -1
+    let fmhz = -1
+  end
+else
+  let pm = -1
+  let fmhz = -1
+end
+echo "pm_cm1_deg = $&pm"
+echo "ugf_cm1_ph2_neg_gate_mhz = $&fmhz"
+
+* stage-1 common-mode loop, phase 1
 alter VP1 dc=$&vddv
 alter VP1B dc=0
 alter VP1D dc=$&vddv
 alter VP1DB dc=0
 alter VP2 dc=0
 alter VP2B dc=$&vddv
+alter VHP dc=1.0
+alter VHN dc=1.0
+alter VINPS dc=0.6
+alter VINNS dc=0.6
+alter VL1boot ac=1
 alter VL1gate ac=1
 ac dec 20 1 10g
-let tv = -v(CM1Agate)/v(CM1Bgate)
+let tvboot = -v(CM1Aboot)/v(CM1Bboot)
+let tvgate = -v(CM1Agate)/v(CM1Bgate)
+alter VL1boot ac=0
 alter VL1gate ac=0
+alter IL1boot ac=1
 alter IL1gate ac=1
 ac dec 20 1 10g
-let ina = i(VL1gate)
-let tv2 = ac23.tv
-let ti = ina/(1-ina)
+alter IL1boot ac=0
 alter IL1gate ac=0
+* boot front end
+let ina = i(VL1boot)
+let tv2 = ac13.tvboot
+let ti = ina/(1-ina)
+let tl = (tv2*ti - 1)/(tv2 + ti + 2)
+let tdb = db(tl)
+let tph = 180/pi*cph(tl)
+let t0 = tdb[0]
+let fc = -1
+let pc = 0
+if (t0 > 0)
+  meas ac fc when tdb=0 fall=1
+  if (fc > 0)
+    meas ac pc find tph at=fc
+    let pm = 180 + pc
+    let pm = pm - 360*floor((pm + 180)/360)
+    let fmhz = fc/1e6
+  else
+    let pm = -1
+    let fmhz = -1
+  end
+else
+  let pm = -1
+  let fmhz = -1
+end
+echo "pm_cm1_deg = $&pm"
+echo "ugf_cm1_ph1_boot_mhz = $&fmhz"
+* gate front end
+let ina = i(VL1gate)
+let tv2 = ac13.tvgate
+let ti = ina/(1-ina)
 let tl = (tv2*ti - 1)/(tv2 + ti + 2)
 let tdb = db(tl)
 let tph = 180/pi*cph(tl)
@@ -634,23 +672,216 @@ end
 echo "pm_cm1_deg = $&pm"
 echo "ugf_cm1_ph1_gate_mhz = $&fmhz"
 
-* stage-2 common-mode loop, phase 1, gate front end
+* stage-1 common-mode loop, phase 1, sampling plus full scale
 alter VP1 dc=$&vddv
 alter VP1B dc=0
 alter VP1D dc=$&vddv
 alter VP1DB dc=0
 alter VP2 dc=0
 alter VP2B dc=$&vddv
+alter VHP dc=1.0
+alter VHN dc=1.0
+alter VINPS dc=0.725
+alter VINNS dc=0.475
+alter VL1boot ac=1
+alter VL1gate ac=1
+ac dec 20 1 10g
+let tvboot = -v(CM1Aboot)/v(CM1Bboot)
+let tvgate = -v(CM1Agate)/v(CM1Bgate)
+alter VL1boot ac=0
+alter VL1gate ac=0
+alter IL1boot ac=1
+alter IL1gate ac=1
+ac dec 20 1 10g
+alter IL1boot ac=0
+alter IL1gate ac=0
+* boot front end
+let ina = i(VL1boot)
+let tv2 = ac15.tvboot
+let ti = ina/(1-ina)
+let tl = (tv2*ti - 1)/(tv2 + ti + 2)
+let tdb = db(tl)
+let tph = 180/pi*cph(tl)
+let t0 = tdb[0]
+let fc = -1
+let pc = 0
+if (t0 > 0)
+  meas ac fc when tdb=0 fall=1
+  if (fc > 0)
+    meas ac pc find tph at=fc
+    let pm = 180 + pc
+    let pm = pm - 360*floor((pm + 180)/360)
+    let fmhz = fc/1e6
+  else
+    let pm = -1
+    let fmhz = -1
+  end
+else
+  let pm = -1
+  let fmhz = -1
+end
+echo "pm_cm1_deg = $&pm"
+echo "ugf_cm1_ph1_pos_boot_mhz = $&fmhz"
+* gate front end
+let ina = i(VL1gate)
+let tv2 = ac15.tvgate
+let ti = ina/(1-ina)
+let tl = (tv2*ti - 1)/(tv2 + ti + 2)
+let tdb = db(tl)
+let tph = 180/pi*cph(tl)
+let t0 = tdb[0]
+let fc = -1
+let pc = 0
+if (t0 > 0)
+  meas ac fc when tdb=0 fall=1
+  if (fc > 0)
+    meas ac pc find tph at=fc
+    let pm = 180 + pc
+    let pm = pm - 360*floor((pm + 180)/360)
+    let fmhz = fc/1e6
+  else
+    let pm = -1
+    let fmhz = -1
+  end
+else
+  let pm = -1
+  let fmhz = -1
+end
+echo "pm_cm1_deg = $&pm"
+echo "ugf_cm1_ph1_pos_gate_mhz = $&fmhz"
+
+* stage-1 common-mode loop, phase 1, sampling minus full scale
+alter VP1 dc=$&vddv
+alter VP1B dc=0
+alter VP1D dc=$&vddv
+alter VP1DB dc=0
+alter VP2 dc=0
+alter VP2B dc=$&vddv
+alter VHP dc=1.0
+alter VHN dc=1.0
+alter VINPS dc=0.475
+alter VINNS dc=0.725
+alter VL1boot ac=1
+alter VL1gate ac=1
+ac dec 20 1 10g
+let tvboot = -v(CM1Aboot)/v(CM1Bboot)
+let tvgate = -v(CM1Agate)/v(CM1Bgate)
+alter VL1boot ac=0
+alter VL1gate ac=0
+alter IL1boot ac=1
+alter IL1gate ac=1
+ac dec 20 1 10g
+alter IL1boot ac=0
+alter IL1gate ac=0
+* boot front end
+let ina = i(VL1boot)
+let tv2 = ac17.tvboot
+let ti = ina/(1-ina)
+let tl = (tv2*ti - 1)/(tv2 + ti + 2)
+let tdb = db(tl)
+let tph = 180/pi*cph(tl)
+let t0 = tdb[0]
+let fc = -1
+let pc = 0
+if (t0 > 0)
+  meas ac fc when tdb=0 fall=1
+  if (fc > 0)
+    meas ac pc find tph at=fc
+    let pm = 180 + pc
+    let pm = pm - 360*floor((pm + 180)/360)
+    let fmhz = fc/1e6
+  else
+    let pm = -1
+    let fmhz = -1
+  end
+else
+  let pm = -1
+  let fmhz = -1
+end
+echo "pm_cm1_deg = $&pm"
+echo "ugf_cm1_ph1_neg_boot_mhz = $&fmhz"
+* gate front end
+let ina = i(VL1gate)
+let tv2 = ac17.tvgate
+let ti = ina/(1-ina)
+let tl = (tv2*ti - 1)/(tv2 + ti + 2)
+let tdb = db(tl)
+let tph = 180/pi*cph(tl)
+let t0 = tdb[0]
+let fc = -1
+let pc = 0
+if (t0 > 0)
+  meas ac fc when tdb=0 fall=1
+  if (fc > 0)
+    meas ac pc find tph at=fc
+    let pm = 180 + pc
+    let pm = pm - 360*floor((pm + 180)/360)
+    let fmhz = fc/1e6
+  else
+    let pm = -1
+    let fmhz = -1
+  end
+else
+  let pm = -1
+  let fmhz = -1
+end
+echo "pm_cm1_deg = $&pm"
+echo "ugf_cm1_ph1_neg_gate_mhz = $&fmhz"
+
+* stage-2 common-mode loop, phase 1
+alter VP1 dc=$&vddv
+alter VP1B dc=0
+alter VP1D dc=$&vddv
+alter VP1DB dc=0
+alter VP2 dc=0
+alter VP2B dc=$&vddv
+alter VHP dc=1.0
+alter VHN dc=1.0
+alter VINPS dc=0.6
+alter VINNS dc=0.6
+alter VL2boot ac=1
 alter VL2gate ac=1
 ac dec 20 1 10g
-let tv = -v(CM2Agate)/v(CM2Bgate)
+let tvboot = -v(CM2Aboot)/v(CM2Bboot)
+let tvgate = -v(CM2Agate)/v(CM2Bgate)
+alter VL2boot ac=0
 alter VL2gate ac=0
+alter IL2boot ac=1
 alter IL2gate ac=1
 ac dec 20 1 10g
-let ina = i(VL2gate)
-let tv2 = ac25.tv
-let ti = ina/(1-ina)
+alter IL2boot ac=0
 alter IL2gate ac=0
+* boot front end
+let ina = i(VL2boot)
+let tv2 = ac19.tvboot
+let ti = ina/(1-ina)
+let tl = (tv2*ti - 1)/(tv2 + ti + 2)
+let tdb = db(tl)
+let tph = 180/pi*cph(tl)
+let t0 = tdb[0]
+let fc = -1
+let pc = 0
+if (t0 > 0)
+  meas ac fc when tdb=0 fall=1
+  if (fc > 0)
+    meas ac pc find tph at=fc
+    let pm = 180 + pc
+    let pm = pm - 360*floor((pm + 180)/360)
+    let fmhz = fc/1e6
+  else
+    let pm = -1
+    let fmhz = -1
+  end
+else
+  let pm = -1
+  let fmhz = -1
+end
+echo "pm_cm2_deg = $&pm"
+echo "ugf_cm2_ph1_boot_mhz = $&fmhz"
+* gate front end
+let ina = i(VL2gate)
+let tv2 = ac19.tvgate
+let ti = ina/(1-ina)
 let tl = (tv2*ti - 1)/(tv2 + ti + 2)
 let tdb = db(tl)
 let tph = 180/pi*cph(tl)
@@ -675,23 +906,216 @@ end
 echo "pm_cm2_deg = $&pm"
 echo "ugf_cm2_ph1_gate_mhz = $&fmhz"
 
-* stage-2 common-mode loop, phase 2, gate front end
+* stage-2 common-mode loop, phase 1, sampling plus full scale
+alter VP1 dc=$&vddv
+alter VP1B dc=0
+alter VP1D dc=$&vddv
+alter VP1DB dc=0
+alter VP2 dc=0
+alter VP2B dc=$&vddv
+alter VHP dc=1.0
+alter VHN dc=1.0
+alter VINPS dc=0.725
+alter VINNS dc=0.475
+alter VL2boot ac=1
+alter VL2gate ac=1
+ac dec 20 1 10g
+let tvboot = -v(CM2Aboot)/v(CM2Bboot)
+let tvgate = -v(CM2Agate)/v(CM2Bgate)
+alter VL2boot ac=0
+alter VL2gate ac=0
+alter IL2boot ac=1
+alter IL2gate ac=1
+ac dec 20 1 10g
+alter IL2boot ac=0
+alter IL2gate ac=0
+* boot front end
+let ina = i(VL2boot)
+let tv2 = ac21.tvboot
+let ti = ina/(1-ina)
+let tl = (tv2*ti - 1)/(tv2 + ti + 2)
+let tdb = db(tl)
+let tph = 180/pi*cph(tl)
+let t0 = tdb[0]
+let fc = -1
+let pc = 0
+if (t0 > 0)
+  meas ac fc when tdb=0 fall=1
+  if (fc > 0)
+    meas ac pc find tph at=fc
+    let pm = 180 + pc
+    let pm = pm - 360*floor((pm + 180)/360)
+    let fmhz = fc/1e6
+  else
+    let pm = -1
+    let fmhz = -1
+  end
+else
+  let pm = -1
+  let fmhz = -1
+end
+echo "pm_cm2_deg = $&pm"
+echo "ugf_cm2_ph1_pos_boot_mhz = $&fmhz"
+* gate front end
+let ina = i(VL2gate)
+let tv2 = ac21.tvgate
+let ti = ina/(1-ina)
+let tl = (tv2*ti - 1)/(tv2 + ti + 2)
+let tdb = db(tl)
+let tph = 180/pi*cph(tl)
+let t0 = tdb[0]
+let fc = -1
+let pc = 0
+if (t0 > 0)
+  meas ac fc when tdb=0 fall=1
+  if (fc > 0)
+    meas ac pc find tph at=fc
+    let pm = 180 + pc
+    let pm = pm - 360*floor((pm + 180)/360)
+    let fmhz = fc/1e6
+  else
+    let pm = -1
+    let fmhz = -1
+  end
+else
+  let pm = -1
+  let fmhz = -1
+end
+echo "pm_cm2_deg = $&pm"
+echo "ugf_cm2_ph1_pos_gate_mhz = $&fmhz"
+
+* stage-2 common-mode loop, phase 1, sampling minus full scale
+alter VP1 dc=$&vddv
+alter VP1B dc=0
+alter VP1D dc=$&vddv
+alter VP1DB dc=0
+alter VP2 dc=0
+alter VP2B dc=$&vddv
+alter VHP dc=1.0
+alter VHN dc=1.0
+alter VINPS dc=0.475
+alter VINNS dc=0.725
+alter VL2boot ac=1
+alter VL2gate ac=1
+ac dec 20 1 10g
+let tvboot = -v(CM2Aboot)/v(CM2Bboot)
+let tvgate = -v(CM2Agate)/v(CM2Bgate)
+alter VL2boot ac=0
+alter VL2gate ac=0
+alter IL2boot ac=1
+alter IL2gate ac=1
+ac dec 20 1 10g
+alter IL2boot ac=0
+alter IL2gate ac=0
+* boot front end
+let ina = i(VL2boot)
+let tv2 = ac23.tvboot
+let ti = ina/(1-ina)
+let tl = (tv2*ti - 1)/(tv2 + ti + 2)
+let tdb = db(tl)
+let tph = 180/pi*cph(tl)
+let t0 = tdb[0]
+let fc = -1
+let pc = 0
+if (t0 > 0)
+  meas ac fc when tdb=0 fall=1
+  if (fc > 0)
+    meas ac pc find tph at=fc
+    let pm = 180 + pc
+    let pm = pm - 360*floor((pm + 180)/360)
+    let fmhz = fc/1e6
+  else
+    let pm = -1
+    let fmhz = -1
+  end
+else
+  let pm = -1
+  let fmhz = -1
+end
+echo "pm_cm2_deg = $&pm"
+echo "ugf_cm2_ph1_neg_boot_mhz = $&fmhz"
+* gate front end
+let ina = i(VL2gate)
+let tv2 = ac23.tvgate
+let ti = ina/(1-ina)
+let tl = (tv2*ti - 1)/(tv2 + ti + 2)
+let tdb = db(tl)
+let tph = 180/pi*cph(tl)
+let t0 = tdb[0]
+let fc = -1
+let pc = 0
+if (t0 > 0)
+  meas ac fc when tdb=0 fall=1
+  if (fc > 0)
+    meas ac pc find tph at=fc
+    let pm = 180 + pc
+    let pm = pm - 360*floor((pm + 180)/360)
+    let fmhz = fc/1e6
+  else
+    let pm = -1
+    let fmhz = -1
+  end
+else
+  let pm = -1
+  let fmhz = -1
+end
+echo "pm_cm2_deg = $&pm"
+echo "ugf_cm2_ph1_neg_gate_mhz = $&fmhz"
+
+* stage-2 common-mode loop, phase 2
 alter VP1 dc=0
 alter VP1B dc=$&vddv
 alter VP1D dc=0
 alter VP1DB dc=$&vddv
 alter VP2 dc=$&vddv
 alter VP2B dc=0
+alter VHP dc=1.0
+alter VHN dc=1.0
+alter VINPS dc=0.6
+alter VINNS dc=0.6
+alter VL2boot ac=1
 alter VL2gate ac=1
 ac dec 20 1 10g
-let tv = -v(CM2Agate)/v(CM2Bgate)
+let tvboot = -v(CM2Aboot)/v(CM2Bboot)
+let tvgate = -v(CM2Agate)/v(CM2Bgate)
+alter VL2boot ac=0
 alter VL2gate ac=0
+alter IL2boot ac=1
 alter IL2gate ac=1
 ac dec 20 1 10g
-let ina = i(VL2gate)
-let tv2 = ac27.tv
-let ti = ina/(1-ina)
+alter IL2boot ac=0
 alter IL2gate ac=0
+* boot front end
+let ina = i(VL2boot)
+let tv2 = ac25.tvboot
+let ti = ina/(1-ina)
+let tl = (tv2*ti - 1)/(tv2 + ti + 2)
+let tdb = db(tl)
+let tph = 180/pi*cph(tl)
+let t0 = tdb[0]
+let fc = -1
+let pc = 0
+if (t0 > 0)
+  meas ac fc when tdb=0 fall=1
+  if (fc > 0)
+    meas ac pc find tph at=fc
+    let pm = 180 + pc
+    let pm = pm - 360*floor((pm + 180)/360)
+    let fmhz = fc/1e6
+  else
+    let pm = -1
+    let fmhz = -1
+  end
+else
+  let pm = -1
+  let fmhz = -1
+end
+echo "pm_cm2_deg = $&pm"
+echo "ugf_cm2_ph2_boot_mhz = $&fmhz"
+* gate front end
+let ina = i(VL2gate)
+let tv2 = ac25.tvgate
+let ti = ina/(1-ina)
 let tl = (tv2*ti - 1)/(tv2 + ti + 2)
 let tdb = db(tl)
 let tph = 180/pi*cph(tl)
@@ -715,5 +1139,161 @@ else
 end
 echo "pm_cm2_deg = $&pm"
 echo "ugf_cm2_ph2_gate_mhz = $&fmhz"
+
+* stage-2 common-mode loop, phase 2, plus full scale
+alter VP1 dc=0
+alter VP1B dc=$&vddv
+alter VP1D dc=0
+alter VP1DB dc=$&vddv
+alter VP2 dc=$&vddv
+alter VP2B dc=0
+alter VHP dc=0.75
+alter VHN dc=1.25
+alter VINPS dc=0.6
+alter VINNS dc=0.6
+alter VL2boot ac=1
+alter VL2gate ac=1
+ac dec 20 1 10g
+let tvboot = -v(CM2Aboot)/v(CM2Bboot)
+let tvgate = -v(CM2Agate)/v(CM2Bgate)
+alter VL2boot ac=0
+alter VL2gate ac=0
+alter IL2boot ac=1
+alter IL2gate ac=1
+ac dec 20 1 10g
+alter IL2boot ac=0
+alter IL2gate ac=0
+* boot front end
+let ina = i(VL2boot)
+let tv2 = ac27.tvboot
+let ti = ina/(1-ina)
+let tl = (tv2*ti - 1)/(tv2 + ti + 2)
+let tdb = db(tl)
+let tph = 180/pi*cph(tl)
+let t0 = tdb[0]
+let fc = -1
+let pc = 0
+if (t0 > 0)
+  meas ac fc when tdb=0 fall=1
+  if (fc > 0)
+    meas ac pc find tph at=fc
+    let pm = 180 + pc
+    let pm = pm - 360*floor((pm + 180)/360)
+    let fmhz = fc/1e6
+  else
+    let pm = -1
+    let fmhz = -1
+  end
+else
+  let pm = -1
+  let fmhz = -1
+end
+echo "pm_cm2_deg = $&pm"
+echo "ugf_cm2_ph2_pos_boot_mhz = $&fmhz"
+* gate front end
+let ina = i(VL2gate)
+let tv2 = ac27.tvgate
+let ti = ina/(1-ina)
+let tl = (tv2*ti - 1)/(tv2 + ti + 2)
+let tdb = db(tl)
+let tph = 180/pi*cph(tl)
+let t0 = tdb[0]
+let fc = -1
+let pc = 0
+if (t0 > 0)
+  meas ac fc when tdb=0 fall=1
+  if (fc > 0)
+    meas ac pc find tph at=fc
+    let pm = 180 + pc
+    let pm = pm - 360*floor((pm + 180)/360)
+    let fmhz = fc/1e6
+  else
+    let pm = -1
+    let fmhz = -1
+  end
+else
+  let pm = -1
+  let fmhz = -1
+end
+echo "pm_cm2_deg = $&pm"
+echo "ugf_cm2_ph2_pos_gate_mhz = $&fmhz"
+
+* stage-2 common-mode loop, phase 2, minus full scale
+alter VP1 dc=0
+alter VP1B dc=$&vddv
+alter VP1D dc=0
+alter VP1DB dc=$&vddv
+alter VP2 dc=$&vddv
+alter VP2B dc=0
+alter VHP dc=1.25
+alter VHN dc=0.75
+alter VINPS dc=0.6
+alter VINNS dc=0.6
+alter VL2boot ac=1
+alter VL2gate ac=1
+ac dec 20 1 10g
+let tvboot = -v(CM2Aboot)/v(CM2Bboot)
+let tvgate = -v(CM2Agate)/v(CM2Bgate)
+alter VL2boot ac=0
+alter VL2gate ac=0
+alter IL2boot ac=1
+alter IL2gate ac=1
+ac dec 20 1 10g
+alter IL2boot ac=0
+alter IL2gate ac=0
+* boot front end
+let ina = i(VL2boot)
+let tv2 = ac29.tvboot
+let ti = ina/(1-ina)
+let tl = (tv2*ti - 1)/(tv2 + ti + 2)
+let tdb = db(tl)
+let tph = 180/pi*cph(tl)
+let t0 = tdb[0]
+let fc = -1
+let pc = 0
+if (t0 > 0)
+  meas ac fc when tdb=0 fall=1
+  if (fc > 0)
+    meas ac pc find tph at=fc
+    let pm = 180 + pc
+    let pm = pm - 360*floor((pm + 180)/360)
+    let fmhz = fc/1e6
+  else
+    let pm = -1
+    let fmhz = -1
+  end
+else
+  let pm = -1
+  let fmhz = -1
+end
+echo "pm_cm2_deg = $&pm"
+echo "ugf_cm2_ph2_neg_boot_mhz = $&fmhz"
+* gate front end
+let ina = i(VL2gate)
+let tv2 = ac29.tvgate
+let ti = ina/(1-ina)
+let tl = (tv2*ti - 1)/(tv2 + ti + 2)
+let tdb = db(tl)
+let tph = 180/pi*cph(tl)
+let t0 = tdb[0]
+let fc = -1
+let pc = 0
+if (t0 > 0)
+  meas ac fc when tdb=0 fall=1
+  if (fc > 0)
+    meas ac pc find tph at=fc
+    let pm = 180 + pc
+    let pm = pm - 360*floor((pm + 180)/360)
+    let fmhz = fc/1e6
+  else
+    let pm = -1
+    let fmhz = -1
+  end
+else
+  let pm = -1
+  let fmhz = -1
+end
+echo "pm_cm2_deg = $&pm"
+echo "ugf_cm2_ph2_neg_gate_mhz = $&fmhz"
 .endc
 .end

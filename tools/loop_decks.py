@@ -123,16 +123,31 @@ PHASES = {
     2: ("0", "$&vddv", "0", "$&vddv", "$&vddv", "0"),
 }
 
-# Runs in order: loop, phase, VHP and VHN (None keeps the previous), printed names, label.
+# VHP and VHN, which hold the outputs in phase 2, and VINPS and VINNS for each signal
+OUTPUT_HOLD = {"zero": (1.0, 1.0), "pos": (0.75, 1.25), "neg": (1.25, 0.75)}
+INPUT = {"zero": (0.6, 0.6), "pos": (0.725, 0.475), "neg": (0.475, 0.725)}
+
+# Runs in order: loop, phase, signal, printed names, label.
+# Phase 2 holds the outputs at the signal. In phase 1 the output and O1 resets
+# short each pair, so a full-scale signal there is the input that the bottom
+# plates sample through P1D, and the outputs stay at zero.
 # A loop left without a crossing prints -1 for both figures.
 RUNS = [
-    ("differential", 2, (1.0, 1.0), "pm_diff_deg", "ugf_diff", "differential loop, phase 2, zero output"),
-    ("differential", 2, (0.75, 1.25), "pm_diff_deg", "ugf_diff_pos", "differential loop, plus full scale"),
-    ("differential", 2, (1.25, 0.75), "pm_diff_deg", "ugf_diff_neg", "differential loop, minus full scale"),
-    ("cm1", 2, (1.0, 1.0), "pm_cm1_deg", "ugf_cm1_ph2", "stage-1 common-mode loop, phase 2"),
-    ("cm1", 1, None, "pm_cm1_deg", "ugf_cm1_ph1", "stage-1 common-mode loop, phase 1"),
-    ("cm2", 1, None, "pm_cm2_deg", "ugf_cm2_ph1", "stage-2 common-mode loop, phase 1"),
-    ("cm2", 2, None, "pm_cm2_deg", "ugf_cm2_ph2", "stage-2 common-mode loop, phase 2"),
+    ("differential", 2, "zero", "pm_diff_deg", "ugf_diff", "differential loop, phase 2, zero output"),
+    ("differential", 2, "pos", "pm_diff_deg", "ugf_diff_pos", "differential loop, plus full scale"),
+    ("differential", 2, "neg", "pm_diff_deg", "ugf_diff_neg", "differential loop, minus full scale"),
+    ("cm1", 2, "zero", "pm_cm1_deg", "ugf_cm1_ph2", "stage-1 common-mode loop, phase 2"),
+    ("cm1", 2, "pos", "pm_cm1_deg", "ugf_cm1_ph2_pos", "stage-1 common-mode loop, phase 2, plus full scale"),
+    ("cm1", 2, "neg", "pm_cm1_deg", "ugf_cm1_ph2_neg", "stage-1 common-mode loop, phase 2, minus full scale"),
+    ("cm1", 1, "zero", "pm_cm1_deg", "ugf_cm1_ph1", "stage-1 common-mode loop, phase 1"),
+    ("cm1", 1, "pos", "pm_cm1_deg", "ugf_cm1_ph1_pos", "stage-1 common-mode loop, phase 1, sampling plus full scale"),
+    ("cm1", 1, "neg", "pm_cm1_deg", "ugf_cm1_ph1_neg", "stage-1 common-mode loop, phase 1, sampling minus full scale"),
+    ("cm2", 1, "zero", "pm_cm2_deg", "ugf_cm2_ph1", "stage-2 common-mode loop, phase 1"),
+    ("cm2", 1, "pos", "pm_cm2_deg", "ugf_cm2_ph1_pos", "stage-2 common-mode loop, phase 1, sampling plus full scale"),
+    ("cm2", 1, "neg", "pm_cm2_deg", "ugf_cm2_ph1_neg", "stage-2 common-mode loop, phase 1, sampling minus full scale"),
+    ("cm2", 2, "zero", "pm_cm2_deg", "ugf_cm2_ph2", "stage-2 common-mode loop, phase 2"),
+    ("cm2", 2, "pos", "pm_cm2_deg", "ugf_cm2_ph2_pos", "stage-2 common-mode loop, phase 2, plus full scale"),
+    ("cm2", 2, "neg", "pm_cm2_deg", "ugf_cm2_ph2_neg", "stage-2 common-mode loop, phase 2, minus full scale"),
 ]
 
 
@@ -151,28 +166,43 @@ def named(value, t):
     return [(source.format(t=t), weight) for source, weight in value]
 
 
-def measurement(run_index, t, loop, phase, hold_levels, margin_name, crossing_name, label):
-    injection = {key: named(value, t) for key, value in INJECTIONS[loop].items()}
-    text = f"\n* {label}, {t} front end\n"
+def levels(phase, signal):
+    """VHP, VHN, VINPS and VINNS for a run."""
+    if phase == 2:
+        return OUTPUT_HOLD[signal] + INPUT["zero"]
+    return OUTPUT_HOLD["zero"] + INPUT[signal]
+
+
+def measurement(run_index, loop, phase, signal, margin_name, crossing_name, label):
+    injections = {t: {key: named(value, t) for key, value in INJECTIONS[loop].items()} for t in SAMPLERS}
+    text = f"\n* {label}\n"
     for source, level in zip(("VP1", "VP1B", "VP1D", "VP1DB", "VP2", "VP2B"), PHASES[phase]):
         text += f"alter {source} dc={level}\n"
-    if hold_levels:
-        text += f"alter VHP dc={hold_levels[0]}\nalter VHN dc={hold_levels[1]}\n"
+    for source, level in zip(("VHP", "VHN", "VINPS", "VINNS"), levels(phase, signal)):
+        text += f"alter {source} dc={level}\n"
 
     # Middlebrook's double injection, voltage then current. Each run adds two
-    # AC plots, so the voltage result of this run is in plot ac(2n+1).
-    text += set_ac(injection["voltage"])
+    # AC plots, so the voltage result of this run is in plot ac(2n+1). The
+    # copies share only ideal sources, so both are injected in the same sweep.
+    for injection in injections.values():
+        text += set_ac(injection["voltage"])
     text += "ac dec 20 1 10g\n"
-    text += f"let tv = -{injection['far_side']}/{injection['opamp_side']}\n"
-    text += clear_ac(injection["voltage"])
-    text += set_ac(injection["current"])
+    for t, injection in injections.items():
+        text += f"let tv{t} = -{injection['far_side']}/{injection['opamp_side']}\n"
+    for injection in injections.values():
+        text += clear_ac(injection["voltage"])
+    for injection in injections.values():
+        text += set_ac(injection["current"])
     text += "ac dec 20 1 10g\n"
-    text += f"let ina = {injection['through']}\n"
-    text += f"let tv2 = ac{2 * run_index + 1}.tv\n"
-    text += "let ti = ina/(1-ina)\n"
-    text += clear_ac(injection["current"])
+    for injection in injections.values():
+        text += clear_ac(injection["current"])
 
-    text += f"""\
+    for t, injection in injections.items():
+        text += f"""\
+* {t} front end
+let ina = {injection['through']}
+let tv2 = ac{2 * run_index + 1}.tv{t}
+let ti = ina/(1-ina)
 let tl = (tv2*ti - 1)/(tv2 + ti + 2)
 let tdb = db(tl)
 let tph = 180/pi*cph(tl)
@@ -197,9 +227,9 @@ end
 echo "{margin_name} = $&pm"
 echo "{crossing_name}_{t}_mhz = $&fmhz"
 """
-    # the datasheet's loop-gain curve
-    if run_index == 0:
-        text += "set wr_singlescale\nset wr_vecnames\nwrdata loopgain_diff.dat tdb tph\n"
+        # the datasheet's loop-gain curve
+        if run_index == 0 and t == "boot":
+            text += "set wr_singlescale\nset wr_vecnames\nwrdata loopgain_diff.dat tdb tph\n"
     return text
 
 
@@ -211,11 +241,8 @@ def loopgain():
 save {saved}
 let vddv = @VDD[dc]
 """
-    run_index = 0
-    for t in SAMPLERS:
-        for run in RUNS:
-            control += measurement(run_index, t, *run)
-            run_index += 1
+    for run_index, run in enumerate(RUNS):
+        control += measurement(run_index, *run)
     control += ".endc\n.end\n"
 
     copies = ""
