@@ -10,17 +10,23 @@ read_spef $::env(RESULTS)/6_final.spef
 set_propagated_clock [all_clocks]
 
 # Full reports for the record
-report_checks -path_delay max -format full_clock_expanded -digits 3 > $out/$corner.setup.rpt
-report_checks -path_delay min -format full_clock_expanded -digits 3 > $out/$corner.hold.rpt
+report_checks -path_delay max -group_path_count 6 -format full_clock_expanded -digits 3 > $out/$corner.setup.rpt
+report_checks -path_delay min -group_path_count 6 -format full_clock_expanded -digits 3 > $out/$corner.hold.rpt
 
-# Figures, each only if a constrained path exists
+# Figures, the worst path of every group, each only if a constrained path exists
 set figures [open $out/$corner.figures w]
 foreach {name kind} {setup_slack_ns max hold_slack_ns min} {
-  set paths [find_timing_paths -path_delay $kind -group_path_count 1]
-  if { [llength $paths] == 0 } {
+  set worst none
+  foreach path [find_timing_paths -path_delay $kind -group_path_count 1] {
+    set slack [get_property $path slack]
+    if { $worst eq "none" || $slack < $worst } {
+      set worst $slack
+    }
+  }
+  if { $worst eq "none" } {
     puts $figures "$name none"
   } else {
-    puts $figures "$name [format %.4f [get_property [lindex $paths 0] slack]]"
+    puts $figures "$name [format %.4f $worst]"
   }
 }
 close $figures
