@@ -10,3 +10,12 @@ module phasegen_keeper (
     assign (weak0, weak1) line_b = ~line;
     assign (weak0, weak1) line = ~line_b;
 endmodule
+
+// One inverter of the pair, as the flow's flat netlist holds it. It has no specify path, because
+// Icarus drives an output that has one at full strength.
+module phasegen_keeper_inverter (
+    output wire Y,
+    input wire A
+);
+    not (weak0, weak1) (Y, A);
+endmodule
