@@ -234,7 +234,13 @@ Wire delays on the keeper lines
    Icarus cannot annotate a wire on a net that a keeper also drives, and after three such errors it gave up on the rest of the SDF without failing. The bench's copy of the SDF now holds the cell delays only, and the bench fails on any SDF error in the simulator's log.
 
 Keeper arcs cut for timing
-   Disabling the keepers' timing arcs in the SDC, to keep the timing reports off their loops, made OpenSTA give the line drivers no delay at all in the SDF, and the logic bench's least P1D-to-P2 gap fell from 0.64 to 0.25 ns at the slow corner. The arcs stay, and the flow writes no report of the phase paths.
+   Disabling the keepers' timing arcs in the SDC, to keep the timing reports off their loops, made OpenSTA give the line drivers no delay at all in the SDF, and the logic bench's least P1D-to-P2 gap fell from 0.64 to 0.25 ns at the slow corner. The arcs stay, and the SDC now makes the paths through the keepers false instead, which leaves the drivers' delays as they were.
+
+Keeper inverters at x on the routed netlist
+   The flow's netlist holds each keeper as two flat kit inverters, which the bench now replaces with a weak inverter of its own. With a specify path on that inverter, so that the SDF could annotate it, every phase line stayed at x, because Icarus drives an output with a path delay at full strength. The weak inverter has no specify path, and its SDF entries are left out.
+
+Wire delays on the routed netlist
+   Icarus annotates the SDF's wire delays only when the netlist is built with -ginterconnect, and without it every wire gave an error. With it, the 30 wires of the six phase lines still failed ("Could not insert intermodpath"), because each line has two drivers, its inverter and a keeper. The bench's copy of the SDF leaves out the wires of those lines, which take at most 0.077 ns at the slow corner, and keeps the other 39.
 
 Stage held in reset by the hold register
    With EN high from the start, a hold register that powers up empty keeps the stage in phase 1 for four CK1 clocks, which the function, settling, offset and common-mode step benches would have measured as errors. Those benches now start it full with a nodeset, as in a stage that has been running, and the startup bench runs the flush from power-up.
