@@ -12,36 +12,31 @@ Vicm vicm_src 0 0.8
 Ven en 0 {vdd}
 
 * Clocks
-* Four ordinary periods, then CK2 is held 300 ns twice with one phase 1 between. Edges are 100 ps,
+* Two ordinary periods, then CK2 is held 150 ns twice with one phase 1 between. Edges are 100 ps,
 * CK2 rises 0.2 ns after CK1 falls and CK1 rises 0.2 ns after CK2 falls (50% points), so the held
-* phases start at 225.05 ns and 551.05 ns.
+* phases start at 125.05 ns and 301.05 ns. The differential output is within 1 uV of its 300 ns
+* value after 100 ns held, and the common mode within 0.05 mV after 150 ns.
 Vck1 ck1_src 0 PWL(0 {vdd} 24.8n {vdd} 24.9n 0
 + 49.2n 0 49.3n {vdd} 74.8n {vdd} 74.9n 0
 + 99.2n 0 99.3n {vdd} 124.8n {vdd} 124.9n 0
-+ 149.2n 0 149.3n {vdd} 174.8n {vdd} 174.9n 0
-+ 199.2n 0 199.3n {vdd} 224.8n {vdd} 224.9n 0
-+ 525.2n 0 525.3n {vdd} 550.8n {vdd} 550.9n 0
-+ 851.2n 0 851.3n {vdd})
++ 275.2n 0 275.3n {vdd} 300.8n {vdd} 300.9n 0
++ 451.2n 0 451.3n {vdd})
 Vck2 ck2_src 0 PWL(0 0 25n 0 25.1n {vdd} 49n {vdd} 49.1n 0
 + 75n 0 75.1n {vdd} 99n {vdd} 99.1n 0
-+ 125n 0 125.1n {vdd} 149n {vdd} 149.1n 0
-+ 175n 0 175.1n {vdd} 199n {vdd} 199.1n 0
-+ 225n 0 225.1n {vdd} 525n {vdd} 525.1n 0
-+ 551n 0 551.1n {vdd} 851n {vdd} 851.1n 0)
++ 125n 0 125.1n {vdd} 275n {vdd} 275.1n 0
++ 301n 0 301.1n {vdd} 451n {vdd} 451.1n 0)
 
 * The transmission-gate front end drives its PMOS gates from a complementary CK2 of its own
 Vck2b ck2b_src 0 PWL(0 {vdd} 25n {vdd} 25.1n 0 49n 0 49.1n {vdd}
 + 75n {vdd} 75.1n 0 99n 0 99.1n {vdd}
-+ 125n {vdd} 125.1n 0 149n 0 149.1n {vdd}
-+ 175n {vdd} 175.1n 0 199n 0 199.1n {vdd}
-+ 225n {vdd} 225.1n 0 525n 0 525.1n {vdd}
-+ 551n {vdd} 551.1n 0 851n 0 851.1n {vdd})
++ 125n {vdd} 125.1n 0 275n 0 275.1n {vdd}
++ 301n {vdd} 301.1n 0 451n 0 451.1n {vdd})
 
 * Input at the common mode vincm, 0.6 V unless a run sets it
 * Minus full scale through the warm-up, plus full scale for the first step, minus for the second.
 * Each change falls inside a phase 2, while the input switches are open.
-Vinp inp_src 0 PWL(0 {vincm-0.125} 185n {vincm-0.125} 186n {vincm+0.125} 400n {vincm+0.125} 401n {vincm-0.125})
-Vinn inn_src 0 PWL(0 {vincm+0.125} 185n {vincm+0.125} 186n {vincm-0.125} 400n {vincm-0.125} 401n {vincm+0.125})
+Vinp inp_src 0 PWL(0 {vincm-0.125} 85n {vincm-0.125} 86n {vincm+0.125} 200n {vincm+0.125} 201n {vincm-0.125})
+Vinn inn_src 0 PWL(0 {vincm+0.125} 85n {vincm+0.125} 86n {vincm-0.125} 200n {vincm-0.125} 201n {vincm+0.125})
 
 * Stage into the bootstrapped front end
 Ibias1 vdd ibias_boot 20u
@@ -83,7 +78,7 @@ Xadcgate outp_gate outn_gate ck2_adc ck2b_adc adcp_gate adcn_gate vdd adc_sample
 
 * Steps are capped at 50 ps, where the stage sits settled in its held phases. Against a 20 ps cap
 * the tt figures moved by under 0.01 ns and 0.12 mV, in half the run time.
-.tran 50p 856n 0 50p
+.tran 50p 456n 0 50p
 .save v(vocm_src)
 .save v(ck2_boot) v(outp_boot) v(outn_boot) v(adcp_boot) v(adcn_boot) v(xboot.xota.xamp_fp) v(xboot.xota.xamp_fn)
 .save v(ck2_gate) v(outp_gate) v(outn_gate) v(adcp_gate) v(adcn_gate) v(xgate.xota.xamp_fp) v(xgate.xota.xamp_fn)

@@ -6,7 +6,7 @@ XMN0 IBIAS IBIAS VSS VSS sg13_lv_nmos w=10u l=1u ng=4 ad=1.7p as=2.55p pd=11.36u
 XRbn IBIAS VBN VSS rsil w=1u l=20u b=0 $ 20 squares, filters the VBN line with the gates it feeds
 
 * replica of M11 at a fifth of its width and current
-XMN1 NR VBN VSS VSS sg13_lv_nmos w=32.5u l=1u ng=13 ad=5.95p as=5.95p pd=39.76u ps=39.76u $ 13 fingers, 65 uA, I2 over 5
+XMN1 NR VBN VSS VSS sg13_lv_nmos w=35u l=1u ng=14 ad=6.8p as=6.8p pd=45.44u ps=45.44u $ 14 fingers, 70 uA, I2 over 5; 2.5 mV of static common mode above 13
 * Diode-connected cascode. It drops the leg's drain one VGS below VREF1, near the cmfb2 tail
 * that sets M12, so that I2 and M12 drift together over corners. It is wide, so that MN1 keeps
 * 50 mV over VDSAT at ss_cold.

@@ -73,7 +73,7 @@ Findings of the first review
    * - m4
      - rsil rises about 40% at ss_hot.
      - minor
-     - Rz of 1.2 to 1.4 over gm11, 40 to 60 squares. The built Rz is 60 squares, about 1.5 over gm11, which gave 62 degrees at tt.
+     - Rz of 1.2 to 1.4 over gm11, 40 to 60 squares. The first cut had 60 squares, about 1.5 over gm11, which gave 62 degrees at tt. As built Rz is 125 squares (0.96 by 120 um), about 2.9 over gm11, because the transmission-gate front end and the best-case passives at ss took margin (Design failures).
      - pm_diff row at ss_hot, and the planted fault that shorts Rz
    * - m5
      - CK2 to P2 takes 0.5 to 0.7 ns with the large phase-2 gates.

@@ -131,6 +131,24 @@ Transmission-gate front end
 Transmission-gate front end, where its kick comes from
    The kick is not the gate's channel charge but the two sides of the gate closing at different moments. The ADC capacitors come back at the previous sample (0.32 and 0.85 V at the second step) while both outputs sit near 0.59 V after the output reset. On the low side the NMOS half conducts as soon as CK2 passes about 0.77 V, and on the high side the PMOS half needs CK2B to fall by about as much but conducts less, so the low side pulls its output down 20 to 30 ps before the high side pulls its output up, and the common mode dips by 40 mV or more for about 50 ps. We swept the gate in a copy of the settling deck at tt (ngspice on the deck of `signoff sim signoff/umaveld.toml settling --corner tt`, the transmission-gate copy only, first 250 ns). The worst common mode in amplification was -66 mV for 192 um of NMOS beside 276 um of PMOS, -44 mV for 232 and 232 um, -42 mV for 116 and 116 um, -53 mV for 96 and 138 um, -82 mV for 96 and 240 um and -23 mV for 276 and 192 um, and it turned to +45 mV for 240 and 96 um. Driving the gate through 10 ohm in place of 50 ohm gave -41 mV for 116 and 116 um. Only a gate tuned to the bench's own clock edges comes near the limit, which an integrator's gate will not be, and no switch or loop of the stage acts within 50 ps. The bench keeps the gate sized for equal conductance at 0.6 V at ss_cold, and the row stays open with this front end.
 
+The datasheet's transmission gate
+   The datasheet's gate is 24 um of NMOS in two fingers beside 34.5 um of PMOS in three, 709 ohm at 0.6 V at ss_cold in the switch sweep. The same widths in fingers of 6 um read 878 ohm, and 28 and 40 um in four fingers 724 ohm, so the gate keeps the 94 ohm gate's finger width. With it, and the common mode taken against the VOCM source, the stage as it stood reached 29.0 mV at tt and 23.6 to 29.7 mV over the corners (ff_cold worst). The gate's dip was -22 to -29 mV from the phase-1 level, and the phase-1 level sat at -6.0 mV at ss_cold to 0 mV at ff_hot. The bootstrapped front end stayed at 12.8 to 19.2 mV. These figures and the attempts below come from a scratch copy of the settling deck with two ordinary periods and one held step into both front ends, run with `signoff sim` on the drawn ota.
+
+Datasheet gate, first attempt: a smaller Rz
+   With Rz at 60 and 30 squares in place of 125 (schematic, ff_cold) the gate's dip went from -28.9 to -27.9 and -26.4 mV, since M11 then follows its output through Cc sooner, but the step rang and settled in 11.9 and 12.2 ns against 9.2 ns. Not kept.
+
+Datasheet gate, second attempt: output capacitors
+   While the gate closes, P2 and the Cf switches are still open, so the outputs have little capacitance of their own. MIM capacitors of 0.3 and 0.6 pF a side to VSS took the gate's dip at ff_cold from -29.3 to -21.7 and -17.3 mV on the drawn ota, and the bootstrapped front end's kick from +19.5 to +14.6 and +12.3 mV. The slewing bump grew from 14 to 16 and 18 mV above the settled value, because the second stage then slews a larger load, and the bootstrapped step settled in 9.5 and 11.7 ns against 9.3 ns. scnet now has 0.3 pF a side. With the larger load the step overshoots by 0.5% (bootstrapped) and 0.9% (gate) near 8 ns at tt and settles in 11.2 and 11.5 ns, against 8.0 and 11.0 ns before. pm_diff is 66.2 degrees at ff_cold.
+
+Datasheet gate, third attempt: static level
+   The replica leg in bias went from 13 to 14 fingers, so I2 rose from 325 to 350 uA and the static common mode by about 2.5 mV at every corner (phase 1 at -3.6 mV at ss_cold to +3.5 mV at ff_hot). With both changes the worst output common mode was 20.0, 18.5, 17.5, 19.4 and 21.5 mV at tt, ss_cold, ss_hot, ff_cold and ff_hot, and the worst instant at ff_hot is now the slewing bump. A replica leg of 16 fingers cut that bump from 18.0 to 14.5 mV at ff_hot but put the settled level at +9.8 mV, past the 5 mV of the budget.
+
+Slewing bump through VREF1
+   We coupled the output common mode into the stage-1 loop's reference with 0.1 pF from each output to VREF1, so that M11 and M13 would draw less while the bump rises. With VREF1's decoupling at 2 and at 0.5 pF the bump of the gate copy at ff_hot read 19.1 and 18.9 mV against 18.5 mV, so the stage-1 loop does not act in time. Not kept.
+
+Slewing bump and class-AB drive (analysis, not built)
+   Class-AB drive of M12 from its own side's stage-1 output would cancel the square law behind the bump. Its level-shift capacitor and the resistor from VCMFB2 put a high-pass corner into the differential path of the second stage, where its gain changes by about 1.4 times. Unless the corner sits below about 100 kHz, where the loop gain is above 60 dB, that doublet leaves a slow settling tail of a few tenths of a percent with a time constant of tens of ns, so the resistor needs several Mohm and the stage-2 loop must reach M12 another way. That is a redesign of the second stage and its loop, and it is left to the 40 MS/s version, which needs it for its power.
+
 Differential phase margin after the dummies
    The dummies cost differential phase margin. `signoff sim signoff/umaveld.toml loopgain` gave 56.6 degrees at ff_cold, against 59.2 before the change and the 58 degrees that the architecture keeps on the schematic for the drawn ota's wiring. The output-reset dummies are on in phase 2 and load each output with about 80 fF of gate, and the Cf-switch dummies add junction capacitance on the outputs and bottom plates. Each group costs about 1 degree at ff_cold (runs with the group taken out gave 57.6 and 57.6 degrees), and the O1-reset dummies cost 0.2 degrees. The row (55 degrees) still holds. The margin must come back in the compensation.
 
@@ -165,7 +183,7 @@ Stage-1 common mode off by 14 to 31 mV
    A fixed current beside the split pairs halved the stage-1 loop gain for its margin, but the stage-1 common mode then sat 14 mV above VREF1 at tt and 24 mV at ff_cold. A 5 uA finger at L = 1 um changes its current by 50 to 75% per volt of VDS between 0.2 and 0.35 V, and the cmfb1 tails (at VREF1 less a VGS) ran 0.13 to 0.25 V above the opamp's sinks. The O1-side pair currents are now mirrored into VCMFB1 so that the tails cancel at balance, and the fixed current is cascoded from a copy of VNC, so it sits at the sinks' drain voltage. The stage-1 common mode then sat within 0.5 mV of VREF1 at tt and ff_cold.
 
 Stage-2 loop with more gain
-   A wide undegenerated cmfb2 pair raised the stage-2 loop's DC gain from 20.8 to 25.9 dB and cut the static common-mode sigma from 5.5 to 4.1 mV at tt (30 samples). Cross-coupled half-size loads then gave about 32 dB, but the DA node pole fell to near the crossover and pm_cm2 dropped to 48 degrees and pm_cm1 to 42 at ff_cold. The loads and their mirror are now at L = 0.35 um, and a 0.5 pF capacitor from the detector node to VOCM makes a lag, so that the loop crosses near 50 MHz and keeps 61 degrees at ff_cold.
+   A wide undegenerated cmfb2 pair raised the stage-2 loop's DC gain from 20.8 to 25.9 dB and cut the static common-mode sigma from 5.5 to 4.1 mV at tt (30 samples). Cross-coupled half-size loads then gave about 32 dB, but the DA node pole fell to near the crossover and pm_cm2 dropped to 48 degrees and pm_cm1 to 42 at ff_cold. The loads and their mirror are now at L = 0.35 um, and a capacitor from the detector node to VOCM makes a lag, so that the loop crosses near 50 MHz and keeps 61 degrees at ff_cold. That capacitor was 0.5 pF at first and is 0.22 pF as built (12 by 12 um), which keeps the loop near 60 MHz at tt.
 
 Cascode bias that moved with temperature
    M8 at L = 2 um, in strong inversion, put 90 mV more across M3 at ff_hot than at ss_cold, M5 went into triode at ff_hot and the open-loop gain fell to 63 dB there. M8 and its mirrors are back at L = 1 um, with the current of the three bias legs cut from 20 to 5 uA each.
