@@ -113,21 +113,21 @@ def rc_record(tau_ns, sign, end_ns=60.0):
     clock = np.where(time >= edge, 1.2, 0.0)
     rising = np.where(time >= edge, 1 - np.exp(-(time - edge) / (tau_ns * 1e-9)), 0.0)
     differential = sign * (-0.5 + rising)
-    return time, 0.6 + differential / 2, 0.6 - differential / 2, np.full_like(time, 0.6), clock
+    return time, 0.6 + differential / 2, 0.6 - differential / 2, clock
 
 
 def test_rc_step_settles_in_tau_ln_of_its_band():
-    time, outp, outn, vocm, clock = rc_record(2.0, +1)
-    settle, final = model_bench.settle_of(time, outp, outn, vocm, clock, 0.6, time[-1], "case")
+    time, outp, outn, clock = rc_record(2.0, +1)
+    settle, final = model_bench.settle_of(time, outp, outn, clock, 0.6, time[-1], "case")
     # From -0.5 to +0.5 V, the error is e^(-t/tau) V against a band of 0.5 mV
     assert settle == pytest.approx(2.0 * math.log(1 / 0.5e-3), abs=0.02)
     assert final == pytest.approx(0.5, abs=1e-6)
 
 
 def test_step_of_the_wrong_sign_is_an_error():
-    time, outp, outn, vocm, clock = rc_record(2.0, -1)
+    time, outp, outn, clock = rc_record(2.0, -1)
     with pytest.raises(BenchError, match="wrong sign"):
-        model_bench.settle_of(time, outp, outn, vocm, clock, 0.6, time[-1], "case")
+        model_bench.settle_of(time, outp, outn, clock, 0.6, time[-1], "case")
 
 
 @pytest.mark.parametrize("settles, worst", [({"icarus": 7.5, "verilator": 9.0}, "verilator"),
