@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work began, by reading and hand calculation against the specification. Each finding below was folded into the plan. This table keeps the failing case, how serious it was, what was done about it, and the row or run that now covers it. A second reading of the plan added the cases S1 to S3. The first cut, whose stage 1 had become a folded cascode, was reviewed again (F1 to F3, n1 to n6, with H1 and H2 from our own runs of the first cut under a clock and an ADC load that the benches did not use then), and the changes made for those cases had a review of their own (C1 to C6).
+The plan was reviewed before design work began, by reading and hand calculation against the specification. Each finding below was folded into the plan. These tables keep the failing case, how serious it was, what was done about it, and the row or run that now covers it. A second reading of the plan added the cases S1 to S3. The first cut, whose stage 1 had become a folded cascode, was reviewed again (F1 to F3, n1 to n6, with H1 and H2 from our own runs of the first cut under a clock and an ADC load that the benches did not use then), and the changes made for those cases had a review of their own (C1 to C6).
 
 Findings of the first review
 ----------------------------
@@ -233,6 +233,106 @@ The changes made for the cases above (the cmfb1 cancelling mirror and fixed repl
      - cm_mismatch row
 
 Checked and found to close: headroom of every device in the new loops at ss_cold, at ss, 1.26 V and at ff_hot; no false equilibrium or latch in the cross-coupled loads, including start-up from a dead supply and with EN low; both common-mode loops stable in both phases with the lag capacitor; the phasegen interlock at the 0.2 ns gap and with CK2 overlapping CK1; the dummies' load on the loop nodes.
+
+Review of the landed stage and of the next steps
+------------------------------------------------
+
+The landed stage was read by one reviewer (L1 to L5), our own runs of it under other ADC switches and commands added H3 and H4, and the plan for the next steps was reviewed by a second reviewer (P1 to P5, p1 to p5).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 30 20
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L1
+     - The ota's 1.4 mA runs up Metal2 straps fed from one end, about 2 mV below the VDD that the replica in bias sees, which is about 2.6 mV of output common mode. Extraction is capacitance only, so no bench shows it.
+     - minor
+     - Not done yet. The bias is drawn inside the ota with the replica on the centroid of M11 and M13 and on their strap, and the straps are fed from both ends, in the step that draws scnet.
+     - signoff/pending (scnet and the bias drawing)
+   * - L2
+     - The common-mode loops were judged at zero output only.
+     - minor
+     - The loop-gain bench also breaks both common-mode loops at plus and minus full-scale output in phase 2, and in phase 1 with the input at plus and minus full scale (the outputs are reset there).
+     - pm_cm1 and pm_cm2 rows
+   * - L3
+     - The output common mode was measured against the VOCM pin, which moves behind its 100 ohm with each kick.
+     - minor
+     - The settling, frontend, cmstep and offset benches measure it against the VOCM source.
+     - output_cm, output_cm_gate376, output_cm_gate94, cm_mismatch and offset_cm rows
+   * - L4
+     - The logic bench ran the RTL only, and the SDC gave a 1 ns gap and constrained no output, so the slack rows timed only the hold flip-flops.
+     - minor
+     - The logic bench and the reset test also run the routed netlist with the flow's slow and fast SDF. The SDC states 0.2 ns gaps at the 25 ns period and bounds the delays from the clock pins to every phase line.
+     - logic_bench, logic_reset, flow_setup and flow_hold rows
+   * - L5
+     - Three records disagreed with the cells (Rz in m4, the lag capacitor, the pending row's claim about the gate).
+     - minor
+     - Corrected.
+     - this table, Design failures, the pending list
+   * - H3
+     - The transmission gate's dip scales with the gate, and the 94 ohm gate of the first review's H2 is eight times the gate that a 10-bit ADC needs on 1 pF.
+     - serious
+     - The datasheet's front ends are the bootstrapped switch and a gate of 24 and 34.5 um (709 ohm at ss_cold). The outputs got 0.3 pF a side and the replica leg one more finger (Design failures, the datasheet's transmission gate). The 94 ohm gate is a listed miss out of reach, and the 376 ohm gate an aim.
+     - output_cm, output_cm_gate376 and output_cm_gate94 rows, the gate sweep of the datasheet
+   * - H4
+     - make settle stopped with make's error before its plot whenever a row was missed.
+     - minor
+     - It writes its plot and figures first and ends with the row verdicts, failing only when the bench cannot run.
+     - make settle
+   * - P1
+     - One drawn ota switched between two biases cannot reach 40 MS/s.
+     - serious
+     - The 40 MS/s version gets its own sizes and its own configurations. Not built yet.
+     - signoff/pending (umaveld40 and ota40)
+   * - P2
+     - Class-AB drive from the opposite stage-1 output cancels the second stage.
+     - serious
+     - Any class-AB drive takes M12 from its own side. Not built: its high-pass corner sits in the differential path and needs a resistor of several Mohm (Design failures, slewing bump and class-AB drive).
+     - the 40 MS/s version
+   * - P3
+     - The output common-mode budget did not describe the row.
+     - serious
+     - The budget lists signed excursions from the VOCM source, and the settling bench prints each part (cm_phase1, cm_edge, cm_bump, cm_settled) for each front end.
+     - settling bench
+   * - P4
+     - The output common mode under mismatch ran at its best corner with one front end.
+     - serious
+     - The cmstep bench loads both front ends, and cm_mismatch runs at tt and ff_cold.
+     - cm_mismatch row
+   * - P5
+     - A function row at 1% of full scale cannot see an asymmetry of a drawn scnet.
+     - serious
+     - A row on the nominal offset at every corner comes with the drawn scnet. Not built yet.
+     - signoff/pending (scnet)
+   * - p1
+     - CK2 to P2 cannot fall to 0.5 ns.
+     - minor
+     - 0.8 ns in the 40 MS/s budget. The SDC bounds CK2 to P2 at 1.2 ns at the flow's slow corner.
+     - flow_setup row
+   * - p2
+     - A second configuration that repeats every bench takes CI to 45 to 55 minutes.
+     - minor
+     - Shorter warm-ups and held phases in the transient benches (the CI time page gives each bench's time).
+     - the CI run's time
+   * - p3
+     - The power and noise budgets predated the folded stage.
+     - minor
+     - The plan gives the measured figures.
+     - power and noise rows
+   * - p4
+     - The 40 MS/s lock left out the reset test without saying why.
+     - minor
+     - The locked file says that both versions run one phasegen netlist.
+     - the 40 MS/s configuration
+   * - p5
+     - With the replica inside the ota the replica-width fault must rebuild the layout.
+     - minor
+     - With the bias drawn. Not built yet.
+     - signoff/pending (scnet and the bias drawing)
 
 The stage-1 common-mode loop in phase 2
 ---------------------------------------
