@@ -12,7 +12,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 JOBS ?= $(shell nproc)
 
-.PHONY: setup test pytest rules signoff settle bench model sweep headroom crossings layout layout-check layout-png flow logic datasheet fault-model clean
+.PHONY: setup test pytest rules signoff settle bench model sweep gatesweep headroom crossings layout layout-check layout-png flow logic datasheet fault-model clean
 
 # Python packages, in a folder of the clone so that an empty HOME is enough
 setup:
@@ -50,6 +50,14 @@ model:
 # One-device switch sweep at ss_cold, kept in doc/switch_sweep.rst
 sweep:
 	$(PYTHON) tools/switch_sweep.py
+
+# The datasheet's curve of the output common mode against the ADC gate, kept in doc/gate_sweep.csv
+# and doc/datasheet_gate.png. Each run takes one core for about 6 minutes, so two corners run at once.
+GATE_CORNERS := tt ss_cold ff_cold
+gatesweep: layout flow
+	printf '%s\n' $(GATE_CORNERS) | xargs -P 2 -I {} \
+		$(SIGNOFF) sim $(CONFIG) gatesweep --corner {} --out build/gatesweep_{}
+	$(PYTHON) tools/gate_sweep.py $(addprefix build/gatesweep_,$(GATE_CORNERS)) --out doc
 
 # Our own measurement of LU.b and the wide-metal spacing on the drawn ota
 rules: layout

@@ -1,0 +1,184 @@
+#!/usr/bin/env python3
+"""The datasheet's curve of the worst output common mode against the ADC gate's on-resistance."""
+
+import argparse
+import csv
+import math
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import matplotlib
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt
+
+ROOT = Path(__file__).resolve().parent.parent
+BENCH = "gatesweep"
+POST_LOG = "post.log"
+SWEEP_TABLE = ROOT / "doc" / "switch_sweep.rst"
+CSV_NAME = "gate_sweep.csv"
+PNG_NAME = "datasheet_gate.png"
+
+CORNERS = ("tt", "ss_cold", "ff_cold")
+COLOURS = {"tt": "black", "ss_cold": "tab:blue", "ff_cold": "tab:green"}
+CM_LIMIT_MV = 25.0
+DPI = 80
+
+# Copies of the bench, with their rows in the switch sweep's table of switches as built
+GATES = (
+    ("g94", "ADC gate, 94 ohm copy (CK2)"),
+    ("g188", "ADC gate, 188 ohm copy (CK2)"),
+    ("g376", "ADC gate, 376 ohm copy (CK2)"),
+    ("g750", "ADC gate, datasheet (CK2)"),
+    ("g1500", "ADC gate, 1500 ohm copy (CK2)"),
+)
+PARTS = ("cm_error", "cm_phase1", "cm_edge", "cm_bump", "cm_settled")
+COLUMNS = ("gate", "w_n_um", "w_p_um", "ron_ohm", "corner", "cm_error_mv", "cm_phase1_mv", "cm_edge_mv",
+           "cm_bump_mv", "cm_settled_mv", "settle_ns")
+
+
+class SweepError(Exception):
+    pass
+
+
+def on_resistances(path=SWEEP_TABLE):
+    """Width of each device and on-resistance at 0.6 V of every gate, from the switch sweep's table."""
+    if not path.is_file():
+        raise SweepError(f"no switch sweep table {path}; run make sweep")
+    found = {}
+    for line in path.read_text().splitlines():
+        for gate, row in GATES:
+            if line.startswith(row):
+                fields = line[len(row):].split()
+                match = re.fullmatch(r"(\d+) at 0\.6 V", " ".join(fields[4:8]))
+                if not match:
+                    raise SweepError(f"{path}: the row {row!r} gives no on-resistance at 0.6 V")
+                found[gate] = (float(fields[1]), float(fields[2]), float(match.group(1)))
+    missing = [row for gate, row in GATES if gate not in found]
+    if missing:
+        raise SweepError(f"{path} has no row {', '.join(map(repr, missing))}; run make sweep")
+    return found
+
+
+def corner_of(run):
+    """The one corner simulated in a run folder, and its folder."""
+    bench = run / "spec" / BENCH
+    if not bench.is_dir():
+        raise SweepError(f"no {BENCH} bench in {run}; did the run start?")
+    corners = sorted(folder for folder in bench.iterdir() if folder.is_dir())
+    if len(corners) != 1:
+        raise SweepError(f"{bench} holds {len(corners)} corner folders, where one was run")
+    return corners[0].name, corners[0]
+
+
+def figures(folder):
+    """Every figure that the settling measure printed for the run."""
+    log = folder / POST_LOG
+    if not log.is_file():
+        raise SweepError(f"no {log}; the simulation failed before its measure")
+    text = log.read_text()
+    if "settling.py: error" in text:
+        raise SweepError(f"{log}: the measure failed ({text.strip().splitlines()[-1]})")
+    values = {}
+    for line in text.splitlines():
+        match = re.fullmatch(r"\s*(\w+) = (\S+)\s*", line)
+        if match:
+            value = float(match.group(2))
+            if not math.isfinite(value):
+                raise SweepError(f"{log}: {match.group(1)} is {value}")
+            values[match.group(1)] = value
+    return values
+
+
+def results(runs):
+    table = []
+    seen = set()
+    for run in runs:
+        corner, folder = corner_of(run)
+        if corner in seen:
+            raise SweepError(f"corner {corner} is given twice")
+        seen.add(corner)
+        values = figures(folder)
+        for gate, _row in GATES:
+            names = [f"{part}_{gate}_mv" for part in PARTS] + [f"settle_{gate}_ns"]
+            missing = [name for name in names if name not in values]
+            if missing:
+                raise SweepError(f"{folder / POST_LOG} has no {', '.join(missing)}")
+            table.append((gate, corner, [values[name] for name in names]))
+    if seen != set(CORNERS):
+        raise SweepError(f"the runs cover {', '.join(sorted(seen))}, not {', '.join(CORNERS)}")
+    return table
+
+
+def commit():
+    try:
+        head = subprocess.run(["git", "rev-parse", "--short=12", "HEAD"], cwd=ROOT, capture_output=True,
+                              text=True, check=True).stdout.strip()
+        dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=ROOT,
+                               capture_output=True, text=True, check=True).stdout.strip()
+    except (OSError, subprocess.CalledProcessError) as error:
+        raise SweepError(f"cannot read the commit: {error}") from None
+    return f"{head} with local changes" if dirty else head
+
+
+def write_csv(path, runs, gates, table):
+    order = {gate: number for number, (gate, _row) in enumerate(GATES)}
+    with path.open("w", newline="") as stream:
+        names = ", ".join(str(run) for run in runs)
+        stream.write(f"# Generated by tools/gate_sweep.py (make gatesweep) from the runs {names} at commit "
+                     f"{commit()}, with on-resistance at 0.6 V at ss_cold from the switch sweep\n")
+        writer = csv.writer(stream, lineterminator="\n")
+        writer.writerow(COLUMNS)
+        for gate, corner, values in sorted(table, key=lambda row: (order[row[0]], CORNERS.index(row[1]))):
+            width_n, width_p, ron = gates[gate]
+            writer.writerow([gate, f"{width_n:g}", f"{width_p:g}", f"{ron:.0f}", corner,
+                             *(f"{value:.3f}" for value in values)])
+
+
+def plot(path, gates, table):
+    figure, axis = plt.subplots(figsize=(5.6, 3.8))
+    for corner in CORNERS:
+        points = sorted((gates[gate][2], values[0]) for gate, where, values in table if where == corner)
+        axis.plot(*zip(*points), marker="o", markersize=4, linewidth=1.0, color=COLOURS[corner], label=corner)
+    axis.axhline(CM_LIMIT_MV, color="tab:red", linestyle="--", linewidth=0.9, label=f"limit {CM_LIMIT_MV:g} mV")
+    axis.set_xscale("log")
+    ticks = sorted(ron for _n, _p, ron in gates.values())
+    axis.set_xticks(ticks)
+    axis.set_xticklabels([f"{ron:.0f}" for ron in ticks])
+    axis.minorticks_off()
+    axis.set_ylim(bottom=0)
+    axis.set_xlabel("ADC gate on-resistance at 0.6 V, ss_cold (ohm)")
+    axis.set_ylabel("worst output common mode (mV)")
+    axis.set_title("Output common mode against the ADC gate, full-scale step", fontsize=10)
+    axis.grid(True, linewidth=0.3)
+    axis.legend(fontsize=8)
+    figure.tight_layout()
+    figure.savefig(path, dpi=DPI)
+    plt.close(figure)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Curve of the output common mode against the ADC gate.")
+    parser.add_argument("runs", nargs="+", type=Path, help="signoff sim --out folders, one corner each")
+    parser.add_argument("--out", type=Path, default=ROOT / "doc", help="folder for the CSV and PNG (default: doc)")
+    options = parser.parse_args(argv)
+    try:
+        gates = on_resistances()
+        table = results(options.runs)
+        write_csv(options.out / CSV_NAME, options.runs, gates, table)
+        plot(options.out / PNG_NAME, gates, table)
+    except (SweepError, ValueError) as error:
+        print(f"gate_sweep.py: error: {error}", file=sys.stderr)
+        return 1
+
+    print(f"{'gate':<6} {'ron (ohm)':>9}" + "".join(f" {corner + ' (mV)':>13}" for corner in CORNERS))
+    for gate, _row in GATES:
+        row = {corner: values[0] for name, corner, values in table if name == gate}
+        print(f"{gate:<6} {gates[gate][2]:>9.0f}" + "".join(f" {row[corner]:>13.2f}" for corner in CORNERS))
+    print(f"wrote {options.out / CSV_NAME} and {options.out / PNG_NAME}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
