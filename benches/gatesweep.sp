@@ -10,23 +10,21 @@ Vocm vocm_src 0 0.6
 Vicm vicm_src 0 0.8
 Ven en 0 {vdd}
 
-* Clocks as in the frontend bench
+* Clocks at the stage's smallest gap, 100 ps edges
+* One ordinary period, then CK2 is held 110 ns from 75.05 ns (50% points).
 Vck1 ck1_src 0 PWL(0 {vdd} 24.8n {vdd} 24.9n 0
 + 49.2n 0 49.3n {vdd} 74.8n {vdd} 74.9n 0
-+ 99.2n 0 99.3n {vdd} 124.8n {vdd} 124.9n 0
-+ 245.2n 0 245.3n {vdd})
++ 185.2n 0 185.3n {vdd})
 Vck2 ck2_src 0 PWL(0 0 25n 0 25.1n {vdd} 49n {vdd} 49.1n 0
-+ 75n 0 75.1n {vdd} 99n {vdd} 99.1n 0
-+ 125n 0 125.1n {vdd} 245n {vdd} 245.1n 0)
++ 75n 0 75.1n {vdd} 185n {vdd} 185.1n 0)
 Vck2b ck2b_src 0 PWL(0 {vdd} 25n {vdd} 25.1n 0 49n 0 49.1n {vdd}
-+ 75n {vdd} 75.1n 0 99n 0 99.1n {vdd}
-+ 125n {vdd} 125.1n 0 245n 0 245.1n {vdd})
++ 75n {vdd} 75.1n 0 185n 0 185.1n {vdd})
 
 * Input at 0.6 V common mode
 * Minus full scale through the warm-up, so the ADC capacitors come back at minus full scale, then
-* plus full scale from inside the second phase 2, while the input switches are open.
-Vinp inp_src 0 PWL(0 0.475 85n 0.475 86n 0.725)
-Vinn inn_src 0 PWL(0 0.725 85n 0.725 86n 0.475)
+* plus full scale from inside the first phase 2, while the input switches are open.
+Vinp inp_src 0 PWL(0 0.475 35n 0.475 36n 0.725)
+Vinn inn_src 0 PWL(0 0.725 35n 0.725 36n 0.475)
 
 * Stage into the 94 ohm gate, 192 um of NMOS in 16 fingers beside 276 um of PMOS in 24 (89 ohm in the sweep)
 Ibias1 vdd ibias_g94 20u
@@ -122,7 +120,7 @@ Xadc_g1500 outp_g1500 outn_g1500 ck2_adc_g1500 ck2b_adc_g1500 adcp_g1500 adcn_g1
 .ic v(xg750.xphase.xhold0.net4)={vdd} v(xg750.xphase.xhold0.net6)=0 v(xg750.xphase.xhold0.net5)={vdd} v(xg750.xphase.xhold1.net4)={vdd} v(xg750.xphase.xhold1.net6)=0 v(xg750.xphase.xhold1.net5)={vdd} v(xg750.xphase.xhold2.net4)={vdd} v(xg750.xphase.xhold2.net6)=0 v(xg750.xphase.xhold2.net5)={vdd} v(xg750.xphase.xhold3.net4)={vdd} v(xg750.xphase.xhold3.net6)=0 v(xg750.xphase.xhold3.net5)={vdd}
 .ic v(xg1500.xphase.xhold0.net4)={vdd} v(xg1500.xphase.xhold0.net6)=0 v(xg1500.xphase.xhold0.net5)={vdd} v(xg1500.xphase.xhold1.net4)={vdd} v(xg1500.xphase.xhold1.net6)=0 v(xg1500.xphase.xhold1.net5)={vdd} v(xg1500.xphase.xhold2.net4)={vdd} v(xg1500.xphase.xhold2.net6)=0 v(xg1500.xphase.xhold2.net5)={vdd} v(xg1500.xphase.xhold3.net4)={vdd} v(xg1500.xphase.xhold3.net6)=0 v(xg1500.xphase.xhold3.net5)={vdd}
 
-.tran 50p 247n 0 50p
+.tran 50p 187n 0 50p
 .save v(vocm_src)
 .save v(ck2_g94) v(outp_g94) v(outn_g94) v(adcp_g94) v(adcn_g94) v(xg94.xota.xamp_fp) v(xg94.xota.xamp_fn)
 .save v(ck2_g188) v(outp_g188) v(outn_g188) v(adcp_g188) v(adcn_g188) v(xg188.xota.xamp_fp) v(xg188.xota.xamp_fn)
