@@ -52,7 +52,7 @@ sweep:
 	$(PYTHON) tools/switch_sweep.py
 
 # The datasheet's curve of the output common mode against the ADC gate, kept in doc/gate_sweep.csv
-# and doc/datasheet_gate.png. Each run takes one core for about 6 minutes, so two corners run at once.
+# and doc/datasheet_gate.png. Each run takes one core for about 5 minutes, so two corners run at once.
 GATE_CORNERS := tt ss_cold ff_cold
 gatesweep: layout flow
 	printf '%s\n' $(GATE_CORNERS) | xargs -P 2 -I {} \
