@@ -34,10 +34,10 @@ signoff: layout flow
 	@echo "== signoff/pending"
 	@cat signoff/pending
 
-# The stage's main job at one corner, with a plot of both steps
+# The stage's main job at one corner, with a plot of both steps. A missed row still gets its plot
+# and figures, and the row verdicts come last. Only a bench that could not run fails.
 settle: flow
-	$(SIGNOFF) sim $(CONFIG) settling --corner $(CORNER)
-	$(PYTHON) tools/plot_settling.py build/signoff/umaveld.sim.settling/spec/settling/$(CORNER) doc/settling_$(CORNER).png
+	SIGNOFF=$(SIGNOFF) PYTHON=$(PYTHON) bash tools/settle.sh $(CORNER)
 
 # Any one bench while designing: make bench BENCH=openloop CORNER=ss_cold
 bench: flow
