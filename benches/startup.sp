@@ -52,7 +52,10 @@ Xadc2 outp2 outn2 ck22 adcp2 adcn2 adc_sampler
 
 .control
 save v(adcp1) v(adcn1) v(adcp2) v(adcn2)
-tran 20p 1150n 0 100p
+
+* The clock edges set the steps, and the cap only stretches the quiet ends of each phase. Against a
+* 100 ps cap, error_pct at tt moved by 0.0003 in two thirds of the run time.
+tran 20p 1150n 0 500p
 
 * Samples at the end of each phase 2 from 1 us on, against twice the 0.25 V input
 let early = v(adcp1) - v(adcn1)
