@@ -24,16 +24,18 @@ Vck2 ck2_src 0 PULSE(0 {vdd} 25n 0.1n 0.1n 23.9n 50n)
 Rck2 ck2_src ck2 50
 
 * Input at the common mode vincm, 0.6 V unless a run sets it
-* Two warm-up periods on the first sample, then one sample a period, ends of the range first.
+* One warm-up period on the first sample, then one sample a period, ends of the range first.
+* A second warm-up period left error_pct and power_mw as they were and moved the printed gap and
+* delay by under 0.001 ns, for a tenth more run time.
 * Each change falls inside a phase 2, while the input switches are open.
-Vinp inp_src 0 PWL(0 {vincm-0.125} 130n {vincm-0.125} 130.1n {vincm+0.125} 180n {vincm+0.125} 180.1n {vincm-0.09722}
-+ 230n {vincm-0.09722} 230.1n {vincm+0.09722} 280n {vincm+0.09722} 280.1n {vincm-0.069445} 330n {vincm-0.069445} 330.1n {vincm+0.069445}
-+ 380n {vincm+0.069445} 380.1n {vincm-0.041665} 430n {vincm-0.041665} 430.1n {vincm+0.041665} 480n {vincm+0.041665} 480.1n {vincm-0.01389}
-+ 530n {vincm-0.01389} 530.1n {vincm+0.01389})
-Vinn inn_src 0 PWL(0 {vincm+0.125} 130n {vincm+0.125} 130.1n {vincm-0.125} 180n {vincm-0.125} 180.1n {vincm+0.09722}
-+ 230n {vincm+0.09722} 230.1n {vincm-0.09722} 280n {vincm-0.09722} 280.1n {vincm+0.069445} 330n {vincm+0.069445} 330.1n {vincm-0.069445}
-+ 380n {vincm-0.069445} 380.1n {vincm+0.041665} 430n {vincm+0.041665} 430.1n {vincm-0.041665} 480n {vincm-0.041665} 480.1n {vincm+0.01389}
-+ 530n {vincm+0.01389} 530.1n {vincm-0.01389})
+Vinp inp_src 0 PWL(0 {vincm-0.125} 80n {vincm-0.125} 80.1n {vincm+0.125} 130n {vincm+0.125} 130.1n {vincm-0.09722}
++ 180n {vincm-0.09722} 180.1n {vincm+0.09722} 230n {vincm+0.09722} 230.1n {vincm-0.069445} 280n {vincm-0.069445} 280.1n {vincm+0.069445}
++ 330n {vincm+0.069445} 330.1n {vincm-0.041665} 380n {vincm-0.041665} 380.1n {vincm+0.041665} 430n {vincm+0.041665} 430.1n {vincm-0.01389}
++ 480n {vincm-0.01389} 480.1n {vincm+0.01389})
+Vinn inn_src 0 PWL(0 {vincm+0.125} 80n {vincm+0.125} 80.1n {vincm-0.125} 130n {vincm-0.125} 130.1n {vincm+0.09722}
++ 180n {vincm+0.09722} 180.1n {vincm-0.09722} 230n {vincm-0.09722} 230.1n {vincm+0.069445} 280n {vincm+0.069445} 280.1n {vincm-0.069445}
++ 330n {vincm-0.069445} 330.1n {vincm+0.041665} 380n {vincm+0.041665} 380.1n {vincm-0.041665} 430n {vincm-0.041665} 430.1n {vincm+0.01389}
++ 480n {vincm+0.01389} 480.1n {vincm-0.01389})
 Rinp inp_src inp 200
 Rinn inn_src inn 200
 
@@ -54,7 +56,10 @@ Xadc outp outn ck2 adcp adcn adc_sampler
 
 .control
 save v(adcp) v(adcn) v(ck2) v(xdut.p1d) v(xdut.p2) i(vdd)
-tran 20p 600n 0 50p
+
+* Against a 50 ps cap, error_pct at tt moved by 0.00002 and power_mw by 0.00001 in 0.7 of the run time.
+* A 500 ps cap moved error_pct by 0.0007.
+tran 20p 550n 0 100p
 
 * Samples at the end of each phase 2, after the ADC switch has opened
 let vdiff = v(adcp) - v(adcn)
@@ -71,34 +76,34 @@ let vin[8] = -0.02778
 let vin[9] = 0.02778
 let vadc = vector(10)
 let adc0 = 1e3
-meas tran adc0 find vdiff at=149.5n
+meas tran adc0 find vdiff at=99.5n
 let vadc[0] = adc0
 let adc1 = 1e3
-meas tran adc1 find vdiff at=199.5n
+meas tran adc1 find vdiff at=149.5n
 let vadc[1] = adc1
 let adc2 = 1e3
-meas tran adc2 find vdiff at=249.5n
+meas tran adc2 find vdiff at=199.5n
 let vadc[2] = adc2
 let adc3 = 1e3
-meas tran adc3 find vdiff at=299.5n
+meas tran adc3 find vdiff at=249.5n
 let vadc[3] = adc3
 let adc4 = 1e3
-meas tran adc4 find vdiff at=349.5n
+meas tran adc4 find vdiff at=299.5n
 let vadc[4] = adc4
 let adc5 = 1e3
-meas tran adc5 find vdiff at=399.5n
+meas tran adc5 find vdiff at=349.5n
 let vadc[5] = adc5
 let adc6 = 1e3
-meas tran adc6 find vdiff at=449.5n
+meas tran adc6 find vdiff at=399.5n
 let vadc[6] = adc6
 let adc7 = 1e3
-meas tran adc7 find vdiff at=499.5n
+meas tran adc7 find vdiff at=449.5n
 let vadc[7] = adc7
 let adc8 = 1e3
-meas tran adc8 find vdiff at=549.5n
+meas tran adc8 find vdiff at=499.5n
 let vadc[8] = adc8
 let adc9 = 1e3
-meas tran adc9 find vdiff at=599.5n
+meas tran adc9 find vdiff at=549.5n
 let vadc[9] = adc9
 let error = abs(vadc - 2 * vin)
 let error_pct = 100 * vecmax(error) / 1.0
@@ -106,7 +111,7 @@ let error_pct = 100 * vecmax(error) / 1.0
 * Power over ten whole periods after the warm-up, plus the 20 uA bias current that
 * a chip would draw from the same supply
 let supply = 0
-meas tran supply avg i(vdd) from=100n to=600n
+meas tran supply avg i(vdd) from=50n to=550n
 let power_mw = 1e3 * (-supply + 20u) * vsup
 
 * P1D falling to P2 rising inside the stage, sixth period
