@@ -14,12 +14,15 @@ Vicm vicm_src 0 0.8
 Ricm vicm_src vicm 100
 Ven en 0 {vdd}
 
-* Clocks, four periods starting in phase 1
-* The 50% points of CK2 rise at 25.05 ns plus whole periods and fall 24 ns later. CK1 falls
+* Clocks, three periods starting in phase 1
+* The 50% points of CK2 rise at 5.05 ns plus whole periods and fall 24 ns later. CK1 falls
 * 0.2 ns before CK2 rises and rises 0.2 ns after CK2 falls.
-Vck1 ck1_src 0 PULSE({vdd} 0 24.8n 100p 100p 24.3n 50n)
+* The operating point is already phase 1, so the first phase 1 lasts 5 ns. At 25 ns it moved the
+* figures by under 0.001 mV. A fourth period moved the offset by under 0.0001 mV and the worst
+* common mode by under 0.06 mV in the samples tried, for a third more run time.
+Vck1 ck1_src 0 PULSE({vdd} 0 4.8n 100p 100p 24.3n 50n)
 Rck1 ck1_src ck1 50
-Vck2 ck2_src 0 PULSE(0 {vdd} 25n 100p 100p 23.9n 50n)
+Vck2 ck2_src 0 PULSE(0 {vdd} 5n 100p 100p 23.9n 50n)
 Rck2 ck2_src ck2 50
 
 * Input, both sides at 0.6 V
@@ -41,15 +44,18 @@ Xdut inp inn outp outn vocm vicm ibias ck1 ck2 en vdd 0 umaveld
 * ADC sampler
 Xadc outp outn ck2 adcp adcn adc_sampler
 
-.tran 50p 200n 0 50p
-.save v(ck2) v(outp) v(outn) v(vocm)
+* The 50 ps cap resolves the kick at the CK2 edge. A 100 ps cap read the worst common mode 0.16 mV low.
+.tran 50p 130n 0 50p
+.save v(outp) v(outn) v(vocm_src)
 
-* Last phase 2, from its CK2 edge at 175.05 ns to 0.5 ns before CK2 falls, ahead of the ADC switch kick
-.meas tran vout find par('v(outp) - v(outn)') at=198.55n
+* Last phase 2, from its CK2 edge at 105.05 ns to 0.5 ns before CK2 falls, ahead of the ADC switch kick
+* The common mode is taken against the 0.6 V source, because the VOCM pin sits behind its 100 ohm
+* and moves with every kick.
+.meas tran vout find par('v(outp) - v(outn)') at=128.55n
 .meas tran vos_mv param='vout / 2 * 1000'
-.meas tran cm_start find par('(v(outp) + v(outn)) / 2 - v(vocm)') at=176.05n
+.meas tran cm_start find par('(v(outp) + v(outn)) / 2 - v(vocm_src)') at=106.05n
 .meas tran cm_start_mv param='cm_start * 1000'
-.meas tran cm_worst max par('abs((v(outp) + v(outn)) / 2 - v(vocm))') from=175.05n to=198.55n
+.meas tran cm_worst max par('abs((v(outp) + v(outn)) / 2 - v(vocm_src))') from=105.05n to=128.55n
 .meas tran cm_worst_mv param='cm_worst * 1000'
 
 .end
