@@ -10,7 +10,11 @@ PYTHON ?= python3
 CONFIG := signoff/umaveld.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
-JOBS ?= $(shell nproc)
+# signoff run gets twice the cores. Its faults check starts only after the spec check and gives each
+# of the three planted faults a third of -j, so at one job a core each circuit fault ran its five
+# loop-gain corners two at a time while cores stood idle. Every simulation is one thread, so in the
+# spec check the extra runs only share the cores.
+JOBS ?= $(shell echo $$((2 * $$(nproc))))
 
 .PHONY: setup test pytest rules signoff settle bench model sweep headroom crossings layout layout-check layout-png flow logic datasheet fault-model clean
 
