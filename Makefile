@@ -10,7 +10,11 @@ PYTHON ?= python3
 CONFIG := signoff/umaveld.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
-JOBS ?= $(shell nproc)
+# signoff run gets twice the cores. Its faults check starts only after the spec check and gives each
+# of the three planted faults a third of -j, so at one job a core each circuit fault ran its five
+# loop-gain corners two at a time while cores stood idle. Every simulation is one thread, so in the
+# spec check the extra runs only share the cores.
+JOBS ?= $(shell echo $$((2 * $$(nproc))))
 
 .PHONY: setup test pytest rules signoff settle bench model sweep gatesweep headroom crossings layout layout-check layout-png flow logic datasheet fault-model clean
 
@@ -34,10 +38,10 @@ signoff: layout flow
 	@echo "== signoff/pending"
 	@cat signoff/pending
 
-# The stage's main job at one corner, with a plot of both steps
+# The stage's main job at one corner, with a plot of both steps. A missed row still gets its plot
+# and figures, and the row verdicts come last. Only a bench that could not run fails.
 settle: flow
-	$(SIGNOFF) sim $(CONFIG) settling --corner $(CORNER)
-	$(PYTHON) tools/plot_settling.py build/signoff/umaveld.sim.settling/spec/settling/$(CORNER) doc/settling_$(CORNER).png
+	SIGNOFF=$(SIGNOFF) PYTHON=$(PYTHON) bash tools/settle.sh $(CORNER)
 
 # Any one bench while designing: make bench BENCH=openloop CORNER=ss_cold
 bench: flow
