@@ -11,17 +11,18 @@ Vicm vicm_src 0 0.8
 Ven en 0 {vdd}
 
 * Clocks at the stage's smallest gap
-* 50% points: CK1 falls at 24.95 ns and CK2 rises 0.2 ns later, CK2 falls at 49.95 ns and
-* CK1 rises 0.2 ns later, every 50 ns.
-Vck1 ck1_src 0 PULSE({vdd} 0 24.9n 100p 100p 25.1n 50n)
-Vck2 ck2_src 0 PULSE(0 {vdd} 25.1n 100p 100p 24.7n 50n)
-Vck2b ck2b_src 0 PULSE({vdd} 0 25.1n 100p 100p 24.7n 50n)
+* 50% points: CK1 falls at 4.95 ns and CK2 rises 0.2 ns later, CK2 falls at 29.95 ns and
+* CK1 rises 0.2 ns later, every 50 ns. The first phase 1 is short, since the operating point
+* already holds the stage in phase 1.
+Vck1 ck1_src 0 PULSE({vdd} 0 4.9n 100p 100p 25.1n 50n)
+Vck2 ck2_src 0 PULSE(0 {vdd} 5.1n 100p 100p 24.7n 50n)
+Vck2b ck2b_src 0 PULSE({vdd} 0 5.1n 100p 100p 24.7n 50n)
 
 * Input, 0.6 V common mode
 * Minus full scale for one period, then plus full scale, changed inside phase 2 while the
 * input switches are open. The ADC capacitors hold minus full scale into the second phase 2.
-Vinp inp_src 0 PWL(0 0.475 35n 0.475 36n 0.725)
-Vinn inn_src 0 PWL(0 0.725 35n 0.725 36n 0.475)
+Vinp inp_src 0 PWL(0 0.475 15n 0.475 16n 0.725)
+Vinn inn_src 0 PWL(0 0.725 15n 0.725 16n 0.475)
 
 * Each copy of the stage draws its own mismatch, so a run holds one sample for each front end.
 * Stage into the bootstrapped front end
@@ -65,8 +66,9 @@ Xadcgate outp_gate outn_gate ck2_adc ck2b_adc adcp_gate adcn_gate vdd adc_sample
 .control
 save v(vocm_src) v(ck2_boot) v(outp_boot) v(outn_boot) v(ck2_gate) v(outp_gate) v(outn_gate)
 
-* A 50 ps cap on the step moved the nominal tt figure by 0.01 mV against 20 ps, in 0.6 of the time
-tran 50p 101n 0 50p
+* Steps are capped at 200 ps. Against a 50 ps cap the nominal figures at tt and ff_cold moved by
+* under 0.05 mV, in 0.7 of the time, since the edges set the steps where the common mode moves.
+tran 50p 81n 0 200p
 
 * Amplification windows of the first and second periods, from the rising CK2 edge at the
 * cell's pin to 0.5 ns before its falling edge, as the settling measure takes them. The
@@ -86,7 +88,7 @@ foreach copy boot gate
   meas tran fall_hold when v(ck2_$copy)=half fall=1
   meas tran rise_step when v(ck2_$copy)=half rise=2
   meas tran fall_step when v(ck2_$copy)=half fall=2
-  if (rise_hold > 20n & fall_hold > rise_hold & rise_step > fall_hold & fall_step > rise_step)
+  if (rise_hold > 1n & fall_hold > rise_hold & rise_step > fall_hold & fall_step > rise_step)
     let end_hold = fall_hold - 0.5n
     let end_step = fall_step - 0.5n
     let cmsigned = (v(outp_$copy) + v(outn_$copy))/2 - v(vocm_src)

@@ -66,7 +66,9 @@ Xadc94 outp_g94 outn_g94 ck2_adc94 ck2b_adc94 adcp_g94 adcn_g94 vdd adc_sampler_
 .ic v(xg376.xphase.xhold0.net4)={vdd} v(xg376.xphase.xhold0.net6)=0 v(xg376.xphase.xhold0.net5)={vdd} v(xg376.xphase.xhold1.net4)={vdd} v(xg376.xphase.xhold1.net6)=0 v(xg376.xphase.xhold1.net5)={vdd} v(xg376.xphase.xhold2.net4)={vdd} v(xg376.xphase.xhold2.net6)=0 v(xg376.xphase.xhold2.net5)={vdd} v(xg376.xphase.xhold3.net4)={vdd} v(xg376.xphase.xhold3.net6)=0 v(xg376.xphase.xhold3.net5)={vdd}
 .ic v(xg94.xphase.xhold0.net4)={vdd} v(xg94.xphase.xhold0.net6)=0 v(xg94.xphase.xhold0.net5)={vdd} v(xg94.xphase.xhold1.net4)={vdd} v(xg94.xphase.xhold1.net6)=0 v(xg94.xphase.xhold1.net5)={vdd} v(xg94.xphase.xhold2.net4)={vdd} v(xg94.xphase.xhold2.net6)=0 v(xg94.xphase.xhold2.net5)={vdd} v(xg94.xphase.xhold3.net4)={vdd} v(xg94.xphase.xhold3.net6)=0 v(xg94.xphase.xhold3.net5)={vdd}
 
-.tran 50p 187n 0 50p
+* Steps are capped at 200 ps. Against 50 ps the figures at ff_cold moved by under 0.2 mV, in
+* about half the time, since the edges set the steps where the common mode moves.
+.tran 50p 187n 0 200p
 .save v(vocm_src)
 .save v(ck2_g376) v(outp_g376) v(outn_g376) v(adcp_g376) v(adcn_g376) v(xg376.xota.xamp_fp) v(xg376.xota.xamp_fn)
 .save v(ck2_g94) v(outp_g94) v(outn_g94) v(adcp_g94) v(adcn_g94) v(xg94.xota.xamp_fp) v(xg94.xota.xamp_fn)

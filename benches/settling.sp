@@ -76,9 +76,10 @@ Xadcgate outp_gate outn_gate ck2_adc ck2b_adc adcp_gate adcn_gate vdd adc_sample
 .ic v(xboot.xphase.xhold0.net4)={vdd} v(xboot.xphase.xhold0.net6)=0 v(xboot.xphase.xhold0.net5)={vdd} v(xboot.xphase.xhold1.net4)={vdd} v(xboot.xphase.xhold1.net6)=0 v(xboot.xphase.xhold1.net5)={vdd} v(xboot.xphase.xhold2.net4)={vdd} v(xboot.xphase.xhold2.net6)=0 v(xboot.xphase.xhold2.net5)={vdd} v(xboot.xphase.xhold3.net4)={vdd} v(xboot.xphase.xhold3.net6)=0 v(xboot.xphase.xhold3.net5)={vdd}
 .ic v(xgate.xphase.xhold0.net4)={vdd} v(xgate.xphase.xhold0.net6)=0 v(xgate.xphase.xhold0.net5)={vdd} v(xgate.xphase.xhold1.net4)={vdd} v(xgate.xphase.xhold1.net6)=0 v(xgate.xphase.xhold1.net5)={vdd} v(xgate.xphase.xhold2.net4)={vdd} v(xgate.xphase.xhold2.net6)=0 v(xgate.xphase.xhold2.net5)={vdd} v(xgate.xphase.xhold3.net4)={vdd} v(xgate.xphase.xhold3.net6)=0 v(xgate.xphase.xhold3.net5)={vdd}
 
-* Steps are capped at 50 ps, where the stage sits settled in its held phases. Against a 20 ps cap
-* the tt figures moved by under 0.01 ns and 0.12 mV, in half the run time.
-.tran 50p 456n 0 50p
+* Steps are capped at 100 ps, where the stage sits settled in its held phases. Against a 50 ps cap
+* the tt figures moved by under 0.01 ns and 0.06 mV, in two thirds of the run time. A 200 ps cap
+* moved settling by 0.03 ns.
+.tran 50p 456n 0 100p
 .save v(vocm_src)
 .save v(ck2_boot) v(outp_boot) v(outn_boot) v(adcp_boot) v(adcn_boot) v(xboot.xota.xamp_fp) v(xboot.xota.xamp_fn)
 .save v(ck2_gate) v(outp_gate) v(outn_gate) v(adcp_gate) v(adcn_gate) v(xgate.xota.xamp_fp) v(xgate.xota.xamp_fn)
