@@ -81,11 +81,11 @@ XMsdpp BSP P2 BSP VDD sg13_lv_pmos w=16u l=0.3u ng=2 ad=3.04p as=5.44p pd=16.76u
 XMsdnn BSN P2B BSN VSS sg13_lv_nmos w=16u l=0.3u ng=2 ad=3.04p as=5.44p pd=16.76u ps=33.36u
 XMsdpn BSN P2 BSN VDD sg13_lv_pmos w=16u l=0.3u ng=2 ad=3.04p as=5.44p pd=16.76u ps=33.36u
 
-* Output capacitors, 0.3 pF a side
+* Output capacitors, 0.45 pF a side
 * The ADC's transmission gate closes its low side first and dips the output common mode for about
 * 100 ps, faster than any loop acts, so only the outputs' own capacitance holds it.
-XCop OUTP VSS cap_cmim w=14.1u l=14.1u
-XCon OUTN VSS cap_cmim w=14.1u l=14.1u
+XCop OUTP VSS cap_cmim w=17.3u l=17.3u
+XCon OUTN VSS cap_cmim w=17.3u l=17.3u
 
 * estimated wire load
 CwSP SP VSS 20f

@@ -138,10 +138,13 @@ Datasheet gate, first attempt: a smaller Rz
    With Rz at 60 and 30 squares in place of 125 (schematic, ff_cold) the gate's dip went from -28.9 to -27.9 and -26.4 mV, since M11 then follows its output through Cc sooner, but the step rang and settled in 11.9 and 12.2 ns against 9.2 ns. Not kept.
 
 Datasheet gate, second attempt: output capacitors
-   While the gate closes, P2 and the Cf switches are still open, so the outputs have little capacitance of their own. MIM capacitors of 0.3 and 0.6 pF a side to VSS took the gate's dip at ff_cold from -29.3 to -21.7 and -17.3 mV on the drawn ota, and the bootstrapped front end's kick from +19.5 to +14.6 and +12.3 mV. The slewing bump grew from 14 to 16 and 18 mV above the settled value, because the second stage then slews a larger load, and the bootstrapped step settled in 9.5 and 11.7 ns against 9.3 ns. scnet now has 0.3 pF a side. With the larger load the step overshoots by 0.5% (bootstrapped) and 0.9% (gate) near 8 ns at tt and settles in 11.2 and 11.5 ns, against 8.0 and 11.0 ns before. pm_diff is 66.2 degrees at ff_cold. For the 376 ohm gate of the frontend bench at ff_cold, 0.3, 0.45 and 0.6 pF gave 26.8, 23.9 and 21.3 mV, but with 0.45 pF the datasheet gate's worst rose from 21.5 to 22.5 mV at ff_hot, where the slewing bump sets it, so 0.3 pF was kept and the 376 ohm gate stays open.
+   While the gate closes, P2 and the Cf switches are still open, so the outputs have little capacitance of their own. MIM capacitors of 0.3 and 0.6 pF a side to VSS took the gate's dip at ff_cold from -29.3 to -21.7 and -17.3 mV on the drawn ota, and the bootstrapped front end's kick from +19.5 to +14.6 and +12.3 mV. The slewing bump grew from 14 to 16 and 18 mV above the settled value, because the second stage then slews a larger load, and the bootstrapped step settled in 9.5 and 11.7 ns against 9.3 ns. scnet took 0.3 pF a side first (see below for 0.45 pF). With the larger load the step overshoots by 0.5% (bootstrapped) and 0.9% (gate) near 8 ns at tt and settles in 11.2 and 11.5 ns, against 8.0 and 11.0 ns before. pm_diff is 66.2 degrees at ff_cold. For the 376 ohm gate of the frontend bench at ff_cold, 0.3, 0.45 and 0.6 pF gave 26.8, 23.9 and 21.3 mV, and with 0.45 pF the datasheet gate's worst rose from 21.5 to 22.5 mV at ff_hot, where the slewing bump sets it.
 
 Datasheet gate, third attempt: static level
    The replica leg in bias went from 13 to 14 fingers, so I2 rose from 325 to 350 uA and the static common mode by about 2.5 mV at every corner (phase 1 at -3.6 mV at ss_cold to +3.5 mV at ff_hot). With both changes the worst output common mode was 20.0, 18.5, 17.5, 19.4 and 21.5 mV at tt, ss_cold, ss_hot, ff_cold and ff_hot, and the worst instant at ff_hot is now the slewing bump. A replica leg of 16 fingers cut that bump from 18.0 to 14.5 mV at ff_hot but put the settled level at +9.8 mV, past the 5 mV of the budget.
+
+Output common mode under mismatch with the datasheet's gate
+   With 0.3 pF a side the cmstep bench (both front ends, 30 samples) met at ff_cold with 23.9 mV at sample 8 but missed at tt with 25.2 mV at sample 8, whose static common mode sits near -6 mV. With 0.45 pF a side the same samples at tt gave 17.7 to 23.1 mV. The outputs now carry 0.45 pF a side, which trades about 1 mV of the nominal bump at ff_hot for about 2 mV of the gate's dip under mismatch.
 
 Slewing bump through VREF1
    We coupled the output common mode into the stage-1 loop's reference with 0.1 pF from each output to VREF1, so that M11 and M13 would draw less while the bump rises. With VREF1's decoupling at 2 and at 0.5 pF the bump of the gate copy at ff_hot read 19.1 and 18.9 mV against 18.5 mV, so the stage-1 loop does not act in time. Not kept.
