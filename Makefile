@@ -23,20 +23,33 @@ setup:
 	python3 -m venv build/venv
 	build/venv/bin/pip install --quiet --disable-pip-version-check -r requirements.txt
 
-test: pytest rules signoff
+# The tests, the rule measure and the builds that signoff needs run side by side
+test:
+	$(MAKE) -j 4 pytest rules signoff
 
 pytest:
 	$(PYTHON) -m pytest -q tests
 
 # Every configuration, whole; SIGNOFF OPEN lists what is still pending.
 # The drawn ota's configuration reads the GDS, which is built and never committed.
+# The configurations run side by side, each into its own log, which is printed once it has ended.
 signoff: layout flow
-	@for config in $(CONFIGS); do \
+	@mkdir -p build
+	@runs=""; \
+	for config in $(CONFIGS); do \
+		$(SIGNOFF) run $$config -j $(JOBS) > build/signoff_$$(basename $$config .toml).log 2>&1 & \
+		runs="$$runs $$!:$$config"; \
+	done; \
+	status=0; \
+	for run in $$runs; do \
+		config=$${run#*:}; \
+		wait $${run%%:*} || status=1; \
 		echo "== signoff run $$config"; \
-		$(SIGNOFF) run $$config -j $(JOBS) || exit 1; \
-	done
-	@echo "== signoff/pending"
-	@cat signoff/pending
+		cat build/signoff_$$(basename $$config .toml).log; \
+	done; \
+	echo "== signoff/pending"; \
+	cat signoff/pending; \
+	exit $$status
 
 # The stage's main job at one corner, with a plot of both steps. A missed row still gets its plot
 # and figures, and the row verdicts come last. Only a bench that could not run fails.
