@@ -1,7 +1,31 @@
 CI time
 =======
 
-CI runs ``bash .ci/run``: the Python packages, pytest, our layout-rule script and ``signoff run`` on every configuration in ``signoff/``, each with ``-j $(nproc)``. On 8 cores it took 1472 s. It must come down to 20 minutes or less, so that a second configuration of the same size fits in the 30 minutes that CI aims at. Nearly all of that time is the transistor benches of ``signoff/umaveld.toml``.
+CI runs ``bash .ci/run``: the Python packages, then ``make test``, which runs pytest, our layout-rule script and ``signoff run`` on every configuration in ``signoff/``. The run of commit 1aa8a94 took 1472 s on 8 cores, and the run of commit 9c4b23a, which added the frontend bench, both ADC front ends in the cmstep bench at two corners and the loop-gain cases at full scale, took 1216 s. Since then ``make test`` runs pytest, the rule measure and the layout and flow builds side by side, and the configurations side by side, which takes the ota configuration's 20 to 30 s off the critical path. CI must stay within 20 minutes, so that a second configuration of the same size fits in the 30 minutes that CI aims at. Nearly all of the time is the transistor benches of ``signoff/umaveld.toml``.
+
+Run time of each bench in the CI run of commit 9c4b23a, in seconds of wall time, read by ``python3 tools/bench_times.py build/signoff/umaveld`` from that run's folders. signoff ran 16 jobs on the 8 cores (``JOBS`` in the Makefile), so each run shared its core and these times are about twice a run's own. The spec check took 999 s and the faults check 136 s of the 1216 s.
+
+=============================  ====  =======  ======  =======  ======  ==============  =====
+Bench                          tt    ff_cold  ff_hot  ss_cold  ss_hot  Samples (runs)  Total
+=============================  ====  =======  ======  =======  ======  ==============  =====
+cmstep                                                                 5559 (60)       5559
+startup                        639   659      630     663      629                     3221
+offset                                                                 2448 (30)       2448
+settling                       305   306      289     315      296                     1511
+function                       228   227      218     235      214                     1121
+loopgain                       231   191      132     284      203                     1041
+loopgain, fault replica_width  112   94       70      124      113                     513
+loopgain, fault short_rz       106   96       72      130      102                     505
+frontend                       90    92       75      89       87                      434
+model                          217                                                     217
+noise                          5     4        3       6        5                       23
+openloop                       5     4        3       5        4                       21
+logic                          6                                                       6
+logic, fault p2_interlock      3                                                       3
+flow                           0                                                       0
+=============================  ====  =======  ======  =======  ======  ==============  =====
+All benches                    1946  1673     1492    1849     1653    8007 (90)       16621
+=============================  ====  =======  ======  =======  ======  ==============  =====
 
 How the times were taken
 ------------------------
@@ -33,7 +57,7 @@ flow       1                                           1           1         1  
 All                                                                9931                  8546
 =========  ==========================================  ==========  ========  ==========  ========
 
-Startup, cmstep, settling, offset and loopgain are 91% of the core time. The offset samples before the change ran 49 to 53 s each against 48 s for the nominal run, so 50 s is taken. After it, all 30 samples ran at tt (``signoff sim signoff/umaveld.toml offset --corner tt -j 2``) in 1005 s together. The ota configuration's whole run took 28 s at ``-j 1``. cm_mismatch is becoming a row at tt and ff_cold with both ADC front ends in one deck. That doubles each cmstep run and adds about 2300 s of core time, which makes cmstep the largest bench by far.
+Startup, cmstep, settling, offset and loopgain are 91% of the core time. The offset samples before the change ran 49 to 53 s each against 48 s for the nominal run, so 50 s is taken. After it, all 30 samples ran at tt (``signoff sim signoff/umaveld.toml offset --corner tt -j 2``) in 1005 s together. The ota configuration's whole run took 28 s at ``-j 1``. cm_mismatch now runs at tt and ff_cold with both ADC front ends in one deck, which doubles each cmstep run, so cmstep became the largest bench by far and took the changes below.
 
 The wall time is not the core time over 8. The spec check runs every bench on all cores, but the faults check starts only after it has ended. It plants the three faults side by side with ``8 // 3 = 2`` cores each, so each circuit fault runs its five loop-gain corners in three rounds of about 95 s, near 330 s with the rebuilt layout and its extraction, while two to four cores stand idle.
 
@@ -71,46 +95,34 @@ CI ordering
 
 ``make signoff`` now gives ``signoff run`` twice as many jobs as cores (``JOBS`` in the Makefile). signoff gives each planted fault a third of ``-j``, and the faults check starts only after the spec check has ended. At ``-j 8`` each circuit fault ran its five loop-gain corners two at a time, in three rounds, while the other cores stood idle. At ``-j 16`` each fault gets five, so both run all their corners at once, ten runs on eight cores. In the spec check the extra runs only share the cores, because every simulation is one thread. A run's time as ``tools/bench_times.py`` reads it then includes its share of the wait, so a CI run's table reads long, and the times above come from runs one to a core.
 
-Running the configurations side by side was weighed and left out: the ota configuration takes 28 s and the three stub configurations under one second.
+The configurations now run side by side, each into its own log, which ``make signoff`` prints in order once its run has ended. The ota configuration's 20 to 30 s then overlap the stage's spec check, and pytest, the rule measure, the layout and the flow run side by side before it (``make -j 4``).
 
-Estimate
---------
+Changes to the settling, cmstep and frontend benches
+----------------------------------------------------
 
-No whole CI run was made for this page: at 1472 s on all 8 cores it is out of reach on a shared machine. The estimate below runs the spec check's runs in signoff's order, tt times for every corner, through a model of the cores shared among the runs in flight, and adds the faults check's rounds of loop-gain runs and 30 s for the rebuilt layout and its extraction. Scaled to the last CI run, which the model puts 10% long, and with 160 s for the packages, the layout, the flow, the tests and the small configurations, it gives this.
+These benches changed with the output common-mode work, and their warm-ups, held phases and step caps were cut at the same time. Each figure is from ``signoff sim signoff/umaveld.toml BENCH --corner C`` on the bench before and after the change, with the cells of commit 7eb0152, whose outputs carried 0.3 pF a side (0.45 pF since). Run times were taken with other runs on the machine, so they scatter by about 10%.
 
-=======================================================  =============  ===========
-Case                                                     Core time (s)  CI wall (s)
-=======================================================  =============  ===========
-Before (the last CI run, measured)                       9931           1472
-Bench changes here, ``-j 8``                             8546           1320
-Bench changes here, ``-j 16``                            8546           1160
-The same, with cmstep doubled by the second front end    10890          1420
-The same, with the proposals below                       8970           1200
-Bench changes and proposals, ``-j 16``, cmstep as now    6870           980
-=======================================================  =============  ===========
+=========  ===========================================  =======  =======  ===================  ==========  ==========
+Bench      Change                                       Run (s)  Run (s)  Figure, corner       Before      After
+                                                        before   after
+=========  ===========================================  =======  =======  ===================  ==========  ==========
+settling   two warm-up periods where there were four,   344      199      settle_ns, tt        11.513      11.512
+           held phases of 150 ns where they were 300                      cm_error_mv, tt      20.033      20.040
+                                                                          cm_settled, tt       0.262       0.231
+settling   step cap 100 ps where it was 50 ps           199      130      settle_ns, tt        11.512      11.506
+                                                                          cm_error_mv, tt      20.040      20.099
+cmstep     one warm-up period where there were two      87       66       cm_worst_mv, tt      19.965      20.015
+cmstep     first phase 1 of 5 ns where it was 25 ns     66       59       cm_worst_mv, tt      20.015      20.015
+cmstep     step cap 200 ps where it was 50 ps           59       42       cm_worst_mv, tt      20.015      20.015
+                                                                          cm_worst_mv, ff_cold 19.343      19.389
+frontend   one warm-up period where there were two,     121      92       cm_error_g376, tt    22.590      22.614
+           a held phase of 110 ns where it was 120                        cm_error_g94, tt     41.234      41.269
+frontend   step cap 200 ps where it was 50 ps           92       49       cm_error_g376, ff    26.96       26.99
+=========  ===========================================  =======  =======  ===================  ==========  ==========
 
-The changes here bring CI under 20 minutes as the configuration stands, with about 40 s to spare. Once cm_mismatch runs both front ends, cmstep alone adds about 260 s, and CI stays near 20 minutes only with the proposals for settling, cmstep and loopgain below.
+- settling: the differential output is within 1 uV of its value at 300 ns after 100 ns of a held phase, and the common mode within 0.05 mV after 150 ns, so the held phases measure the same final values. A 200 ps cap moved settle_ns by 0.03 ns, so the settling bench keeps 100 ps.
+- cmstep: the first phase 2 now steps the ADC capacitors from zero to minus full scale, and the judged step follows one period later. Its hold window is therefore a half-scale step where it was no step, and the full-scale step, which sets the row, moved by 0.05 mV.
+- frontend: ff in the table is ff_cold. Its figure before is the gate sweep's run of the same deck timing with the 50 ps cap, and its run times are at tt before and at ff_cold after.
+- loopgain: the deck injects into both front-end copies in each AC sweep, which kept its time at 95 s at tt with twice the cases.
 
-Proposals for benches owned elsewhere
--------------------------------------
 
-These were measured on the tt decks of the benches as they stand, rerun in ngspice with the change. None is committed.
-
-=========  ==========================================  ==========  ==========  ===============================================
-Bench      Change                                      Run (s)     Run (s)     Figures before and after, tt
-                                                       before      after
-=========  ==========================================  ==========  ==========  ===============================================
-settling   held phases of 100 ns instead of 300 ns     339         230         settle_ns 11.4339 and 11.4330, cm_error_mv
-                                                                               53.568 and 53.568, cm_error_boot_mv 16.658 and
-                                                                               16.513, fold_min_v 0.8895 and 0.8895
-settling   the same, and two ordinary periods fewer    339         187         settle_ns 11.4330, cm_error_mv 53.562,
-                                                                               cm_error_boot_mv 16.514, fold_min_v 0.8895
-cmstep     first phase 1 of 5 ns instead of 25 ns      42          36          cm_worst_mv 15.4747 and 15.4747 nominal, 21.2198
-                                                                               and 21.2198 at sample 15, every figure equal
-loopgain   both front ends in each AC sweep            95          about 50    not run (estimate)
-=========  ==========================================  ==========  ==========  ===============================================
-
-- settling: the measure needs 100 ns of held phase (``HELD_MIN_S``), and the step's final value moved by under 0.00001 V. The held phases cost about two thirds as much per nanosecond as the ordinary periods, since the steps stay at the 50 ps cap there. Together the two changes take 45% off the bench, about 760 s of core time at five corners.
-- cmstep: the operating point is already phase 1, so the first 25 ns of phase 1 change nothing. Both warm-up periods are needed as they stand, because the first puts minus full scale on the ADC capacitor and the second is the held window that the row judges. The shorter start saved 3 to 6 s a run, about 300 s of core time over 60 samples, and about 600 s once both front ends are in the deck.
-- loopgain: the deck's 28 AC sweeps each redo the operating point, and that is nearly all of its time. With every ``ac`` replaced by ``op`` the deck ran in 92 s of its 95 s, and with 10 points a decade in place of 20 it ran in the same time. The two front ends are two copies of the stage in one circuit, so each loop state could inject into both copies in the same sweep, which halves the operating points. The loop-gain runs also hold the faults check's tail, so this would shorten the wall time by about 130 s as well as the core time by about 700 s.
-- settling and cmstep measure the output common mode against the VOCM pin (``v(vocm_boot)``, ``v(vocm)``), where Umaveld architecture (Benches) has them measured against the source. Against the source, the offset bench's worst common mode reads 0.36 mV higher at tt.

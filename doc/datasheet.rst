@@ -67,9 +67,9 @@ The benches drive every input through a real source impedance: 200 ohm a side on
 Electrical characteristics
 --------------------------
 
-Every figure below comes from the CI run of commit 8205bed (``bash .ci/run`` on a clean clone, 1494 s on 8 cores), from ``build/signoff/umaveld/spec/values.csv`` of that run. Min and max are taken over the five corners (tt at 1.20 V and 27 C; ss at 1.14 V with worst-case passives at 0 and 100 C; ff at 1.26 V with best-case passives at 0 and 100 C), or over the 30 mismatch samples where a row runs them, and typ is the typical corner. Where a bench prints a row several times (the loop states, both ADC front ends), typ is the worst of them at tt.
+Every figure below comes from the CI run of commit 9c4b23a (``bash .ci/run`` on a clean clone, 1216 s on 8 cores), from ``build/signoff/umaveld/spec/values.csv`` of that run. Min and max are taken over the five corners (tt at 1.20 V and 27 C; ss at 1.14 V with worst-case passives at 0 and 100 C; ff at 1.26 V with best-case passives at 0 and 100 C), or over the 30 mismatch samples where a row runs them, and typ is the typical corner. Where a bench prints a row several times (the loop states, both ADC front ends) typ is the worst of them at tt.
 
-"stage, extracted ota" means that the whole stage was simulated with the drawn ota extracted with its wiring capacitance, bias and scnet from their schematics, and phasegen from the routed netlist of the OpenROAD flow with its wiring capacitance. signoff's own table labels these runs "schematic", because bias, scnet and phasegen have no drawn layout. "model" is the real-number SystemVerilog model with its parameters taken from runs of the same corner, and "RTL" and "flow" are the phase generator's logic bench and its OpenROAD flow.
+"stage, extracted ota" means that the whole stage was simulated with the drawn ota extracted with its wiring capacitance, bias and scnet from their schematics, and phasegen from the routed netlist of the OpenROAD flow with its wiring capacitance. signoff's own table labels these runs "schematic", because bias, scnet and phasegen have no drawn layout. "model" is the real-number SystemVerilog model with its parameters taken from runs of the same corner, and "RTL", "routed netlist" and "flow" are the phase generator's logic bench and its OpenROAD flow.
 
 .. list-table::
    :header-rows: 1
@@ -83,44 +83,44 @@ Every figure below comes from the CI run of commit 8205bed (``bash .ci/run`` on 
      - Unit
      - Source
    * - Settling to 0.1% of the final value after a 1.0 V differential full-scale output step, 1 pF per side, from the start of amplification [settling]
-     - 11.04
-     - 11.43
-     - 14.71
+     - 9.499
+     - 11.66
+     - 13.36
      - at most 20
      - ns
      - stage, extracted ota
    * - Open-loop differential DC gain [dc_gain]
-     - 68.22
-     - 72.46
-     - 73.35
+     - 68.66
+     - 72.47
+     - 73.39
      - at least 60
      - dB
      - extracted ota
    * - Phase margin of the differential loop at the gain-of-2 feedback factor [pm_diff]
-     - 61.12
-     - 65.17
-     - 78.47
+     - 65.04
+     - 68.68
+     - 75.49
      - at least 55
      - deg
      - stage, extracted ota
    * - Phase margin of the stage-1 common-mode loop [pm_cm1]
-     - 61.13
-     - 67.23
-     - 81.83
+     - 63.71
+     - 69.65
+     - 81.32
      - at least 45
      - deg
      - stage, extracted ota
    * - Phase margin of the stage-2 common-mode loop [pm_cm2]
-     - 62.47
-     - 68.54
-     - 78.66
+     - 63.68
+     - 69.73
+     - 78.59
      - at least 45
      - deg
      - stage, extracted ota
    * - Output common mode against its reference, worst point throughout amplification [output_cm]
-     - 48.85
-     - 53.57
-     - 59.94
+     - 16.52
+     - 18.72
+     - 22.54
      - at most 25
      - mV
      - stage, extracted ota
@@ -132,37 +132,37 @@ Every figure below comes from the CI run of commit 8205bed (``bash .ci/run`` on 
      - mV
      - stage, extracted ota
    * - Power from the supply while converting at 20 MS/s [power]
-     - 1.764
-     - 1.764
-     - 1.764
+     - 1.829
+     - 1.829
+     - 1.829
      - at most 2.0
      - mW
      - stage, extracted ota
    * - Settling time of the real-number model against the transistors, at the same corner [model_settling]
-     - 5.896
-     - 5.896
-     - 5.896
+     - 7.816
+     - 7.816
+     - 7.816
      - at most 15
      - %
      - model against transistors
    * - Worst error of the sampled output against twice the input, in percent of the 1.0 V differential full scale, typical corner [function_tt]
-     - 0.2268
-     - 0.2268
-     - 0.2268
+     - 0.2374
+     - 0.2374
+     - 0.2374
      - at most 1.0
      - %
      - stage, extracted ota
    * - Worst error of the sampled output against twice the input, in percent of the 1.0 V differential full scale [function]
-     - 0.2035
-     - 0.2268
-     - 0.2734
+     - 0.2125
+     - 0.2374
+     - 0.2854
      - at most 1.0
      - %
      - stage, extracted ota
    * - Worst sampled output error against twice a nonzero input, from 1 us after the supply ramp, in percent of full scale, with EN high through the ramp and with EN rising after it [startup]
-     - 0.2003
-     - 0.2262
-     - 0.2734
+     - 0.21
+     - 0.2371
+     - 0.2855
      - at most 1.0
      - %
      - stage, extracted ota
@@ -172,14 +172,14 @@ Every figure below comes from the CI run of commit 8205bed (``bash .ci/run`` on 
      - 0
      - at most 0
      - 
-     - RTL and model, Icarus
+     - RTL and routed netlist with the model, Icarus
    * - Unknown output bits after reset, in Icarus [logic_reset]
      - 0
      - 0
      - 0
      - at most 0
      - 
-     - RTL, Icarus
+     - RTL and routed netlist, Icarus
    * - Violations of the routed logic block [flow_routed]
      - 0
      - 0
@@ -188,9 +188,9 @@ Every figure below comes from the CI run of commit 8205bed (``bash .ci/run`` on 
      - 
      - flow
    * - Setup slack at the slow and fast corners, 5% derate [flow_setup]
-     - 49.52
-     - 49.52
-     - 49.52
+     - 0.386
+     - 0.386
+     - 0.386
      - at least 0
      - ns
      - flow
@@ -209,42 +209,58 @@ Every figure below comes from the CI run of commit 8205bed (``bash .ci/run`` on 
      - nV/rtHz
      - stage, extracted ota
    * - SNDR of the model at 20 MS/s with a near-Nyquist tone (stretch) [model_sndr]
-     - 58.45
-     - 58.45
-     - 58.45
+     - 58.64
+     - 58.64
+     - 58.64
      - at least 62
      - dB
      - model
    * - Worst output common mode against its reference throughout amplification, in every mismatch sample, 30 mismatch samples [offset_cm]
-     - 8.676
+     - 6.114
      - 
-     - 18.54
+     - 15.47
      - at most 25
      - mV
      - stage, extracted ota
-   * - Worst output common mode against its reference throughout amplification of a full-scale step, in every mismatch sample, 30 mismatch samples [cm_mismatch]
-     - 10.91
+   * - Worst output common mode against its reference throughout amplification of a full-scale step into either ADC front end, in every mismatch sample, 30 mismatch samples [cm_mismatch]
+     - 16.83
      - 
-     - 21.22
+     - 23.14
+     - at most 25
+     - mV
+     - stage, extracted ota
+   * - Output common mode against its reference throughout amplification, with a 376 ohm transmission gate as the ADC's switch [output_cm_gate376]
+     - 20.65
+     - 20.65
+     - 23.87
+     - at most 25
+     - mV
+     - stage, extracted ota
+   * - Output common mode against its reference throughout amplification, with a 94 ohm transmission gate as the ADC's switch [output_cm_gate94]
+     - 37.52
+     - 37.68
+     - 43.16
      - at most 25
      - mV
      - stage, extracted ota
 
-The table was written by ``tools/datasheet_table.py`` from that run's values. output_cm is missed with the plain transmission gate as the ADC's sampling switch and met with a bootstrapped switch (Application notes). The two stretch rows, noise and model_sndr, are printed and gate nothing.
+Made by tools/datasheet_table.py from commit 9c4b23a.
 
-Each ADC front end on its own, from the settling bench's post script in the same run:
+The table was written by ``tools/datasheet_table.py`` from that run's values. Every binding row is met with both ADC front ends of this datasheet (Application notes). output_cm_gate376 and output_cm_gate94 hold the output common mode with larger transmission gates than the datasheet's (376 and 94 ohm). The 94 ohm gate misses, and its miss is recorded as out of reach. The two stretch rows, noise and model_sndr, are printed and gate nothing.
 
-=======  ===============  ===============  ================  ================  ============
-Corner   Settling, boot   Settling, gate   output_cm, boot   output_cm, gate   Power
-=======  ===============  ===============  ================  ================  ============
-tt       7.91 ns          11.43 ns         16.7 mV           53.6 mV           1.76 mW
-ss_hot   14.71 ns         14.30 ns         12.7 mV           48.9 mV           1.63 mW
-ss_cold  11.31 ns         13.04 ns         16.3 mV           54.1 mV           1.49 mW
-ff_cold  9.23 ns          12.54 ns         20.3 mV           59.9 mV           1.99 mW
-ff_hot   8.18 ns          11.04 ns         18.7 mV           52.0 mV           2.11 mW
-=======  ===============  ===============  ================  ================  ============
+Each ADC front end on its own, from the settling bench's post script in the same run. The output common mode is in mV against the VOCM source: its worst point, the phase-1 level before the CK2 edge, the edge kick within 1.5 ns of the edge (from the phase-1 level), and the largest excursion while the outputs slew (from the settled level).
 
-Power is held to its 2.0 mW limit at tt only, where the specification states it. At ff_hot (1.26 V) it reaches 2.11 mW.
+=======  ===============  ===============  ===============  ===============  =======  ===============  ===============  =======
+Corner   Settling, boot   Settling, gate   output_cm, boot  output_cm, gate  Phase 1  Edge, boot/gate  Slewing          Power
+=======  ===============  ===============  ===============  ===============  =======  ===============  ===============  =======
+tt       11.52 ns         11.66 ns         17.2             18.7             +1.3     +12.5 / -18.3    +17.0 / +18.5    1.83 mW
+ss_hot   12.32 ns         10.27 ns         17.4             18.7             -1.7     +9.9 / -13.7     +18.4 / +19.6    1.68 mW
+ss_cold  13.17 ns         13.36 ns         14.5             16.5             -3.6     +11.3 / -12.9    +16.6 / +18.1    1.54 mW
+ff_cold  9.48 ns          9.50 ns          17.2             18.2             +2.7     +13.5 / -19.0    +15.6 / +16.6    2.06 mW
+ff_hot   10.87 ns         11.06 ns         21.6             22.5             +3.9     +12.3 / -15.0    +18.6 / +19.5    2.19 mW
+=======  ===============  ===============  ===============  ===============  =======  ===============  ===============  =======
+
+Power is held to its 2.0 mW limit at tt only, where the specification states it. At ff_cold and ff_hot (1.26 V) it reaches 2.06 and 2.19 mW.
 
 Clock timing
 ------------
@@ -274,15 +290,17 @@ The input common mode must stay within 0.55 to 0.65 V. In phase 2, charge balanc
 Application notes
 -----------------
 
-**ADC sampling switch.** The output common mode holds its 25 mV with a bootstrapped NMOS switch (12.7 to 20.3 mV over the corners) and misses it with a plain transmission gate of similar resistance (48.9 to 59.9 mV). The gate's two halves close 20 to 30 ps apart on the two outputs, and the outputs take that as a common-mode dip of about 50 ps at the CK2 edge. The differential settling is met with either switch. Use a bootstrapped switch where the ADC's input common-mode tolerance is tight.
+**ADC sampling switch.** The stage is specified with two front ends for the ADC, each holding 1 pF a side (1.1 pF at the worst-case capacitor corner): a bootstrapped NMOS switch of at most 200 ohm, and a plain kit transmission gate of 24 um of NMOS in two fingers beside 34.5 um of PMOS in three at L = 0.13 um, driven by CK2 and its complement, which reads 709 ohm at 0.6 V at ss, 1.14 V, 0 C. With either, the output common mode stays within 25 mV of VOCM throughout amplification at every corner (14.5 to 22.5 mV), and within 25 mV in every one of 30 mismatch samples at tt and at ff_cold.
 
-**VOCM.** It sets the output common mode through the stage-2 loop, and the full-scale output swings 0.25 V either way of it. It is decoupled by 2 pF on chip. The benches drive it from 100 ohm, and a higher source impedance was not simulated. The output common mode sits 2 mV below VOCM at tt (model bench) and within 25 mV of it throughout amplification with the bootstrapped switch.
+A transmission gate dips the output common mode when it closes, because the ADC capacitors come back holding the previous sample while the outputs sit at VOCM, and the half on the low side conducts first. The dip lasts about 100 ps and grows with the gate. The outputs carry 0.45 pF a side to hold it. The curve below gives the worst output common mode against the gate's on-resistance, for gates with the same finger width: a gate of 376 ohm or more holds the 25 mV at tt, ss_cold and ff_cold, and a 94 ohm gate reaches 37.5 to 43.2 mV. A gate of less than about 350 ohm (at 0.6 V at ss_cold) is therefore not supported, and a bootstrapped switch leaves the most margin.
+
+**VOCM.** It sets the output common mode through the stage-2 loop, and the full-scale output swings 0.25 V either way of it. It is decoupled by 2 pF on chip. The benches drive it from 100 ohm, and a higher source impedance was not simulated. The output common mode sits 0.4 mV above VOCM at tt in the frozen phase 2 (model bench) and 0.2 mV above it at the end of a long phase 2 (settling bench), and within 25 mV of it throughout amplification with either front end.
 
 **VICM.** It is the opamp's input common mode, to which the summing nodes are reset in phase 1. It is decoupled by 2 pF on chip and should come from at most 100 ohm. Keep it at 0.8 V, because the stage-1 headroom budget and the input common-mode range above are built around it.
 
 **IBIAS.** Source 20 uA into the pin from a current reference tied to VDD. The pin sits at 0.35 V at tt (settling bench). Every current in the stage scales with it, and only 20 uA was simulated, so other values are outside this datasheet.
 
-**EN.** Hold EN low while the supply ramps if the clocks may run meanwhile, or leave it high: the startup bench runs both cases, and the sampled outputs from 1 us on are within 0.27% of twice the input at every corner. After EN rises the stage stays in phase 1 for four CK1 clocks.
+**EN.** Hold EN low while the supply ramps if the clocks may run meanwhile, or leave it high: the startup bench runs both cases, and the sampled outputs from 1 us on are within 0.29% of twice the input at every corner. After EN rises the stage stays in phase 1 for four CK1 clocks.
 
 **Load.** The figures hold for 1 pF a side (1.1 pF at the worst-case capacitor corner) behind the ADC's switch. The model's slew rate and loop poles are taken with that load, so a different sampler needs the model bench run again with it.
 
@@ -301,6 +319,10 @@ Output common mode against VOCM through a full-scale step at tt, with each front
 
 .. image:: datasheet_output_cm.png
 
+Worst output common mode against VOCM through a full-scale step, against the on-resistance at 0.6 V at ss_cold of a transmission gate as the ADC's switch, at tt, ss_cold and ff_cold (``make gatesweep``, results in ``doc/gate_sweep.csv``).
+
+.. image:: datasheet_gate.png
+
 Input-referred offset of the 30 fixed-seed mismatch samples at tt.
 
 .. image:: datasheet_offset.png
@@ -309,7 +331,7 @@ The model against the transistors, the same full-scale step at tt in Icarus and 
 
 .. image:: datasheet_model.png
 
-The curves are made by ``make datasheet RUN=build/signoff/umaveld`` from the run folders of a whole signoff run (here the CI run of commit 8205bed).
+The curves but the gate sweep are made by ``make datasheet RUN=build/signoff/umaveld`` from the run folders of a whole signoff run (here the CI run of commit 9c4b23a).
 
 Model
 -----
@@ -319,21 +341,21 @@ The real-number model (model/umaveld_model.sv, described in Real-number model) h
 ===========================  =============  =========================================
 Parameter                    Value at tt    From
 ===========================  =============  =========================================
-Open-loop gain               72.46 dB       open-loop deck
+Open-loop gain               72.47 dB       open-loop deck
 Feedback factor              0.413          loop gain over open-loop gain, 1 to 10 MHz
-Slew rate, differential      0.145 V/ns     large step in the frozen phase 2
-Natural frequency            1.115 rad/ns   small step, second-order fit
-Damping                      0.903          small step, second-order fit
+Slew rate, differential      0.141 V/ns     large step in the frozen phase 2
+Natural frequency            0.989 rad/ns   small step, second-order fit
+Damping                      0.811          small step, second-order fit
 CK2 to P2                    0.705 ns       phase generator and network
-Output common-mode error     -2.14 mV       operating point in phase 2
-Sampled noise                424 uV rms     .noise in both phases, an estimate
+Output common-mode error     +0.43 mV       operating point in phase 2
+Sampled noise                415 uV rms     .noise in both phases, an estimate
 ===========================  =============  =========================================
 
-The transistors settle in 7.90 ns on this bench's step at tt and the model in 7.43 ns in both Icarus and Verilator, 5.9% apart (limit 15%). The model's SNDR with a 9.995 MHz full-scale tone is 58.5 dB, set by the 424 uV of sampled noise.
+The transistors settle in 11.42 ns on this bench's step at tt and the model in 10.53 ns in both Icarus and Verilator, 7.8% apart (limit 15%). The model's SNDR with a 9.995 MHz full-scale tone is 58.6 dB, set by the 415 uV of sampled noise.
 
 Layout
 ------
 
-The ota (opamp, cmfb1 and cmfb2) is drawn by tools/ota_layout.py and measures 132.3 by 133.3 um. It passes signoff's KLayout DRC and netgen LVS, and every bench simulates its extraction. The phase generator is placed and routed by the flow in a core of about 66 um with no violation. bias and scnet have no layout yet.
+The ota (opamp, cmfb1 and cmfb2) is drawn by tools/ota_layout.py and measures 132.3 by 133.3 um. It passes signoff's KLayout DRC and netgen LVS, and every bench simulates its extraction. The phase generator is placed and routed by the flow in a core of about 66 um with no violation. bias and scnet (with its 0.45 pF output capacitors) have no layout yet.
 
 .. image:: ota_layout.png

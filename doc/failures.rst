@@ -144,7 +144,7 @@ Datasheet gate, third attempt: static level
    The replica leg in bias went from 13 to 14 fingers, so I2 rose from 325 to 350 uA and the static common mode by about 2.5 mV at every corner (phase 1 at -3.6 mV at ss_cold to +3.5 mV at ff_hot). With both changes the worst output common mode was 20.0, 18.5, 17.5, 19.4 and 21.5 mV at tt, ss_cold, ss_hot, ff_cold and ff_hot, and the worst instant at ff_hot is now the slewing bump. A replica leg of 16 fingers cut that bump from 18.0 to 14.5 mV at ff_hot but put the settled level at +9.8 mV, past the 5 mV of the budget.
 
 Output common mode under mismatch with the datasheet's gate
-   With 0.3 pF a side the cmstep bench (both front ends, 30 samples) met at ff_cold with 23.9 mV at sample 8 but missed at tt with 25.2 mV at sample 8, whose static common mode sits near -6 mV. With 0.45 pF a side the same samples at tt gave 17.7 to 23.1 mV. The outputs now carry 0.45 pF a side, which trades about 1 mV of the nominal bump at ff_hot for about 2 mV of the gate's dip under mismatch.
+   With 0.3 pF a side the cmstep bench (both front ends, 30 samples) met at ff_cold with 23.9 mV at sample 8 but missed at tt with 25.2 mV at sample 8, whose static common mode sits near -6 mV. With 0.45 pF a side the same samples at tt gave 17.7 to 23.1 mV. The outputs now carry 0.45 pF a side, which trades about 1 mV of the nominal bump at ff_hot for about 2 mV of the gate's dip under mismatch. In the CI run of commit 9c4b23a output_cm read 16.5 to 22.5 mV over the corners (ff_hot worst, where the slewing bump sets it), cm_mismatch 16.8 to 23.1 mV over 60 samples, and the 376 ohm gate 20.6 to 23.9 mV. The plan's lines of 10 mV for the edge kick and for the slewing bump are still not met (up to -19.0 and +19.6 mV).
 
 Slewing bump through VREF1
    We coupled the output common mode into the stage-1 loop's reference with 0.1 pF from each output to VREF1, so that M11 and M13 would draw less while the bump rises. With VREF1's decoupling at 2 and at 0.5 pF the bump of the gate copy at ff_hot read 19.1 and 18.9 mV against 18.5 mV, so the stage-1 loop does not act in time. Not kept.

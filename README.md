@@ -16,62 +16,64 @@ The opamp has two stages with Miller compensation, and each stage has its own co
  IBIAS ---[ bias: mirror, replica of M11 ]--------------+-- VBN to every tail
 ```
 
-opamp, cmfb1 and cmfb2 together are the ota, which is drawn (`tools/ota_layout.py`) and extracted; every bench simulates the extracted ota, with bias and scnet from their schematics. phasegen is SystemVerilog (`rtl/phasegen.sv`) that goes through the kit's OpenROAD flow, and the benches simulate its routed netlist. The datasheet is `doc/datasheet.rst`.
+opamp, cmfb1 and cmfb2 together are the ota, which is drawn (`tools/ota_layout.py`) and extracted; every bench simulates the extracted ota, with bias and scnet from their schematics. The outputs carry 0.45 pF a side of their own, which holds the output common mode while the ADC's switch closes. phasegen is SystemVerilog (`rtl/phasegen.sv`) that goes through the kit's OpenROAD flow, and the benches simulate its routed netlist. The datasheet is `doc/datasheet.rst`.
 
 ## Results
 
-The figures below come from `bash .ci/run` on a clean clone of commit 8205bed, with an empty HOME, which took 1494 s on 8 cores (its `build/signoff/umaveld/spec/table.md` and `values.csv`, and the settling, function and model run logs). `signoff run signoff/ota.toml` ended SIGNOFF PASS: DRC, LVS and extraction of the drawn ota pass, and dc_gain on the extracted ota is 68.2 dB at ff_hot to 73.4 dB at ff_cold. `signoff run signoff/umaveld.toml` ended SIGNOFF OPEN, with output_cm as its one failure, which is on the pending list. Its three planted faults were caught: the shorted Rz and the replica PMOS at twice its width by pm_diff, and P2 no longer waiting for P1D by the logic bench. The datasheet (`doc/datasheet.rst`) gives the same run's figures as minimum, typical and maximum.
+The figures below come from `bash .ci/run` on a clean clone of commit 9c4b23a, with an empty HOME and a copy of the lock beside it, which took 1216 s on 8 cores (its `build/signoff/umaveld/spec/table.md` and `values.csv`, and the run logs of the settling, function, frontend and model benches). `signoff run signoff/ota.toml` ended SIGNOFF PASS: DRC, LVS and extraction of the drawn ota pass, and dc_gain on the extracted ota is 68.7 dB at ff_hot to 73.4 dB at ff_cold. `signoff run signoff/umaveld.toml` ended SIGNOFF OPEN, with output_cm_gate94 as its one failure, which is on the pending list as a miss out of reach with three recorded attempts. Its three planted faults were caught: the shorted Rz and the replica PMOS at twice its width by pm_diff, and P2 no longer waiting for P1D by the logic bench. The configurations of the 40 MS/s version (`umaveld40`, `ota40`) and of the drawn scnet (`scnet`) hold the locked rows and end SIGNOFF OPEN, because nothing of them is built yet and every item stands in the pending list. The datasheet (`doc/datasheet.rst`) gives the same run's figures as minimum, typical and maximum.
 
 Every transistor bench simulated the extracted ota (the drawn opamp, cmfb1 and cmfb2 with their wiring capacitance), bias and scnet from their schematics, and phasegen from the flow's routed netlist with its wiring capacitance. signoff's table labels these runs "schematic", because bias, scnet and phasegen have no drawn layout. Typical is the tt corner. Where a bench prints a row several times (the loop states, both ADC front ends) the table gives the worst of them, and the margin is the worst figure's distance from the limit.
 
 | Row | Limit | Typical (tt) | Worst | Worst at | Margin | Status |
 |---|---|---|---|---|---|---|
-| settling | at most 20 ns | 11.4 | 14.7 | ss_hot | 5.3 ns | met |
-| dc_gain | at least 60 dB | 72.5 | 68.2 | ff_hot | 8.2 dB | met |
-| pm_diff | at least 55 deg | 65.2 | 61.1 | ff_cold | 6.1 deg | met |
-| pm_cm1 | at least 45 deg | 67.2 | 61.1 | ff_cold | 16.1 deg | met |
-| pm_cm2 | at least 45 deg | 68.5 | 62.5 | ff_cold | 17.5 deg | met |
-| output_cm | at most 25 mV | 53.6 | 59.9 | ff_cold | -34.9 mV | missed, pending |
+| settling | at most 20 ns | 11.66 | 13.36 | ss_cold | 6.6 ns | met |
+| dc_gain | at least 60 dB | 72.5 | 68.7 | ff_hot | 8.7 dB | met |
+| pm_diff | at least 55 deg | 69.1 | 65.0 | ff_cold | 10.0 deg | met |
+| pm_cm1 | at least 45 deg | 75.5 | 63.7 | ff_cold | 18.7 deg | met |
+| pm_cm2 | at least 45 deg | 71.5 | 63.7 | ff_cold | 18.7 deg | met |
+| output_cm | at most 25 mV | 18.7 | 22.5 | ff_hot | 2.5 mV | met |
 | offset | sigma at most 3 mV | 2.36 | 2.36 | tt, 30 samples | 0.64 mV | met |
-| power | at most 2.0 mW | 1.76 | 1.76 | tt | 0.24 mW | met |
-| model_settling | at most 15 % | 5.9 | 5.9 | tt | 9.1 % | met (model) |
-| function_tt | at most 1.0 % | 0.227 | 0.227 | tt | 0.77 % | met |
-| function | at most 1.0 % | 0.227 | 0.273 | ff_hot | 0.73 % | met |
-| startup | at most 1.0 % | 0.226 | 0.273 | ff_hot | 0.73 % | met |
-| logic_bench | 0 failures | 0 | 0 | RTL, slow and fast SDF | | met |
-| logic_reset | 0 unknown bits | 0 | 0 | RTL, Icarus | | met |
+| power | at most 2.0 mW | 1.83 | 1.83 | tt | 0.17 mW | met |
+| model_settling | at most 15 % | 7.8 | 7.8 | tt | 7.2 % | met (model) |
+| function_tt | at most 1.0 % | 0.237 | 0.237 | tt | 0.76 % | met |
+| function | at most 1.0 % | 0.237 | 0.285 | ff_hot | 0.71 % | met |
+| startup | at most 1.0 % | 0.237 | 0.285 | ff_hot | 0.71 % | met |
+| logic_bench | 0 failures | 0 | 0 | RTL and routed netlist, slow and fast SDF | | met |
+| logic_reset | 0 unknown bits | 0 | 0 | RTL and routed netlist, Icarus | | met |
 | flow_routed | 0 violations | 0 | 0 | routed phasegen | | met |
-| flow_setup | at least 0 ns | 49.52 | 49.52 | slow | 49.52 ns | met |
+| flow_setup | at least 0 ns | 0.386 | 0.386 | slow, CK1 to P1DB | 0.386 ns | met |
 | flow_hold | at least 0 ns | 0.119 | 0.119 | fast | 0.119 ns | met |
-| offset_cm | at most 25 mV in every sample | 18.5 (worst of 30) | 18.5 | tt sample 15 | 6.5 mV | met |
-| cm_mismatch | at most 25 mV in every sample | 21.2 (worst of 30) | 21.2 | tt sample 15 | 3.8 mV | met |
+| offset_cm | at most 25 mV in every sample | 15.5 (worst of 30) | 15.5 | tt sample 15 | 9.5 mV | met |
+| cm_mismatch | at most 25 mV in every sample | 23.1 (worst of 30) | 23.1 | tt sample 8 | 1.9 mV | met |
+| output_cm_gate376 | at most 25 mV | 20.6 | 23.9 | ff_cold | 1.1 mV | met |
+| output_cm_gate94 | at most 25 mV | 37.7 | 43.2 | ff_cold | -18.2 mV | missed, out of reach, pending |
 | noise (stretch) | at most 12 nV/rtHz | 17.3 | 21.5 | ss_hot | -9.5 | missed (stretch) |
-| model_sndr (stretch) | at least 62 dB | 58.5 | 58.5 | tt | -3.5 dB | missed (stretch) |
+| model_sndr (stretch) | at least 62 dB | 58.6 | 58.6 | tt | -3.4 dB | missed (stretch) |
 
-Each ADC front end separately, from the settling bench's post script:
+The output common mode is measured against the 0.6 V VOCM source, not the VOCM pin. The settling bench loads one copy of the stage with each ADC front end of the datasheet, the bootstrapped switch and a transmission gate of 24 and 34.5 um (709 ohm at 0.6 V at ss_cold), and settling counts until both the outputs and the ADC capacitors are inside their band. It also prints the output common mode in four parts, in mV against VOCM: the phase-1 level before the CK2 edge, the edge kick within 1.5 ns of the edge (from the phase-1 level), the largest excursion while the outputs slew (from the settled level) and the settled level at the end of the held phase.
 
-| Corner | settling, bootstrapped | settling, transmission gate | output_cm, bootstrapped | output_cm, transmission gate | least folding node |
-|---|---|---|---|---|---|
-| tt | 7.9 ns | 11.4 ns | 16.7 mV | 53.6 mV | 0.89 V |
-| ss_hot | 14.7 ns | 14.3 ns | 12.7 mV | 48.9 mV | 0.79 V |
-| ss_cold | 11.3 ns | 13.0 ns | 16.3 mV | 54.1 mV | 0.85 V |
-| ff_cold | 9.2 ns | 12.5 ns | 20.3 mV | 59.9 mV | 0.96 V |
-| ff_hot | 8.2 ns | 11.0 ns | 18.7 mV | 52.0 mV | 0.91 V |
+| Corner | Settling, boot / gate (ns) | output_cm, boot / gate (mV) | Phase 1 | Edge kick, boot / gate | Slewing, boot / gate | Settled | Least folding node |
+|---|---|---|---|---|---|---|---|
+| tt | 11.52 / 11.66 | 17.2 / 18.7 | +1.3 | +12.5 / -18.3 | +17.0 / +18.5 | +0.2 | 0.89 V |
+| ss_hot | 12.32 / 10.27 | 17.4 / 18.7 | -1.7 | +9.9 / -13.7 | +18.4 / +19.6 | -1.0 | 0.79 V |
+| ss_cold | 13.17 / 13.36 | 14.5 / 16.5 | -3.6 | +11.3 / -12.9 | +16.6 / +18.1 | -2.2 | 0.85 V |
+| ff_cold | 9.48 / 9.50 | 17.2 / 18.2 | +2.7 | +13.5 / -19.0 | +15.6 / +16.6 | +1.6 | 0.96 V |
+| ff_hot | 10.87 / 11.06 | 21.6 / 22.5 | +3.9 | +12.3 / -15.0 | +18.6 / +19.5 | +3.1 | 0.91 V |
 
-output_cm is met with the bootstrapped ADC front end at every corner (12.7 to 20.3 mV) and missed with the plain transmission gate (48.9 to 59.9 mV), whose two halves close 20 to 30 ps apart on the two outputs at the CK2 edge (Design failures). The model bench's transistors settle in 7.90 ns at tt against 7.43 ns in the model, the same in Icarus and Verilator (`doc/model.rst`). The noise stretch row misses at every corner, mostly from the flicker noise of the PMOS folding sources, and the model's SNDR stretch row misses at 58.5 dB because the sampled noise is 424 uV rms. `signoff/pending` lists each open item with its reason, and `doc/crossings.rst` the crossings of supply, temperature, passives and input common mode that the locked corners leave out.
+The row is met at every corner with both front ends. The plan's finer lines are not all met: the phase-1 and settled levels are within 5 mV everywhere, but the edge kick reaches 13.5 mV with the bootstrapped switch and -19.0 mV with the gate (the gate's own dip, 10 mV in the plan), and the slewing bump 15.6 to 19.6 mV (10 mV in the plan). Design failures records each attempt. The frontend bench runs the same step into gates of 376 and 94 ohm, and the gate sweep (`make gatesweep`, `doc/gate_sweep.csv`) gives the worst output common mode against the gate's on-resistance. The 94 ohm gate's dip of 33 to 45 mV is out of reach for any switch or loop of the stage. The model bench's transistors settle in 11.42 ns at tt against 10.53 ns in the model, the same in Icarus and Verilator (`doc/model.rst`). The noise stretch row misses at every corner, mostly from the flicker noise of the PMOS folding sources, and the model's SNDR stretch row misses at 58.6 dB because the sampled noise is 415 uV rms. `signoff/pending` lists each open item with its reason, and `doc/crossings.rst` the crossings of supply, temperature, passives and input common mode that the locked corners leave out, which were run on an earlier design and not since.
 
 ## Getting started
 
 The project needs the machine's EDA set on PATH (ngspice 45, KLayout, OpenROAD with its flow scripts in `$FLOW_HOME`, Yosys, Icarus Verilog, Verilator with g++, and `signoff`, the project's sign-off command), the IHP SG13G2 kit under `$PDK_ROOT`, Python 3.11 and GNU make. `signoff` judges every row of the specification at every corner and prints a verdict as its last line. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list, `signoff/pending`, which `make test` prints at its end.
 
-Two commands set up and run everything on a fresh machine. The first installs the Python packages and runs the tests (`make test`: pytest, our own layout-rule measurement of the drawn ota, and `signoff run` on every configuration in `signoff/`), as CI does:
+Two commands set up and run everything on a fresh machine. The first installs the Python packages and runs the tests (`make test`: pytest, our own layout-rule measurement of the drawn ota, and `signoff run` on every configuration in `signoff/`, side by side, each configuration's output printed when it has ended), as CI does:
 
 ```
 bash .ci/run
 make settle
 ```
 
-The second runs the stage's main job at the typical corner: the settling testbench with both full-scale steps and both ADC front ends, its figures, and a plot in `doc/settling_tt.png` (`make settle CORNER=ss_hot` for another corner).
+The second runs the stage's main job at the typical corner: the settling testbench with both full-scale steps and both ADC front ends, its figures, a plot in `doc/settling_tt.png` (`make settle CORNER=ss_hot` for another corner), and at the end the verdict of each row. A missed row is reported there and does not stop the plot; the command fails only when the bench could not run.
 
 ![Full-scale steps at tt](doc/settling_tt.png)
 
@@ -92,6 +94,8 @@ Other targets:
 | `make model` | the model bench at one corner: the model's parameters, its settling against the transistors in Icarus and Verilator, and its SNDR (`doc/model.rst`) |
 | `make fault-model` | the model bench on a copy with the replica PMOS at twice its width, a planted fault |
 | `make datasheet RUN=build/signoff/umaveld` | the datasheet's curves from the folders of a whole signoff run |
+| `make gatesweep` | the worst output common mode against the on-resistance of a transmission gate as the ADC's switch, at tt, ss_cold and ff_cold (`doc/gate_sweep.csv`, `doc/datasheet_gate.png`) |
+| `python3 tools/bench_times.py build/signoff/umaveld` | each bench's run time at each corner in a whole signoff run (`doc/ci_time.rst`) |
 
 ## Blocks
 
@@ -99,18 +103,18 @@ Other targets:
 |---|---|---|
 | umaveld | INP INN OUTP OUTN VOCM VICM IBIAS CK1 CK2 EN VDD VSS | ota, bias, scnet, phasegen, and 2 pF decoupling of VICM and VOCM to VSS and of VREF1 to VDD |
 | ota | SP SN OUTP OUTN VOCM VREF1 VBN P1 P1B VCMFB1 VCMFB1G VCMFB2 VCMFB2G VDD VSS | opamp, cmfb1 and cmfb2. Each common-mode loop closes outside the cell (VCMFB1 to VCMFB1G, VCMFB2 to VCMFB2G), so that the loop-gain bench can break it in the drawn ota too. Drawn: 132 by 133 um. |
-| opamp | SP SN OUTP OUTN O1P O1N VCMFB1 VCMFB2 VBN P1 P1B VDD VSS | NMOS input pair (four units a side, ABBA in the layout) into a folded cascode: 170 uA tail, PMOS folding sources of 200 uA on VCMFB1, 115 uA sinks. PMOS common-source M11/M13 at L = 0.2 um, NMOS sources M12/M14 on VCMFB2, about 325 uA a side. Cc 0.88 pF with a 125-square rsil Rz. O1 reset on P1 with half-size dummies. |
+| opamp | SP SN OUTP OUTN O1P O1N VCMFB1 VCMFB2 VBN P1 P1B VDD VSS | NMOS input pair (four units a side, ABBA in the layout) into a folded cascode: 170 uA tail, PMOS folding sources of 200 uA on VCMFB1, 115 uA sinks. PMOS common-source M11/M13 at L = 0.2 um, NMOS sources M12/M14 on VCMFB2, about 350 uA a side. Cc 0.88 pF with a 125-square rsil Rz. O1 reset on P1 with half-size dummies. |
 | cmfb1 | O1P O1N VREF1 VCMFB1 VBN VDD VSS | split NMOS pairs at O1P and O1N against VREF1, their O1-side currents mirrored into VCMFB1 so that the tails cancel at balance, and a PMOS replica diode of the folding sources with a fixed cascoded current |
 | cmfb2 | OUTP OUTN VOCM VCMFB2 VBN VDD VSS | rhigh and cap_cmim detector with a 0.22 pF lag capacitor to VOCM, an undegenerated 96/1 um NMOS pair with diode and cross-coupled half-size PMOS loads, and an NMOS replica diode at one of M12's eight fingers |
-| bias | IBIAS VBN VREF1 VDD VSS | 20 uA NMOS diode and the replica of M11 at a fifth of its width and current |
-| scnet | INP INN SP SN OUTP OUTN VICM P1 P1B P1D P1DB P2 P2B VDD VSS | Cs = Cf = 0.5 pF a side, flip-around with bottom-plate sampling, transmission gates at L = 0.3 um, each half with a half-size dummy on the complementary phase |
+| bias | IBIAS VBN VREF1 VDD VSS | 20 uA NMOS diode and the replica of M11 at a fifth of its width and current (70 uA, 14 fingers) |
+| scnet | INP INN SP SN OUTP OUTN VICM P1 P1B P1D P1DB P2 P2B VDD VSS | Cs = Cf = 0.5 pF a side, flip-around with bottom-plate sampling, transmission gates at L = 0.3 um, each half with a half-size dummy on the complementary phase, and 0.45 pF from each output to VSS |
 | phasegen | CK1 CK2 EN P1 P1B P1D P1DB P2 P2B VDD VSS | SystemVerilog through the OpenROAD flow: sg13g2 cells kept as instances for P1D's delay cell, the two-way P1/P2 interlock and the driver chains that align each phase with its complement, and a four-stage start-up hold clocked by CK1 |
 
 The cells are hand-written SPICE subcircuits in `cells/`, with the reason for each size beside its device, except phasegen, whose RTL is in `rtl/` and whose netlist `tools/flow_netlist.py` writes from the flow's results. The real-number model is `model/umaveld_model.sv`. The loop-gain and noise decks are written out by `tools/loop_decks.py`, and the other decks are hand-written. The testbenches are plain ngspice decks in `benches/`, and `tools/settling.py` measures the settling bench's steps. The ota's layout is drawn by `tools/ota_layout.py` from the kit's PCells and takes every device and net from the cells.
 
 ![The drawn ota](doc/ota_layout.png)
 
-The design review and the test or run that covers each case are in `doc/design_review.rst`, the failures met during design in `doc/failures.rst`, the datasheet in `doc/datasheet.rst`, the model in `doc/model.rst`, the phase generator and its flow in `doc/phasegen.rst`, the crossings in `doc/crossings.rst`, the headroom table in `doc/headroom.rst` and the switch sweep in `doc/switch_sweep.rst`.
+The design review and the test or run that covers each case are in `doc/design_review.rst`, the failures met during design in `doc/failures.rst`, the datasheet in `doc/datasheet.rst`, the model in `doc/model.rst`, the phase generator and its flow in `doc/phasegen.rst`, the crossings in `doc/crossings.rst`, the headroom table in `doc/headroom.rst`, the switch sweep in `doc/switch_sweep.rst`, the gate sweep in `doc/gate_sweep.csv` and CI's time in `doc/ci_time.rst`. The records of the attempts on the 94 ohm gate row are in `doc/attempts/`.
 
 ## Clock and phases
 
