@@ -104,7 +104,7 @@ sndr_db                      58.450
 
 The model_settling row (at most 15%) is met at 5.6%. In the CI run of commit 8205bed, with phasegen from the flow's netlist, the same bench gave 7.90 ns on the transistors and 7.43 ns in both simulators (5.9%), a CK2-to-P2 delay of 0.705 ns, and every other figure above unchanged to the digits shown. The same command at ss_hot, outside CI, gave 14.58 ns on the transistors and 13.71 ns in both simulators (6.0%), with 0.124 V/ns, 1.177 rad/ns, a damping of 1.23, a CK2-to-P2 delay of 1.04 ns and 57.5 dB of SNDR. The model_sndr stretch row (at least 62 dB) is missed at 58.5 dB, because the sampled noise is 424 uV rms against 354 mV rms of the full-scale tone. The opamp's share (339 uV in phase 2) is above the plan's 170 to 200 uV, and the phase-1 share (255 uV) is above the 200 uV that kT (Cs + Cf + Cp) / Cf^2 gives at the measured feedback factor. We have not traced the phase-1 difference.
 
-In the CI run of commit 9c4b23a, with 0.45 pF on each output and the replica leg at 14 fingers (I2 of 350 uA), the same bench at tt gave 11.42 ns on the transistors and 10.53 ns in both simulators (7.8%), a slew rate of 0.141 V/ns, a natural frequency of 0.989 rad/ns, a damping of 0.81, 415 uV of sampled noise and 58.6 dB of SNDR. The transistor step now overshoots before it settles, which the second-order fit follows less closely.
+In the CI run of commit 9c4b23a, with 0.45 pF on each output and the replica leg at 14 fingers (I2 of 350 uA), the same bench at tt gave 11.42 ns on the transistors and 10.53 ns in both simulators (7.8%), a slew rate of 0.141 V/ns, a natural frequency of 0.989 rad/ns, a damping of 0.81, 415 uV of sampled noise and 58.6 dB of SNDR. The error rose from 5.9 to 7.8% with these changes, and we have not traced which part of the fit moved it.
 
 With the replica PMOS of bias at twice its width (8 fingers, 23.2 um, in a copy that is not committed) the same command at tt gave a slew rate of 0.127 V/ns, a natural frequency of 0.763 rad/ns, a damping of 0.612, 60.3 degrees of margin and -19.9 mV of common-mode error. The transistors then settled in 15.60 ns and the model in 15.73 ns in both simulators (0.89%).
 
