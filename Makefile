@@ -33,11 +33,12 @@ pytest:
 # Every configuration, whole; SIGNOFF OPEN lists what is still pending.
 # The drawn ota's configuration reads the GDS, which is built and never committed.
 # The configurations run side by side, each into its own log, which is printed once it has ended.
+# The builds that signoff starts for the planted faults get no jobs of this make.
 signoff: layout flow
 	@mkdir -p build
 	@runs=""; \
 	for config in $(CONFIGS); do \
-		$(SIGNOFF) run $$config -j $(JOBS) > build/signoff_$$(basename $$config .toml).log 2>&1 & \
+		MAKEFLAGS= $(SIGNOFF) run $$config -j $(JOBS) > build/signoff_$$(basename $$config .toml).log 2>&1 & \
 		runs="$$runs $$!:$$config"; \
 	done; \
 	status=0; \

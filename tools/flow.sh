@@ -11,7 +11,8 @@ mkdir -p "$work"
 # Start clean, so that no stale result stands in for a failed step
 rm -rf "$work/logs" "$work/objects" "$work/reports" "$work/results" "$work/timing" "$work/phasegen.sp"
 
-make -C "$FLOW_HOME" DESIGN_CONFIG="$PWD/flow/config.mk" WORK_HOME="$work" finish > "$work/flow.log" 2>&1 || {
+# The flow's steps are not safe to run side by side, so a calling make's jobs are not passed on
+MAKEFLAGS= make -j 1 -C "$FLOW_HOME" DESIGN_CONFIG="$PWD/flow/config.mk" WORK_HOME="$work" finish > "$work/flow.log" 2>&1 || {
     tail -n 40 "$work/flow.log" >&2
     echo "error: the OpenROAD flow failed, see $work/flow.log" >&2
     exit 1
