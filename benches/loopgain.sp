@@ -95,6 +95,11 @@ RHPgate HP SAPgate 1g noisy=0
 RHNgate HN SANgate 1g noisy=0
 XADCgate OUTPgate OUTNgate P2 P2B APgate ANgate VDD adc_sampler_tg
 
+* Every AC sweep redoes the operating point, and the plain Newton start fails on this circuit before
+* gmin stepping finds it. Going to gmin stepping at once took a sixth off the run at ss_cold and
+* left every figure the same.
+.options noopiter
+
 .control
 save SPboot SNboot SAPboot SANboot CM1Aboot CM1Bboot CM2Aboot CM2Bboot vlpboot#branch vlnboot#branch vl1boot#branch vl2boot#branch SPgate SNgate SAPgate SANgate CM1Agate CM1Bgate CM2Agate CM2Bgate vlpgate#branch vlngate#branch vl1gate#branch vl2gate#branch
 let vddv = @VDD[dc]

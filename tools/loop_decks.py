@@ -237,6 +237,11 @@ def loopgain():
     saved = " ".join(f"SP{t} SN{t} SAP{t} SAN{t} CM1A{t} CM1B{t} CM2A{t} CM2B{t} "
                      f"vlp{t}#branch vln{t}#branch vl1{t}#branch vl2{t}#branch" for t in SAMPLERS)
     control = f"""
+* Every AC sweep redoes the operating point, and the plain Newton start fails on this circuit before
+* gmin stepping finds it. Going to gmin stepping at once took a sixth off the run at ss_cold and
+* left every figure the same.
+.options noopiter
+
 .control
 save {saved}
 let vddv = @VDD[dc]
