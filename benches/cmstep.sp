@@ -68,6 +68,8 @@ save v(vocm_src) v(ck2_boot) v(outp_boot) v(outn_boot) v(ck2_gate) v(outp_gate) 
 
 * Steps are capped at 200 ps. Against a 50 ps cap the nominal figures at tt and ff_cold moved by
 * under 0.05 mV, in 0.7 of the time, since the edges set the steps where the common mode moves.
+* KLU solves this two-copy circuit about a sixth faster than the default solver, with the same figures.
+option klu
 tran 50p 81n 0 200p
 
 * Amplification windows of the first and second periods, from the rising CK2 edge at the

@@ -68,6 +68,8 @@ Xadc94 outp_g94 outn_g94 ck2_adc94 ck2b_adc94 adcp_g94 adcn_g94 vdd adc_sampler_
 
 * Steps are capped at 200 ps. Against 50 ps the figures at ff_cold moved by under 0.2 mV, in
 * about half the time, since the edges set the steps where the common mode moves.
+* KLU, as in the settling bench
+.options klu
 .tran 50p 187n 0 200p
 .save v(vocm_src)
 .save v(ck2_g376) v(outp_g376) v(outn_g376) v(adcp_g376) v(adcn_g376) v(xg376.xota.xamp_fp) v(xg376.xota.xamp_fn)

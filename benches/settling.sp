@@ -79,6 +79,8 @@ Xadcgate outp_gate outn_gate ck2_adc ck2b_adc adcp_gate adcn_gate vdd adc_sample
 * Steps are capped at 100 ps, where the stage sits settled in its held phases. Against a 50 ps cap
 * the tt figures moved by under 0.01 ns and 0.06 mV, in two thirds of the run time. A 200 ps cap
 * moved settling by 0.03 ns.
+* KLU runs the two copies about a tenth faster, and moved the tt figures by 0.001 ns and 0.02 mV.
+.options klu
 .tran 50p 456n 0 100p
 .save v(vocm_src)
 .save v(ck2_boot) v(outp_boot) v(outn_boot) v(adcp_boot) v(adcn_boot) v(xboot.xota.xamp_fp) v(xboot.xota.xamp_fn)
