@@ -27,6 +27,19 @@ flow                           0                                                
 All benches                    1946  1673     1492    1849     1653    8007 (90)       16621
 =============================  ====  =======  ======  =======  ======  ==============  =====
 
+Whole CI runs, each ``bash .ci/run`` on a fresh clone with an empty HOME and the lock beside it:
+
+============  ==========================================================================  ========
+Commit        Change                                                                      CI (s)
+============  ==========================================================================  ========
+1aa8a94       before                                                                      1472
+9c4b23a       the benches below, cmstep with both front ends at two corners               1216
+8393643       configurations and builds side by side                                      1332
+09aea72       KLU in the cmstep, settling and frontend decks, gmin stepping in loopgain   FINALTIME
+============  ==========================================================================  ========
+
+The run of 8393643 changed no bench, but every bench ran about 10% longer than in the run of 9c4b23a (``tools/bench_times.py`` on both), so the machine's own speed moves a whole run by about 100 s.
+
 How the times were taken
 ------------------------
 
@@ -124,5 +137,24 @@ frontend   step cap 200 ps where it was 50 ps           92       49       cm_err
 - cmstep: the first phase 2 now steps the ADC capacitors from zero to minus full scale, and the judged step follows one period later. Its hold window is therefore a half-scale step where it was no step, and the full-scale step, which sets the row, moved by 0.05 mV.
 - frontend: ff in the table is ff_cold. Its figure before is the gate sweep's run of the same deck timing with the 50 ps cap, and its run times are at tt before and at ff_cold after.
 - loopgain: the deck injects into both front-end copies in each AC sweep, which kept its time at 95 s at tt with twice the cases.
+
+Solvers and start of the operating point
+----------------------------------------
+
+=========  ============================================  =======  =======  ===================  ==========  ==========
+Bench      Change                                        Run (s)  Run (s)  Figure, corner       Before      After
+                                                         before   after
+=========  ============================================  =======  =======  ===================  ==========  ==========
+loopgain   operating points start at gmin stepping       157      130      every pm_ and ugf_,  equal      equal
+           (``.options noopiter``)                                         ss_cold
+cmstep     KLU in place of the default solver            49.6     41.0     cm_worst_mv, tt      18.29       18.29
+settling   KLU                                           133.4    120.7    settle_ns, tt        11.659      11.660
+                                                                           cm_error_mv, tt      18.716      18.718
+frontend   KLU                                           92       46       cm_error_g376, tt    20.650      20.650
+startup    KLU, not taken                                303      over 345 error_pct, tt        0.23707     not read
+offset     two periods where there are three, not taken  37.8     26.7     offset_cm, tt        15.468      15.180
+=========  ============================================  =======  =======  ===================  ==========  ==========
+
+Each pair ran side by side on the same machine with other runs, with the cells of commit 9c4b23a. The offset times are the means of 30 samples. The frontend's time before is the CI time per run of the gate sweep deck with its older step cap, so only its figures compare. KLU made the startup bench slower, so that bench keeps the default solver. Two periods of the offset bench left the offset sigma at 2.3603 mV but moved the worst common mode of sample 15 by 0.29 mV, so the bench keeps three. The noise deck cannot take KLU, because KLU breaks .noise.
 
 
