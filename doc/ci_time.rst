@@ -150,11 +150,11 @@ loopgain   operating points start at gmin stepping       157      130      every
 cmstep     KLU in place of the default solver            49.6     41.0     cm_worst_mv, tt      18.29       18.29
 settling   KLU                                           133.4    120.7    settle_ns, tt        11.659      11.660
                                                                            cm_error_mv, tt      18.716      18.718
-frontend   KLU                                           92       46       cm_error_g376, tt    20.650      20.650
+frontend   KLU                                           49       46       cm_error_g376, tt    20.650      20.650
 startup    KLU, not taken                                303      over 345 error_pct, tt        0.23707     not read
 offset     two periods where there are three, not taken  37.8     26.7     offset_cm, tt        15.468      15.180
 =========  ============================================  =======  =======  ===================  ==========  ==========
 
-Each pair ran side by side on the same machine with other runs, with the cells of commit 9c4b23a. The offset times are the means of 30 samples. The frontend's time before is the CI time per run of the gate sweep deck with its older step cap, so only its figures compare. KLU made the startup bench slower, so that bench keeps the default solver. Two periods of the offset bench left the offset sigma at 2.3603 mV but moved the worst common mode of sample 15 by 0.29 mV, so the bench keeps three. The noise deck cannot take KLU, because KLU breaks .noise.
+Each pair ran side by side on the same machine with other runs, with the cells of commit 9c4b23a. The offset times are the means of 30 samples. The frontend's time before is a run at ff_cold and its time after a run at tt, so only its figures compare. KLU made the startup bench slower, so that bench keeps the default solver. Two periods of the offset bench left the offset sigma at 2.3603 mV but moved the worst common mode of sample 15 by 0.29 mV, so the bench keeps three. The noise deck cannot take KLU, because KLU breaks .noise.
 
 
