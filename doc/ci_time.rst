@@ -3,28 +3,28 @@ CI time
 
 CI runs ``bash .ci/run``: the Python packages, then ``make test``, which runs pytest, our layout-rule script and ``signoff run`` on every configuration in ``signoff/``. The run of commit 1aa8a94 took 1472 s on 8 cores, and the run of commit 9c4b23a, which added the frontend bench, both ADC front ends in the cmstep bench at two corners and the loop-gain cases at full scale, took 1216 s. Since then ``make test`` runs pytest, the rule measure and the layout and flow builds side by side, and the configurations side by side, which takes the ota configuration's 20 to 30 s off the critical path. CI must stay within 20 minutes, so that a second configuration of the same size fits in the 30 minutes that CI aims at. Nearly all of the time is the transistor benches of ``signoff/umaveld.toml``.
 
-Run time of each bench in the CI run of commit 9c4b23a, in seconds of wall time, read by ``python3 tools/bench_times.py build/signoff/umaveld`` from that run's folders. signoff ran 16 jobs on the 8 cores (``JOBS`` in the Makefile), so each run shared its core and these times are about twice a run's own. The spec check took 999 s and the faults check 136 s of the 1216 s.
+Run time of each bench in the CI run of commit 09aea72, which took 1095 s, in seconds of wall time, read by ``python3 tools/bench_times.py build/signoff/umaveld`` from that run's folders. signoff ran 16 jobs on the 8 cores (``JOBS`` in the Makefile), so each run shared its core and these times are about twice a run's own. The spec check took 916 s and the faults check 126 s (999 s and 136 s in the run of 9c4b23a).
 
 =============================  ====  =======  ======  =======  ======  ==============  =====
 Bench                          tt    ff_cold  ff_hot  ss_cold  ss_hot  Samples (runs)  Total
 =============================  ====  =======  ======  =======  ======  ==============  =====
-cmstep                                                                 5559 (60)       5559
-startup                        639   659      630     663      629                     3221
-offset                                                                 2448 (30)       2448
-settling                       305   306      289     315      296                     1511
-function                       228   227      218     235      214                     1121
-loopgain                       231   191      132     284      203                     1041
-loopgain, fault replica_width  112   94       70      124      113                     513
-loopgain, fault short_rz       106   96       72      130      102                     505
-frontend                       90    92       75      89       87                      434
-model                          217                                                     217
-noise                          5     4        3       6        5                       23
-openloop                       5     4        3       5        4                       21
-logic                          6                                                       6
+cmstep                                                                 4750 (60)       4750
+startup                        615   598      580     618      606                     3017
+offset                                                                 2436 (30)       2436
+settling                       267   274      251     277      268                     1338
+function                       219   230      209     228      213                     1098
+loopgain                       191   155      98      238      174                     857
+loopgain, fault replica_width  94    79       51      123      90                      437
+loopgain, fault short_rz       96    75       55      110      87                      422
+frontend                       82    81       70      85       80                      398
+model                          213                                                     213
+openloop                       6     5        4       6        4                       25
+noise                          5     4        3       5        4                       22
+logic                          5                                                       5
 logic, fault p2_interlock      3                                                       3
 flow                           0                                                       0
 =============================  ====  =======  ======  =======  ======  ==============  =====
-All benches                    1946  1673     1492    1849     1653    8007 (90)       16621
+All benches                    1796  1502     1320    1689     1526    7186 (90)       15020
 =============================  ====  =======  ======  =======  ======  ==============  =====
 
 Whole CI runs, each ``bash .ci/run`` on a fresh clone with an empty HOME and the lock beside it:
@@ -35,7 +35,7 @@ Commit        Change                                                            
 1aa8a94       before                                                                      1472
 9c4b23a       the benches below, cmstep with both front ends at two corners               1216
 8393643       configurations and builds side by side                                      1332
-09aea72       KLU in the cmstep, settling and frontend decks, gmin stepping in loopgain   FINALTIME
+09aea72       KLU in the cmstep, settling and frontend decks, gmin stepping in loopgain   1095
 ============  ==========================================================================  ========
 
 The run of 8393643 changed no bench, but every bench ran about 10% longer than in the run of 9c4b23a (``tools/bench_times.py`` on both), so the machine's own speed moves a whole run by about 100 s.
@@ -115,23 +115,23 @@ Changes to the settling, cmstep and frontend benches
 
 These benches changed with the output common-mode work, and their warm-ups, held phases and step caps were cut at the same time. Each figure is from ``signoff sim signoff/umaveld.toml BENCH --corner C`` on the bench before and after the change, with the cells of commit 7eb0152, whose outputs carried 0.3 pF a side (0.45 pF since). Run times were taken with other runs on the machine, so they scatter by about 10%.
 
-=========  ===========================================  =======  =======  ===================  ==========  ==========
-Bench      Change                                       Run (s)  Run (s)  Figure, corner       Before      After
+=========  ===========================================  =======  =======  ====================  ==========  ==========
+Bench      Change                                       Run (s)  Run (s)  Figure, corner        Before      After
                                                         before   after
-=========  ===========================================  =======  =======  ===================  ==========  ==========
-settling   two warm-up periods where there were four,   344      199      settle_ns, tt        11.513      11.512
-           held phases of 150 ns where they were 300                      cm_error_mv, tt      20.033      20.040
-                                                                          cm_settled, tt       0.262       0.231
-settling   step cap 100 ps where it was 50 ps           199      130      settle_ns, tt        11.512      11.506
-                                                                          cm_error_mv, tt      20.040      20.099
-cmstep     one warm-up period where there were two      87       66       cm_worst_mv, tt      19.965      20.015
-cmstep     first phase 1 of 5 ns where it was 25 ns     66       59       cm_worst_mv, tt      20.015      20.015
-cmstep     step cap 200 ps where it was 50 ps           59       42       cm_worst_mv, tt      20.015      20.015
-                                                                          cm_worst_mv, ff_cold 19.343      19.389
-frontend   one warm-up period where there were two,     121      92       cm_error_g376, tt    22.590      22.614
-           a held phase of 110 ns where it was 120                        cm_error_g94, tt     41.234      41.269
-frontend   step cap 200 ps where it was 50 ps           92       49       cm_error_g376, ff    26.96       26.99
-=========  ===========================================  =======  =======  ===================  ==========  ==========
+=========  ===========================================  =======  =======  ====================  ==========  ==========
+settling   two warm-up periods where there were four,   344      199      settle_ns, tt         11.513      11.512
+           held phases of 150 ns where they were 300                      cm_error_mv, tt       20.033      20.040
+                                                                          cm_settled, tt        0.262       0.231
+settling   step cap 100 ps where it was 50 ps           199      130      settle_ns, tt         11.512      11.506
+                                                                          cm_error_mv, tt       20.040      20.099
+cmstep     one warm-up period where there were two      87       66       cm_worst_mv, tt       19.965      20.015
+cmstep     first phase 1 of 5 ns where it was 25 ns     66       59       cm_worst_mv, tt       20.015      20.015
+cmstep     step cap 200 ps where it was 50 ps           59       42       cm_worst_mv, tt       20.015      20.015
+                                                                          cm_worst_mv, ff_cold  19.343      19.389
+frontend   one warm-up period where there were two,     121      92       cm_error_g376, tt     22.590      22.614
+           a held phase of 110 ns where it was 120                        cm_error_g94, tt      41.234      41.269
+frontend   step cap 200 ps where it was 50 ps           92       49       cm_error_g376, ff     26.96       26.99
+=========  ===========================================  =======  =======  ====================  ==========  ==========
 
 - settling: the differential output is within 1 uV of its value at 300 ns after 100 ns of a held phase, and the common mode within 0.05 mV after 150 ns, so the held phases measure the same final values. A 200 ps cap moved settle_ns by 0.03 ns, so the settling bench keeps 100 ps.
 - cmstep: the first phase 2 now steps the ADC capacitors from zero to minus full scale, and the judged step follows one period later. Its hold window is therefore a half-scale step where it was no step, and the full-scale step, which sets the row, moved by 0.05 mV.
@@ -151,7 +151,7 @@ cmstep     KLU in place of the default solver            49.6     41.0     cm_wo
 settling   KLU                                           133.4    120.7    settle_ns, tt        11.659      11.660
                                                                            cm_error_mv, tt      18.716      18.718
 frontend   KLU                                           49       46       cm_error_g376, tt    20.650      20.650
-startup    KLU, not taken                                303      over 345 error_pct, tt        0.23707     not read
+startup    KLU, not taken                                303      345+     error_pct, tt        0.23707     not read
 offset     two periods where there are three, not taken  37.8     26.7     offset_cm, tt        15.468      15.180
 =========  ============================================  =======  =======  ===================  ==========  ==========
 
