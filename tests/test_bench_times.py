@@ -46,13 +46,19 @@ def test_samples_are_summed_apart_from_the_corners():
     assert "offset" not in nominal
 
 
-def test_log_without_elapsed_line_is_timed_by_its_files(tmp_path):
-    folder = tmp_path / "spec" / "settling" / "tt"
+def run_folder_with_log(tmp_path, bench, shift):
+    """A run folder whose run.log has no elapsed line and was last changed shift seconds after its creation."""
+    folder = tmp_path / "spec" / bench / "tt"
     folder.mkdir(parents=True)
     log = folder / "run.log"
     log.write_text("Note: Simulation executed from .control section\n")
     created, _ = bench_times.file_times([log])[log]
-    os.utime(log, (created + 300.4, created + 300.4))
+    os.utime(log, (created + shift, created + shift))
+    return folder
+
+
+def test_log_without_elapsed_line_is_timed_by_its_files(tmp_path):
+    folder = run_folder_with_log(tmp_path, "settling", 300.4)
     assert bench_times.run_seconds(folder) == pytest.approx(300.4, abs=1e-3)
 
 
@@ -78,11 +84,6 @@ def test_run_folder_without_log_fails(tmp_path):
 
 
 def test_copied_log_fails(tmp_path):
-    folder = tmp_path / "spec" / "cmstep" / "tt"
-    folder.mkdir(parents=True)
-    log = folder / "run.log"
-    log.write_text("Note: Simulation executed from .control section\n")
-    created, _ = bench_times.file_times([log])[log]
-    os.utime(log, (created - 60, created - 60))
+    folder = run_folder_with_log(tmp_path, "cmstep", -60)
     with pytest.raises(TimesError, match="is a copy"):
         bench_times.run_seconds(folder)

@@ -245,8 +245,8 @@ def main(argv=None):
     try:
         signs = tuple(int(sign) for sign in options.steps.split(","))
     except ValueError:
-        parser.error(f"--steps takes signs such as +1,-1, not {options.steps!r}")
-    if not all(sign in (-1, 1) for sign in signs):
+        signs = ()
+    if not signs or not all(sign in (-1, 1) for sign in signs):
         parser.error(f"--steps takes signs such as +1,-1, not {options.steps!r}")
 
     try:
