@@ -61,6 +61,10 @@ Xadcgate outp_gate outn_gate ck2_adc ck2b_adc adcp_gate adcn_gate vdd adc_sample
 .ic v(xboot.xphase.xhold0.net4)={vdd} v(xboot.xphase.xhold0.net6)=0 v(xboot.xphase.xhold0.net5)={vdd} v(xboot.xphase.xhold1.net4)={vdd} v(xboot.xphase.xhold1.net6)=0 v(xboot.xphase.xhold1.net5)={vdd} v(xboot.xphase.xhold2.net4)={vdd} v(xboot.xphase.xhold2.net6)=0 v(xboot.xphase.xhold2.net5)={vdd} v(xboot.xphase.xhold3.net4)={vdd} v(xboot.xphase.xhold3.net6)=0 v(xboot.xphase.xhold3.net5)={vdd}
 .ic v(xgate.xphase.xhold0.net4)={vdd} v(xgate.xphase.xhold0.net6)=0 v(xgate.xphase.xhold0.net5)={vdd} v(xgate.xphase.xhold1.net4)={vdd} v(xgate.xphase.xhold1.net6)=0 v(xgate.xphase.xhold1.net5)={vdd} v(xgate.xphase.xhold2.net4)={vdd} v(xgate.xphase.xhold2.net6)=0 v(xgate.xphase.xhold2.net5)={vdd} v(xgate.xphase.xhold3.net4)={vdd} v(xgate.xphase.xhold3.net6)=0 v(xgate.xphase.xhold3.net5)={vdd}
 
+* Each ADC capacitor starts from a previous sample at minus full scale. Left to the operating point,
+* the off gate's leakage set it (0.86 V at ff_hot, which put 100 mV into the first phase 2).
+.ic v(adcp_boot)=0.35 v(adcn_boot)=0.85 v(adcp_gate)=0.35 v(adcn_gate)=0.85
+
 .csparam vsup={vdd}
 
 .control
