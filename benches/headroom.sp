@@ -9,7 +9,11 @@ VOCMS OCMS 0 0.6
 ROCM OCMS VOCM 100
 
 XB IBIAS VBN VREF1 VDD 0 bias
-XO SP SN OUTP OUTN VOCM VREF1 VBN 0 VDD VCMFB1 VCMFB1 VCMFB2 VCMFB2 VDD 0 ota
+XO SP SN OUTP OUTN VOCM VREF1 VBN 0 VDD VCMFB1 VCMFB1 VCMFB2 VCMFB2 DRVP DRVN VDD 0 ota
+
+* 1 Gohm to VCMFB2 stands for the refresh of the driven sink gates, which float in phase 2
+RDP DRVP VCMFB2 10meg
+RDN DRVN VCMFB2 10meg
 
 * DC hold, as in the open-loop bench. The inputs sit at 0.8 V and the outputs
 * part by v(SWING), which is 0 for the balanced point and 0.5 V for full scale.

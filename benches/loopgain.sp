@@ -33,8 +33,13 @@ RINNboot INNS INNboot 200
 
 * the stage around its ota, with the loops opened by 0 V sources
 XBboot IBIASboot VBNboot VREF1boot VDD 0 bias
-XOboot SPboot SNboot OUTPboot OUTNboot VOCMboot VREF1boot VBNboot P1 P1B CM1Aboot CM1Bboot CM2Aboot CM2Bboot VDD 0 ota
+XOboot SPboot SNboot OUTPboot OUTNboot VOCMboot VREF1boot VBNboot P1 P1B CM1Aboot CM1Bboot CM2Aboot CM2Bboot DRVPboot DRVNboot VDD 0 ota
 XSboot INPboot INNboot SAPboot SANboot OUTPboot OUTNboot VICMboot P1 P1B P1D P1DB P2 P2B VDD 0 scnet
+
+* The driven sink gates float in a frozen phase 2. 1 Gohm to VCMFB2 stands for their refresh in
+* phase 1 and sets their DC level, and is an open circuit at every frequency of the loops.
+RDPboot DRVPboot CM2Bboot 10meg noisy=0
+RDNboot DRVNboot CM2Bboot 10meg noisy=0
 
 * breaks: the opamp side is the + node of each source, current injected there
 VLPboot SPboot SAPboot dc 0 ac 0
@@ -71,8 +76,13 @@ RINNgate INNS INNgate 200
 
 * the stage around its ota, with the loops opened by 0 V sources
 XBgate IBIASgate VBNgate VREF1gate VDD 0 bias
-XOgate SPgate SNgate OUTPgate OUTNgate VOCMgate VREF1gate VBNgate P1 P1B CM1Agate CM1Bgate CM2Agate CM2Bgate VDD 0 ota
+XOgate SPgate SNgate OUTPgate OUTNgate VOCMgate VREF1gate VBNgate P1 P1B CM1Agate CM1Bgate CM2Agate CM2Bgate DRVPgate DRVNgate VDD 0 ota
 XSgate INPgate INNgate SAPgate SANgate OUTPgate OUTNgate VICMgate P1 P1B P1D P1DB P2 P2B VDD 0 scnet
+
+* The driven sink gates float in a frozen phase 2. 1 Gohm to VCMFB2 stands for their refresh in
+* phase 1 and sets their DC level, and is an open circuit at every frequency of the loops.
+RDPgate DRVPgate CM2Bgate 10meg noisy=0
+RDNgate DRVNgate CM2Bgate 10meg noisy=0
 
 * breaks: the opamp side is the + node of each source, current injected there
 VLPgate SPgate SAPgate dc 0 ac 0
@@ -101,8 +111,16 @@ XADCgate OUTPgate OUTNgate P2 P2B APgate ANgate VDD adc_sampler_tg
 .options noopiter
 
 .control
-save SPboot SNboot SAPboot SANboot CM1Aboot CM1Bboot CM2Aboot CM2Bboot vlpboot#branch vlnboot#branch vl1boot#branch vl2boot#branch SPgate SNgate SAPgate SANgate CM1Agate CM1Bgate CM2Agate CM2Bgate vlpgate#branch vlngate#branch vl1gate#branch vl2gate#branch
+save SPboot SNboot SAPboot SANboot CM1Aboot CM1Bboot CM2Aboot CM2Bboot DRVPboot DRVNboot vlpboot#branch vlnboot#branch vl1boot#branch vl2boot#branch SPgate SNgate SAPgate SANgate CM1Agate CM1Bgate CM2Agate CM2Bgate DRVPgate DRVNgate vlpgate#branch vlngate#branch vl1gate#branch vl2gate#branch
 let vddv = @VDD[dc]
+op
+let drive = vector(4)
+let drive[0] = abs(v(DRVPboot) - v(CM2Bboot))
+let drive[1] = abs(v(DRVNboot) - v(CM2Bboot))
+let drive[2] = abs(v(DRVPgate) - v(CM2Bgate))
+let drive[3] = abs(v(DRVNgate) - v(CM2Bgate))
+let drv_offset_mv = 1e3*vecmax(drive)
+echo "drv_offset_mv = $&drv_offset_mv"
 
 * differential loop, phase 2, zero output
 alter VP1 dc=0

@@ -33,8 +33,13 @@ RINNboot INNS INNboot 200
 
 * the stage around its ota, with the loops opened by 0 V sources
 XBboot IBIASboot VBNboot VREF1boot VDD 0 bias
-XOboot SPIboot SNboot OUTPboot OUTNboot VOCMboot VREF1boot VBNboot P1 P1B CM1boot CM1boot CM2boot CM2boot VDD 0 ota
+XOboot SPIboot SNboot OUTPboot OUTNboot VOCMboot VREF1boot VBNboot P1 P1B CM1boot CM1boot CM2boot CM2boot DRVPboot DRVNboot VDD 0 ota
 XSboot INPboot INNboot SPboot SNboot OUTPboot OUTNboot VICMboot P1 P1B P1D P1DB P2 P2B VDD 0 scnet
+
+* The driven sink gates float in a frozen phase 2. 1 Gohm to VCMFB2 stands for their refresh in
+* phase 1 and sets their DC level, and is an open circuit at every frequency of the loops.
+RDPboot DRVPboot CM2boot 10meg noisy=0
+RDNboot DRVNboot CM2boot 10meg noisy=0
 
 * noise input, in series with the opamp's SP input
 VNIboot SPIboot SPboot dc 0 ac 0
@@ -51,6 +56,12 @@ RHNboot HN SNboot 1g noisy=0
 XADCboot OUTPboot OUTNboot P2 APboot ANboot adc_sampler
 
 .control
+op
+let drive = vector(2)
+let drive[0] = abs(v(DRVPboot) - v(CM2boot))
+let drive[1] = abs(v(DRVNboot) - v(CM2boot))
+let drv_offset_mv = 1e3*vecmax(drive)
+echo "drv_offset_mv = $&drv_offset_mv"
 noise v(OUTPboot,OUTNboot) VNIboot lin 2 1meg 1.01meg
 setplot noise1
 let vnin = inoise_spectrum[0]

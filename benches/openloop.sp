@@ -10,7 +10,11 @@ VOCMS OCMS 0 0.6
 ROCM OCMS VOCM 100
 
 XB IBIAS VBN VREF1 VDD 0 bias
-XO SP SN OUTP OUTN VOCM VREF1 VBN 0 VDD VCMFB1 VCMFB1 VCMFB2 VCMFB2 VDD 0 ota
+XO SP SN OUTP OUTN VOCM VREF1 VBN 0 VDD VCMFB1 VCMFB1 VCMFB2 VCMFB2 DRVP DRVN VDD 0 ota
+
+* 1 Gohm to VCMFB2 stands for the refresh of the driven sink gates, which float in phase 2
+RDP DRVP VCMFB2 10meg
+RDN DRVN VCMFB2 10meg
 
 * DC hold: the inputs sit at 0.8 V and follow half the output difference,
 * which closes the differential loop below 1 Hz only. A 1 Tohm path would
@@ -31,7 +35,13 @@ XCFP OUTP 0 cap_cmim w=17.3u l=17.3u
 XCFN OUTN 0 cap_cmim w=17.3u l=17.3u
 
 .control
-save OUTP OUTN
+save OUTP OUTN DRVP DRVN VCMFB2
+op
+let drive = vector(2)
+let drive[0] = abs(v(DRVP) - v(VCMFB2))
+let drive[1] = abs(v(DRVN) - v(VCMFB2))
+let drv_offset_mv = 1e3*vecmax(drive)
+echo "drv_offset_mv = $&drv_offset_mv"
 ac dec 20 0.1 10g
 let a = v(OUTP)-v(OUTN)
 let adb = db(a)

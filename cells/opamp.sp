@@ -1,5 +1,5 @@
 * Umaveld opamp, folded-cascode first stage and Miller-compensated second stage
-.subckt opamp SP SN OUTP OUTN O1P O1N VCMFB1 VCMFB2 VBN P1 P1B VDD VSS
+.subckt opamp SP SN OUTP OUTN O1P O1N VCMFB1 VCMFB2 DRVP DRVN VBN P1 P1B VDD VSS
 
 * Every NMOS current source is a whole number of 2.5/1 um fingers, 5 uA each at VBN.
 * Diffusions are 0.34 um long, sources on the outside of each finger group.
@@ -39,11 +39,24 @@ XM18 VNC VNC VSS VSS sg13_lv_nmos w=1.2u l=8u ng=1 ad=0.408p as=0.408p pd=3.08u 
 XM19 VTC VPC VDD VDD sg13_lv_pmos w=0.8u l=1u ng=1 ad=0.272p as=0.272p pd=2.28u ps=2.28u
 XM20 VTC VTC VSS VSS sg13_lv_nmos w=1.2u l=4.5u ng=1 ad=0.408p as=0.408p pd=3.08u ps=3.08u $ 50 mV on M0 at ss_cold; longer starves M0C at ss_hot
 
-* second stage
+* second stage, class AB
+* Each sink is eight 10/0.35 um fingers, eight times the cmfb2 replica. Five of them (M12d) take
+* their gate from their own side's stage-1 output through Cls, so that their square law cancels
+* M11's when the outputs slew. Cls is refreshed to VCMFB2 in every phase 1 and floats in phase 2.
 XM11 OUTP O1P VDD VDD sg13_lv_pmos w=58u l=0.2u ng=20 ad=9.86p as=10.85p pd=64.8u ps=71.28u $ short for a small C1, VREF1 near 0.65 V
 XM13 OUTN O1N VDD VDD sg13_lv_pmos w=58u l=0.2u ng=20 ad=9.86p as=10.85p pd=64.8u ps=71.28u
-XM12 OUTP VCMFB2 VSS VSS sg13_lv_nmos w=28u l=0.7u ng=8 ad=4.76p as=5.95p pd=30.72u ps=38.4u $ 8 times the cmfb2 replica, long for gain
-XM14 OUTN VCMFB2 VSS VSS sg13_lv_nmos w=28u l=0.7u ng=8 ad=4.76p as=5.95p pd=30.72u ps=38.4u
+XM12f OUTP VCMFB2 VSS VSS sg13_lv_nmos w=30u l=0.35u ng=3 ad=6.8p as=6.8p pd=41.36u ps=41.36u $ 3 of 8 fingers stay on the stage-2 loop
+XM14f OUTN VCMFB2 VSS VSS sg13_lv_nmos w=30u l=0.35u ng=3 ad=6.8p as=6.8p pd=41.36u ps=41.36u
+XM12d OUTP DRVP VSS VSS sg13_lv_nmos w=50u l=0.35u ng=5 ad=10.2p as=10.2p pd=62.04u ps=62.04u $ 5 of 8, W/L 4 times the old sink's for half its overdrive; cancels M11's square law within 15% at every corner with a = 0.8
+XM14d OUTN DRVN VSS VSS sg13_lv_nmos w=50u l=0.35u ng=5 ad=10.2p as=10.2p pd=62.04u ps=62.04u
+
+* level shift and its refresh in phase 1
+XClsp O1P DRVP cap_cmim w=16u l=16u $ 0.38 pF, four times the gate of M12d, a = 0.8
+XClsn O1N DRVN cap_cmim w=16u l=16u
+XMGp DRVP P1 VCMFB2 VSS sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u $ NMOS alone, VCMFB2 sits below the PMOS threshold; 3 kohm
+XMGn DRVN P1 VCMFB2 VSS sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+XMGpd DRVP P1B DRVP VSS sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ half-size dummies on the floating side
+XMGnd DRVN P1B DRVN VSS sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 
 * Miller compensation
 XCc1 OUTP Z1 cap_cmim w=24u l=24u $ 0.88 pF, 57 degrees at ss with best-case passives, 0 C, on the drawn ota

@@ -1,6 +1,6 @@
 * Umaveld, switched-capacitor gain-of-2 stage
 .subckt umaveld INP INN OUTP OUTN VOCM VICM IBIAS CK1 CK2 EN VDD VSS
-Xota SP SN OUTP OUTN VOCM VREF1 VBN P1 P1B VCMFB1 VCMFB1 VCMFB2 VCMFB2 VDD VSS ota
+Xota SP SN OUTP OUTN VOCM VREF1 VBN P1 P1B VCMFB1 VCMFB1 VCMFB2 VCMFB2 DRVP DRVN VDD VSS ota
 Xbias IBIAS VBN VREF1 VDD VSS bias
 Xsc INP INN SP SN OUTP OUTN VICM P1 P1B P1D P1DB P2 P2B VDD VSS scnet
 Xphase CK1 CK2 EN P1 P1B P1D P1DB P2 P2B VDD VSS phasegen

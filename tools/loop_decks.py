@@ -49,8 +49,13 @@ RINN{t} INNS INN{t} 200
 
 * the stage around its ota, with the loops opened by 0 V sources
 XB{t} IBIAS{t} VBN{t} VREF1{t} VDD 0 bias
-XO{t} {opamp_plus} SN{t} OUTP{t} OUTN{t} VOCM{t} VREF1{t} VBN{t} P1 P1B {cm1_cmfb} {cm1_opamp} {cm2_cmfb} {cm2_opamp} VDD 0 ota
+XO{t} {opamp_plus} SN{t} OUTP{t} OUTN{t} VOCM{t} VREF1{t} VBN{t} P1 P1B {cm1_cmfb} {cm1_opamp} {cm2_cmfb} {cm2_opamp} DRVP{t} DRVN{t} VDD 0 ota
 XS{t} INP{t} INN{t} {network_plus} {network_minus} OUTP{t} OUTN{t} VICM{t} P1 P1B P1D P1DB P2 P2B VDD 0 scnet
+
+* The driven sink gates float in a frozen phase 2. 1 Gohm to VCMFB2 stands for their refresh in
+* phase 1 and sets their DC level, and is an open circuit at every frequency of the loops.
+RDP{t} DRVP{t} {cm2_opamp} 10meg noisy=0
+RDN{t} DRVN{t} {cm2_opamp} 10meg noisy=0
 """
 
 
@@ -233,8 +238,18 @@ echo "{crossing_name}_{t}_mhz = $&fmhz"
     return text
 
 
+def drive_offset(copies):
+    """Control lines that print the largest offset of a driven sink gate from VCMFB2 at the operating point."""
+    text = "op\nlet drive = vector(%d)\n" % (2 * len(copies))
+    for index, (t, vcmfb2) in enumerate(copies):
+        text += f"let drive[{2 * index}] = abs(v(DRVP{t}) - v({vcmfb2}))\n"
+        text += f"let drive[{2 * index + 1}] = abs(v(DRVN{t}) - v({vcmfb2}))\n"
+    text += "let drv_offset_mv = 1e3*vecmax(drive)\necho \"drv_offset_mv = $&drv_offset_mv\"\n"
+    return text
+
+
 def loopgain():
-    saved = " ".join(f"SP{t} SN{t} SAP{t} SAN{t} CM1A{t} CM1B{t} CM2A{t} CM2B{t} "
+    saved = " ".join(f"SP{t} SN{t} SAP{t} SAN{t} CM1A{t} CM1B{t} CM2A{t} CM2B{t} DRVP{t} DRVN{t} "
                      f"vlp{t}#branch vln{t}#branch vl1{t}#branch vl2{t}#branch" for t in SAMPLERS)
     control = f"""
 * Every AC sweep redoes the operating point, and the plain Newton start fails on this circuit before
@@ -246,6 +261,7 @@ def loopgain():
 save {saved}
 let vddv = @VDD[dc]
 """
+    control += drive_offset([(t, f"CM2B{t}") for t in SAMPLERS])
     for run_index, run in enumerate(RUNS):
         control += measurement(run_index, *run)
     control += ".endc\n.end\n"
@@ -277,7 +293,7 @@ NOISE_HOLD_NOTE = """\
 
 NOISE_CONTROL = """
 .control
-noise v(OUTPboot,OUTNboot) VNIboot lin 2 1meg 1.01meg
+{offset}noise v(OUTPboot,OUTNboot) VNIboot lin 2 1meg 1.01meg
 setplot noise1
 let vnin = inoise_spectrum[0]
 if (vnin > 0)
@@ -303,7 +319,7 @@ def noise():
         + f"\n* noise input, in series with the opamp's SP input\nVNI{t} SPI{t} SP{t} dc 0 ac 0\n"
         + "\n" + HOLD_NOTE + NOISE_HOLD_NOTE + hold(t, f"SP{t}", f"SN{t}")
         + SAMPLERS[t].format(t=t) + "\n"
-        + NOISE_CONTROL
+        + NOISE_CONTROL.format(offset=drive_offset([(t, f"CM2{t}")]))
     )
 
 
