@@ -27,7 +27,7 @@ RHN HN SN 10meg
 op
 
 * headroom of each device in mV, PSP's vdss taken as VDSAT
-let margins = vector(36)
+let margins = vector(37)
 
 * bias replica
 let margin = 1e3*(@n.xb.xmn1.nsg13_lv_nmos[vds] - @n.xb.xmn1.nsg13_lv_nmos[vdss])
@@ -91,9 +91,12 @@ let margins[15] = margin
 let margin = 1e3*(@n.xo.xamp.xm11.nsg13_lv_pmos[vds] - @n.xo.xamp.xm11.nsg13_lv_pmos[vdss])
 echo "opamp_m11_mv = $&margin"
 let margins[16] = margin
-let margin = 1e3*(@n.xo.xamp.xm12.nsg13_lv_nmos[vds] - @n.xo.xamp.xm12.nsg13_lv_nmos[vdss])
-echo "opamp_m12_mv = $&margin"
+let margin = 1e3*(@n.xo.xamp.xm12f.nsg13_lv_nmos[vds] - @n.xo.xamp.xm12f.nsg13_lv_nmos[vdss])
+echo "opamp_m12f_mv = $&margin"
 let margins[17] = margin
+let margin = 1e3*(@n.xo.xamp.xm12d.nsg13_lv_nmos[vds] - @n.xo.xamp.xm12d.nsg13_lv_nmos[vdss])
+echo "opamp_m12d_mv = $&margin"
+let margins[36] = margin
 
 * cmfb1 pairs and tails
 let margin = 1e3*(@n.xo.xcm1.xmta.nsg13_lv_nmos[vds] - @n.xo.xcm1.xmta.nsg13_lv_nmos[vdss])
@@ -176,13 +179,26 @@ echo "cm1_mv = $&cm1"
 echo "cm_static_mv = $&cm2"
 echo "ota_power_mw = $&supply"
 
+* square-law balance of the class-AB drive
+* The square law cancels for (VDSAT(M12d) / VDSAT(M11))^2 = a^2 I12d / I2, with a = 0.8 the
+* level shift's share of the gate swing. In moderate inversion PSP's VDSAT is not the square-law
+* overdrive, so this ratio is printed beside that line and the settling bench's bump judges the balance.
+let vdsat_ratio = @n.xo.xamp.xm12d.nsg13_lv_nmos[vdss] / @n.xo.xamp.xm11.nsg13_lv_pmos[vdss]
+let drive_share = @n.xo.xamp.xm12d.nsg13_lv_nmos[ids] / (@n.xo.xamp.xm12d.nsg13_lv_nmos[ids] + @n.xo.xamp.xm12f.nsg13_lv_nmos[ids])
+let balance_line = 0.8*sqrt(drive_share)
+let drive_offset = 1e3*abs(v(DRVP) - v(VCMFB2))
+echo "vdsat_ratio = $&vdsat_ratio"
+echo "vdsat_ratio_line = $&balance_line"
+echo "drive_share = $&drive_share"
+echo "drv_offset_mv = $&drive_offset"
+
 * second stage at full scale, OUTP high and OUTN low
 alter VSWING dc=0.5
 op
 let m11 = 1e3*(@n.xo.xamp.xm11.nsg13_lv_pmos[vds] - @n.xo.xamp.xm11.nsg13_lv_pmos[vdss])
-let m12 = 1e3*(@n.xo.xamp.xm12.nsg13_lv_nmos[vds] - @n.xo.xamp.xm12.nsg13_lv_nmos[vdss])
+let m12 = 1e3*(@n.xo.xamp.xm12d.nsg13_lv_nmos[vds] - @n.xo.xamp.xm12d.nsg13_lv_nmos[vdss])
 let m13 = 1e3*(@n.xo.xamp.xm13.nsg13_lv_pmos[vds] - @n.xo.xamp.xm13.nsg13_lv_pmos[vdss])
-let m14 = 1e3*(@n.xo.xamp.xm14.nsg13_lv_nmos[vds] - @n.xo.xamp.xm14.nsg13_lv_nmos[vdss])
+let m14 = 1e3*(@n.xo.xamp.xm14d.nsg13_lv_nmos[vds] - @n.xo.xamp.xm14d.nsg13_lv_nmos[vdss])
 let swing = v(OUTP) - v(OUTN)
 echo "swing_v = $&swing"
 echo "full_m11_mv = $&m11"

@@ -85,6 +85,8 @@ Xadcgate outp_gate outn_gate ck2_adc ck2b_adc adcp_gate adcn_gate vdd adc_sample
 .save v(vocm_src)
 .save v(ck2_boot) v(outp_boot) v(outn_boot) v(adcp_boot) v(adcn_boot) v(xboot.xota.xamp_fp) v(xboot.xota.xamp_fn)
 .save v(ck2_gate) v(outp_gate) v(outn_gate) v(adcp_gate) v(adcn_gate) v(xgate.xota.xamp_fp) v(xgate.xota.xamp_fn)
+.save v(xboot.p1) v(xboot.drvp) v(xboot.drvn) v(xboot.vcmfb2)
+.save v(xgate.p1) v(xgate.drvp) v(xgate.drvn) v(xgate.vcmfb2)
 
 * Short names, one column each. The output common mode is taken against the VOCM source, since
 * the pins move behind their 100 ohm with every kick. The extracted ota is flat, so its inner
@@ -101,6 +103,36 @@ let fn_boot = v(xboot.xota.xamp_fn)
 let fp_gate = v(xgate.xota.xamp_fp)
 let fn_gate = v(xgate.xota.xamp_fn)
 wrdata settling.dat v(ck2_boot) v(outp_boot) v(outn_boot) ref_boot v(adcp_boot) v(adcn_boot) fp_boot fn_boot v(ck2_gate) v(outp_gate) v(outn_gate) ref_gate v(adcp_gate) v(adcn_gate) fp_gate fn_gate
+
+* Offset of the driven sink gates from VCMFB2 at the start of each phase 2, 0.2 ns after P1 has
+* opened the refresh switches. The charge left there stays all phase, so it is read as the gates'
+* common mode against VCMFB2, worst of every phase 2 of the run.
+let half = @vdd[dc]/2
+set millivolts = _mv
+foreach copy boot gate
+  let worst = 0
+  let count = 0
+  let drvcm = (v(x$copy.drvp) + v(x$copy.drvn))/2 - v(x$copy.vcmfb2)
+  foreach edge 1 2 3 4 5 6
+    let opened = -1
+    meas tran opened when v(x$copy.p1)=half fall=$edge
+    if (opened > 0)
+      let when = opened + 0.2e-9
+      let offset = 1
+      meas tran offset find drvcm at=$&when
+      if (abs(offset) > abs(worst))
+        let worst = offset
+      end
+      let count = count + 1
+    end
+  end
+  if (count > 1)
+    let worst_mv = 1e3*worst
+    echo "drv_start_$copy$millivolts = $&worst_mv"
+  else
+    echo "error: the start of phase 2 was not found in the $copy copy"
+  end
+end
 .endc
 
 .end
