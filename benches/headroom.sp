@@ -180,12 +180,12 @@ echo "cm_static_mv = $&cm2"
 echo "ota_power_mw = $&supply"
 
 * square-law balance of the class-AB drive
-* The square law cancels for (VDSAT(M12d) / VDSAT(M11))^2 = a^2 I12d / I2, with a = 0.8 the
-* level shift's share of the gate swing. In moderate inversion PSP's VDSAT is not the square-law
+* The square law cancels for (VDSAT(M12d) / VDSAT(M11))^2 = a^2 I12d / I2, with a = 0.7 the
+* level shift's share of the gate swing in the settling bench. In moderate inversion PSP's VDSAT is not the square-law
 * overdrive, so this ratio is printed beside that line and the settling bench's bump judges the balance.
 let vdsat_ratio = @n.xo.xamp.xm12d.nsg13_lv_nmos[vdss] / @n.xo.xamp.xm11.nsg13_lv_pmos[vdss]
 let drive_share = @n.xo.xamp.xm12d.nsg13_lv_nmos[ids] / (@n.xo.xamp.xm12d.nsg13_lv_nmos[ids] + @n.xo.xamp.xm12f.nsg13_lv_nmos[ids])
-let balance_line = 0.8*sqrt(drive_share)
+let balance_line = 0.7*sqrt(drive_share)
 let drive_offset = 1e3*abs(v(DRVP) - v(VCMFB2))
 echo "vdsat_ratio = $&vdsat_ratio"
 echo "vdsat_ratio_line = $&balance_line"

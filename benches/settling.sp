@@ -108,18 +108,21 @@ wrdata settling.dat v(ck2_boot) v(outp_boot) v(outn_boot) ref_boot v(adcp_boot) 
 * opened the refresh switches. The charge left there stays all phase, so it is read as the gates'
 * common mode against VCMFB2, worst of every phase 2 of the run.
 let half = @vdd[dc]/2
+let drvcm_boot = (v(xboot.drvp) + v(xboot.drvn))/2 - v(xboot.vcmfb2)
+let drvcm_gate = (v(xgate.drvp) + v(xgate.drvn))/2 - v(xgate.vcmfb2)
+let p1_boot = v(xboot.p1)
+let p1_gate = v(xgate.p1)
 set millivolts = _mv
 foreach copy boot gate
   let worst = 0
   let count = 0
-  let drvcm = (v(x$copy.drvp) + v(x$copy.drvn))/2 - v(x$copy.vcmfb2)
   foreach edge 1 2 3 4 5 6
     let opened = -1
-    meas tran opened when v(x$copy.p1)=half fall=$edge
+    meas tran opened when p1_$copy=half fall=$edge
     if (opened > 0)
       let when = opened + 0.2e-9
       let offset = 1
-      meas tran offset find drvcm at=$&when
+      meas tran offset find drvcm_$copy at=$&when
       if (abs(offset) > abs(worst))
         let worst = offset
       end

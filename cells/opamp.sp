@@ -47,7 +47,7 @@ XM11 OUTP O1P VDD VDD sg13_lv_pmos w=58u l=0.2u ng=20 ad=9.86p as=10.85p pd=64.8
 XM13 OUTN O1N VDD VDD sg13_lv_pmos w=58u l=0.2u ng=20 ad=9.86p as=10.85p pd=64.8u ps=71.28u
 XM12f OUTP VCMFB2 VSS VSS sg13_lv_nmos w=25.5u l=0.35u ng=3 ad=5.78p as=5.78p pd=35.36u ps=35.36u $ 3 of 8 fingers stay on the stage-2 loop
 XM14f OUTN VCMFB2 VSS VSS sg13_lv_nmos w=25.5u l=0.35u ng=3 ad=5.78p as=5.78p pd=35.36u ps=35.36u
-XM12d OUTP DRVP VSS VSS sg13_lv_nmos w=42.5u l=0.35u ng=5 ad=8.67p as=8.67p pd=53.04u ps=53.04u $ 5 of 8, W/L near five times the old sink's; with a = 0.8 the square laws cancel within 15% at every corner
+XM12d OUTP DRVP VSS VSS sg13_lv_nmos w=42.5u l=0.35u ng=5 ad=8.67p as=8.67p pd=53.04u ps=53.04u $ 5 of 8, W/L near five times the old sink's, so that its square law cancels M11's at a = 0.7
 XM14d OUTN DRVN VSS VSS sg13_lv_nmos w=42.5u l=0.35u ng=5 ad=8.67p as=8.67p pd=53.04u ps=53.04u
 
 * At L = 0.35 um the drain voltage counts. With fingers as wide as the replica's, M12 at 0.6 V carried
@@ -55,7 +55,7 @@ XM14d OUTN DRVN VSS VSS sg13_lv_nmos w=42.5u l=0.35u ng=5 ad=8.67p as=8.67p pd=5
 * fingers are 8.5 um against the replica's 10 um.
 
 * level shift and its refresh in phase 1
-XClsp O1P DRVP cap_cmim w=16u l=16u $ 0.38 pF, four times the gate of M12d, a = 0.8
+XClsp O1P DRVP cap_cmim w=16u l=16u $ 0.38 pF, four times the gate of M12d; with its overlap to the output, a = 0.7 in the settling bench
 XClsn O1N DRVN cap_cmim w=16u l=16u
 XMGp DRVP P1 VCMFB2 VSS sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u $ NMOS alone, VCMFB2 sits below the PMOS threshold; 3 kohm
 XMGn DRVN P1 VCMFB2 VSS sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u

@@ -70,7 +70,7 @@ def write_sweep(folder, gain, pole, beta, second_pole):
     rows = np.column_stack([frequency, 20 * np.log10(np.abs(open_loop)), 20 * np.log10(np.abs(loop)),
                             np.degrees(np.angle(loop))])
     np.savetxt(folder / "smallsignal_ac.dat", rows, header="frequency open_db loop_db loop_deg", comments="")
-    return "cm_error_v = -0.002\nnoise_phase2_v = 0.0003\n"
+    return "cm_error_v = -0.002\nnoise_phase2_v = 0.0003\ndrv_offset_mv = 0.05\n"
 
 
 def test_loop_figures_of_a_two_pole_loop(tmp_path):

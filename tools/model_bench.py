@@ -154,7 +154,9 @@ IBol VDD IBIASol 20u
 RIBol VDD IBIASol 1meg
 ROCMol OCMS VOCMol 100
 XBol IBIASol VBNol VREF1ol VDD 0 bias
-XOol SPol SNol OUTPol OUTNol VOCMol VREF1ol VBNol 0 VDD CM1ol CM1ol CM2ol CM2ol VDD 0 ota
+XOol SPol SNol OUTPol OUTNol VOCMol VREF1ol VBNol 0 VDD CM1ol CM1ol CM2ol CM2ol DRVPol DRVNol VDD 0 ota
+RDPol DRVPol CM2ol 10meg
+RDNol DRVNol CM2ol 10meg
 EHPol HPol 0 vol='0.8+0.5*(v(OUTPol)-v(OUTNol))'
 EHNol HNol 0 vol='0.8-0.5*(v(OUTPol)-v(OUTNol))'
 RHPol HPol SPol 10meg
@@ -196,6 +198,13 @@ let vddv = @VDD[dc]
 op
 let cm_error = (v(OUTP{t})+v(OUTN{t}))/2 - v(VOCM{t})
 echo "cm_error_v = $&cm_error"
+let drive = vector(4)
+let drive[0] = abs(v(DRVP{t}) - v(CM2{t}))
+let drive[1] = abs(v(DRVN{t}) - v(CM2{t}))
+let drive[2] = abs(v(DRVPol) - v(CM2ol))
+let drive[3] = abs(v(DRVNol) - v(CM2ol))
+let drv_offset = 1e3*vecmax(drive)
+echo "drv_offset_mv = $&drv_offset"
 
 * open-loop gain, and Middlebrook's double injection into the differential loop
 alter VIPol ac=0.5
@@ -430,9 +439,10 @@ def loop_figures(folder, text):
     crossover = 10 ** (log_f[index] + share * (log_f[index + 1] - log_f[index]))
     phase = loop_deg[index] + share * (loop_deg[index + 1] - loop_deg[index])
     margin = (180 + phase + 180) % 360 - 180
-    values = printed(text, ["cm_error_v", "noise_phase2_v"], "the small-signal deck")
+    values = printed(text, ["cm_error_v", "noise_phase2_v", "drv_offset_mv"], "the small-signal deck")
     return {"open_loop_gain": gain, "feedback_factor": beta, "crossover_hz": crossover, "phase_margin_deg": margin,
-            "common_mode_error_v": values["cm_error_v"], "noise_phase2_v": values["noise_phase2_v"]}
+            "common_mode_error_v": values["cm_error_v"], "noise_phase2_v": values["noise_phase2_v"],
+            "drive_offset_mv": values["drv_offset_mv"]}
 
 
 def second_order_step(time, natural, damping):
@@ -664,6 +674,7 @@ def main():
     print(f"fit_rms_pct = {steps['fit_rms'] * 100:.4f}")
     print(f"phase_delay_ns = {delay:.4f}")
     print(f"cm_error_mv = {loop['common_mode_error_v'] * 1e3:.4f}")
+    print(f"drv_offset_mv = {loop['drive_offset_mv']:.4f}")
     print(f"noise_phase1_uv = {steps['noise_phase1_v'] * 1e6:.3f}")
     print(f"noise_phase2_uv = {loop['noise_phase2_v'] * 1e6:.3f}")
     print(f"noise_uv = {noise * 1e6:.3f}")
