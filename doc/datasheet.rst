@@ -356,6 +356,6 @@ The transistors settle in 11.42 ns on this bench's step at tt and the model in 1
 Layout
 ------
 
-The ota (opamp, cmfb1 and cmfb2) is drawn by tools/ota_layout.py and measures 132.3 by 133.3 um. It passes signoff's KLayout DRC and netgen LVS, and every bench simulates its extraction. The phase generator is placed and routed by the flow in a core of about 66 um with no violation. bias and scnet (with its 0.45 pF output capacitors) have no layout yet.
+The ota (opamp, cmfb1 and cmfb2) is drawn by tools/ota_layout.py and measures 132.3 by 136.8 um. It passes signoff's KLayout DRC and netgen LVS, and every bench simulates its extraction. The phase generator is placed and routed by the flow in a core of about 66 um with no violation. bias and scnet (with its 0.45 pF output capacitors) have no layout yet.
 
 .. image:: ota_layout.png

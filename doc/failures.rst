@@ -108,6 +108,12 @@ Outputs loaded unequally by the port lines
 Clock trunks beside the detector trunks
    With the bootstrapped front end the settling bench gave 23.9 mV of output common mode at tt on the extracted ota, against 16.3 mV on the schematic. The P1B trunk ran 0.7 um beside the CMD trunk and the P1 trunk beside the VOCM trunk over three rows (4.6 and 4.0 fF), so every clock edge kicked the stage-2 loop's detector. A clock trunk now keeps 3 um from every other trunk, which leaves 0.7 fF on each, and the bench gives 17.0 mV (`signoff sim signoff/umaveld.toml settling --corner tt`).
 
+Layout script behind the class-AB second stage
+   With M12 and M14 split into fixed and driven parts, `make layout` stopped with 'device M12: not in the netlists'. The stage-2 row now holds M12f/M14f beside the cmfb2 replica, then M12d/M14d, the refresh switches and their dummies, mirrored about the centre line. Each level-shift capacitor stands in the row beside its own switches, and the row is made as tall as the capacitor. The worst N+ to tie distance in that row is then about the capacitor's side less 0.6 um (15.4 um now), so LU.b allows a capacitor of up to about 20 by 20 um there. O1P and O1N reach the top plates over Metal4 trunks 1 um inward of the plates, and their wiring went from 52 and 50 fF to 60 and 58 fF. DRVP and DRVN float in phase 2, so their ports are labelled on their short tracks above the capacitors instead of on lines to the edge beside the outputs. The first placement put the OUTP trunk 0.08 um beside the DRVP plate. The output trunks now pass at least 1 um outward of the plates, and no other trunk that crosses the stage-2 row may run under them.
+
+Resistor column among the tail tracks
+   With the level-shift capacitors at 18 by 18 um, tried as a size check, the script's own check reported O1P against VBN at the left edge. The taller stage-2 row lifted the capacitor row, and with it the lower end of Rz1, which hangs 120 um from the Miller capacitor, into the tail channel where the VBN port line runs. A column now hangs lower, 0.5 um at a time, until neither of its ends meets another net's track, and Rz joins its capacitor over Metal4 from wherever its upper end lands. The 18 um and 13 um capacitors then passed DRC and LVS as well.
+
 Phase-edge kicks at the 0.2 ns clock gap
 ----------------------------------------
 

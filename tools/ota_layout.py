@@ -257,7 +257,7 @@ class Row:
     line, and each slot puts its right item as the mirror image of its left one, so that matched pairs are
     mirrored about the centre line."""
 
-    def __init__(self, name, kind, centre, slots=(), flip=False):
+    def __init__(self, name, kind, centre, slots=(), flip=False, height=0.0):
         self.name, self.kind, self.flip = name, kind, flip
         self.rail = {"nmos": "VSS", "pmos": "VDD"}[kind]
         units = [u for item in centre for u in expand(item, kind)]
@@ -272,8 +272,9 @@ class Row:
             edge += SPACING + max(span(group_l), span(group_r))
         self.units = sorted(units, key=lambda unit: unit.x)
         self.half = edge
-        self.finger = max(unit.finger for unit in self.units)
         self.bottom = RAIL + RAIL_GAP + BUS + BUS_GAP  # of the diffusion, in the row's own frame
+        # a row that has a capacitor beside it is made as tall, its devices at the gate side as always
+        self.finger = max([unit.finger for unit in self.units] + [height - self.bottom - 0.18 - GATE - 0.3])
         self.body = self.bottom + self.finger + 0.18 + GATE + 0.3
 
     def fy(self, y):
@@ -282,8 +283,11 @@ class Row:
 
 # Floor plan, bottom to top. Both PMOS rows face the pairs row, so that O1P and O1N lie in the one
 # channel between them. The stage-2 row lies alone over the PMOS rows, so that its tie is the only one
-# within the latch-up reach of its N+ areas.
+# within the latch-up reach of its N+ areas. Its fixed sinks sit beside the cmfb2 replica, and the driven
+# sinks, the refresh switches and their dummies lie outward of them, next to the level-shift capacitor
+# of their own side, which stands in the row beside them.
 INPUT = ("ABBA", ["M1a", "M1b", "M1c", "M1d"], ["M2a", "M2b", "M2c", "M2d"], 1)
+LEVEL_SHIFT = {"Clsp": -1, "Clsn": 1}  # capacitor and side
 ROWS = [
     Row("tail", "nmos", ["M0"], [("MT/7", "MT/7"), ("M18", "MNQ"), ("M20", None)]),
     Row("detector", "nmos", [("ABBAABBA", ["MC1"], ["MC2"], 8)]),
@@ -294,10 +298,16 @@ ROWS = [
     Row("cascodes", "pmos", ["MR2", "MR6", "MR4"], [("M5", "M6"), ("MDC", None), ("MXC", "MYC"), ("M11", "M13")], flip=True),
     Row("sources", "pmos", ["cm1.MD"], [("M3", "M4"), ("MX", "MY"), ("MXA", "MXB"), ("MLA", "MLB"), ("MM", "MPQ"),
                                         ("M8", "M17"), ("M19", "MPP")], flip=True),
-    Row("outputs", "nmos", ["cm2.MD"], [("M12", "M14")]),
+    Row("outputs", "nmos", ["cm2.MD"], [("M12f", "M14f"), ("M12d", "M14d"), ("MGp", "MGn"), ("MGpd", "MGnd")],
+        height=max(DEVICES[device(name)]["l"] for name in LEVEL_SHIFT) + 1.2),
 ]
 rows = {row.name: row for row in ROWS}
-core = max(row.half for row in ROWS) + 0.6
+OUTPUTS = ROWS.index(rows["outputs"])
+
+# Metal5 plates of the level-shift capacitors, from 2 um outward of the stage-2 row
+shift_inner = rows["outputs"].half + 2.0
+shift_width = {name: DEVICES[device(name)]["w"] + 1.2 for name in LEVEL_SHIFT}
+core = max([row.half for row in ROWS] + [shift_inner + width for width in shift_width.values()]) + 0.6
 
 # Ports on the edge, as (row under the channel that holds the track, side), in the order of their tracks
 PORTS = {
@@ -307,7 +317,7 @@ PORTS = {
     "VOCM": ("detector", -1),
 }
 MIRROR = {"O1P": "O1N", "OUTP": "OUTN", "SP": "SN", "amp_FP": "amp_FN", "amp_BP": "amp_BN",
-          "cm2_DA": "cm2_DB", "cm1_SA": "cm1_SB", "cm1_NXD": "cm1_NYD"}
+          "cm2_DA": "cm2_DB", "cm1_SA": "cm1_SB", "cm1_NXD": "cm1_NYD", "DRVP": "DRVN"}
 MIRROR.update({b: a for a, b in list(MIRROR.items())})
 
 # Supply straps beside the rows, then the resistor columns: Rz inside, the detector resistor outside
@@ -363,10 +373,19 @@ for name in CAP_ORDER:
     cap_x[name] = x
     x += cap_width[name] + 1.0
 
-# Nets that reach the capacitors have their trunks under them
+# Nets that reach the capacitors have their trunks under them, as (x, highest channel). The output
+# trunks pass the stage-2 row at least 1 um outward of the level-shift capacitors. A level-shift
+# capacitor takes its stage-1 output on a trunk 1 um inward of its plate, and its sink gate net on a
+# riser that drops from the channel above onto the plate's margin.
 TOP = len(ROWS)  # the capacitors, as a channel above the last row
-FIXED = {"OUTP": cap_x["Cc1"] + cap_width["Cc1"] / 2, "OUTN": cap_x["Cc2"] + cap_width["Cc2"] / 2,
-         "cm2_CMD": -1.0, "VOCM": 1.0}
+shift_outer = shift_inner + max(shift_width.values())
+FIXED = {"OUTP": (min(cap_x["Cc1"] + cap_width["Cc1"] / 2, -shift_outer - 1.0), TOP),
+         "OUTN": (max(cap_x["Cc2"] + cap_width["Cc2"] / 2, shift_outer + 1.0), TOP),
+         "cm2_CMD": (-1.0, TOP), "VOCM": (1.0, TOP)}
+for name, side in LEVEL_SHIFT.items():
+    top_net, bottom_net = DEVICES[device(name)]["nets"][:2]
+    FIXED[top_net] = (side * (shift_inner - 1.0), OUTPUTS)
+    FIXED[bottom_net] = (side * (shift_inner + 1.5), OUTPUTS)
 
 
 # Trunks on Metal4 join a net's tracks in several channels, mirrored for mirrored nets
@@ -374,16 +393,20 @@ CLOCKS = {"P1", "P1B"}
 
 
 def channels_of(net):
-    return {channel for channel, name in points if name == net} | ({TOP} if net in FIXED else set())
+    return {channel for channel, name in points if name == net} | ({FIXED[net][1]} if net in FIXED else set())
 
 
 def free(x, low, high, net):
-    """Whether a trunk fits at x; a clock trunk keeps 3 um from every trunk of another net but a clock."""
+    """Whether a trunk fits at x; a clock trunk keeps 3 um from every trunk of another net but a clock, and
+    no trunk that passes the stage-2 row runs under a level-shift capacitor."""
+    if low < OUTPUTS <= high and any(shift_inner - PITCH < abs(x) < shift_inner + width + PITCH
+                                     for width in shift_width.values()):
+        return False
     return abs(x) < core and all(abs(x - tx) >= (3.0 if (net in CLOCKS) != (other in CLOCKS) else PITCH)
                                  for other, (tx, tl, th) in trunks.items() if tl <= high and low <= th)
 
 
-trunks = {net: (snap(x), min(channels_of(net)), max(channels_of(net))) for net, x in FIXED.items()}
+trunks = {net: (snap(x), min(channels_of(net)), max(channels_of(net))) for net, (x, _) in FIXED.items()}
 wanted = {}
 for net in sorted({name for _, name in points} - set(trunks)):
     found = channels_of(net)
@@ -551,6 +574,36 @@ extra[cmd] = sum(strip) / 2
 via("V4", trunks[vocm][0], base + 0.3, vocm)
 extra[vocm] = base + 0.3
 
+# level-shift capacitors in the stage-2 row, level with its top
+row = rows["outputs"]
+for name, side in LEVEL_SHIFT.items():
+    key, _ = take(name)
+    spec = DEVICES[key]
+    top_net, bottom_net = spec["nets"][:2]
+    inner, outer = side * shift_inner, side * (shift_inner + shift_width[name])
+    box = pya.DBox(min(inner, outer), row.y0 + row.body - spec["l"] - 1.2, max(inner, outer), row.y0 + row.body)
+    trans = at(box.left + 0.6, box.bottom + 0.6)
+    cell = pcell("cmim", dict(w=um(spec["w"]), l=um(spec["l"])), trans)
+    plate = [trans * s.dbox for s in cell.shapes(layer("TM1")).each()][0]
+    caps[name] = (spec["nets"], plate, box)
+
+    # top plate out to its trunk on TopMetal1, at mid height
+    x, mid = trunks[top_net][0], snap(box.center().y)
+    via("V4", x, mid, top_net)
+    via("TV1", x, mid, top_net)
+    rect("TM1", x, mid - 0.82, plate.right - 1.0 if side < 0 else plate.left + 1.0, mid + 0.82, top_net)
+    extra[top_net] = mid
+
+    # bottom plate up from its margin
+    x = trunks[bottom_net][0]
+    via("V4", x, box.top - 0.3, bottom_net)
+    extra[bottom_net] = box.top - 0.3
+
+# every plate joins the short check
+for (top_net, bottom_net), plate, box in caps.values():
+    drawn.append(("TM1", plate, top_net))
+    drawn.append(("M5", box, bottom_net))
+
 
 # Trunks
 for net, (x, low, high) in trunks.items():
@@ -562,22 +615,52 @@ for net, (x, low, high) in trunks.items():
 
 
 # Resistor columns: each hangs from its upper end, and an end that meets a track drops to it on Metal4
+def column_target(name, net):
+    found = [row_name for device_name, end, row_name, _ in COLUMN_ENDS if (device_name, end) == (name, net)]
+    return line_y(ROWS.index(rows[found[0]]), net) if found else None
+
+
+def crosses(x, low, high, net):
+    """Whether Metal3 at x from low to high, with its via pads, comes within spacing of another net's track."""
+    for channel, other in lines:
+        if other != net:
+            a, b = reach(points[(channel, other)])
+            y = line_y(channel, other)
+            if a - PAD / 2 - 0.41 < x < b + PAD / 2 + 0.41 and low - 0.56 < y < high + 0.56:
+                return True
+    return False
+
+
 def column(name, x, top_y, top_net):
+    """A column hangs lower than top_y where one of its ends would land among the tracks of other nets."""
     key, _ = take(name)
     spec = DEVICES[key]
     cell = layout.create_cell(spec["model"], "SG13_dev", dict(w=um(spec["w"]), l=um(spec["l"]), b="0", ps="0.18u"))
     heads = sorted((s.dbox for s in cell.shapes(layer("M1")).each()), key=lambda box: box.center().y)
-    dx, dy = x - heads[0].center().x, top_y - heads[-1].center().y
+    nets = sorted(spec["nets"][:2], key=lambda n: n == top_net)
+    dx = x - heads[0].center().x
+    for step in range(100):
+        dy = top_y - heads[-1].center().y - 0.5 * step
+        clear = True
+        for head, net in zip(heads, nets):
+            cy = snap(head.center().y + dy)
+            target = column_target(name, net)
+            reach_y = target if target is not None and abs(target - cy) < 1.0 else cy
+            clear = clear and not crosses(snap(head.center().x + dx), min(cy, reach_y), max(cy, reach_y), net)
+        if clear:
+            break
+    else:
+        raise AssertionError("no room for the ends of %s" % name)
     top.insert(pya.DCellInstArray(cell.cell_index(), at(dx, dy)))
     ends = {}
-    for head, net in zip(heads, sorted(spec["nets"][:2], key=lambda n: n == top_net)):
+    for head, net in zip(heads, nets):
         cx, cy = snap(head.center().x + dx), snap(head.center().y + dy)
         rect("M1", cx - 0.2, cy - PAD / 2, cx + 0.2, cy + PAD / 2, net)
         ends[net] = (cx, cy)
     for device_name, net, row_name, _ in COLUMN_ENDS:
         if device_name == name and net in ends:
             cx, cy = ends[net]
-            target = line_y(ROWS.index(rows[row_name]), net)
+            target = column_target(name, net)
             if abs(target - cy) < 1.0:
                 stack(cx, cy, 1, 3, net)
                 rect("M3", cx - 0.2, min(cy, target) - 0.2, cx + 0.2, max(cy, target) + 0.2, net)
@@ -593,6 +676,7 @@ for side, miller, rz, sense, output in ((-1, "Cc1", "Rz1", "Rdp", "OUTP"), (1, "
     mid = snap(bottom_plate.center().y)
     cx, cy = column(rz, side * inner_x, mid, zero)[zero]
     stack(cx, cy, 1, 4, zero)
+    rect("M4", cx - WIRE / 2, cy - PAD / 2, cx + WIRE / 2, mid + PAD / 2, zero)
     tab = bottom_plate.left - 1.0 if side < 0 else bottom_plate.right
     rect("M5", tab, mid - 0.6, tab + 1.0, mid + 0.6, zero)
     via("V4", tab + 0.5, mid, zero)
@@ -644,6 +728,13 @@ def label(metal, x, y, net):
 
 for net, (row_name, side) in PORTS.items():
     label("M3", side * (edge - 0.1), line_y(ROWS.index(rows[row_name]), net), net)
+
+# The sink gate nets float in phase 2, so their ports are labelled on their own short tracks, over the
+# risers to the level-shift capacitors, instead of running beside the outputs to the edge.
+for name in LEVEL_SHIFT:
+    net = DEVICES[device(name)]["nets"][1]
+    label("M3", trunks[net][0], line_y(OUTPUTS, net), net)
+
 for net, (inner, outer) in STRAPS.items():
     label("M2", -(inner + outer) / 2, 0.5, net)
 
