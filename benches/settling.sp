@@ -104,9 +104,9 @@ let fp_gate = v(xgate.xota.xamp_fp)
 let fn_gate = v(xgate.xota.xamp_fn)
 wrdata settling.dat v(ck2_boot) v(outp_boot) v(outn_boot) ref_boot v(adcp_boot) v(adcn_boot) fp_boot fn_boot v(ck2_gate) v(outp_gate) v(outn_gate) ref_gate v(adcp_gate) v(adcn_gate) fp_gate fn_gate
 
-* Offset of the driven sink gates from VCMFB2 at the start of each phase 2, 0.2 ns after P1 has
-* opened the refresh switches. The charge left there stays all phase, so it is read as the gates'
-* common mode against VCMFB2, worst of every phase 2 of the run.
+* Offset of the driven sink gates from VCMFB2 at the start of each of the four phases 2, read as the
+* gates' common mode against VCMFB2. The charge left there stays all phase. It is read 1 ns after P1
+* falls, since the switch still conducts through the clock edge and its tail takes about 0.5 ns.
 let half = @vdd[dc]/2
 let drvcm_boot = (v(xboot.drvp) + v(xboot.drvn))/2 - v(xboot.vcmfb2)
 let drvcm_gate = (v(xgate.drvp) + v(xgate.drvn))/2 - v(xgate.vcmfb2)
@@ -116,11 +116,11 @@ set millivolts = _mv
 foreach copy boot gate
   let worst = 0
   let count = 0
-  foreach edge 1 2 3 4 5 6
+  foreach edge 1 2 3 4
     let opened = -1
     meas tran opened when p1_$copy=half fall=$edge
     if (opened > 0)
-      let when = opened + 0.2e-9
+      let when = opened + 1e-9
       let offset = 1
       meas tran offset find drvcm_$copy at=$&when
       if (abs(offset) > abs(worst))
@@ -129,11 +129,11 @@ foreach copy boot gate
       let count = count + 1
     end
   end
-  if (count > 1)
+  if (count = 4)
     let worst_mv = 1e3*worst
     echo "drv_start_$copy$millivolts = $&worst_mv"
   else
-    echo "error: the start of phase 2 was not found in the $copy copy"
+    echo "error: P1 fell $&count times in the $copy copy, not 4"
   end
 end
 .endc
