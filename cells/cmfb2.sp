@@ -26,5 +26,5 @@ XMXB DB DA VDD VDD sg13_lv_pmos w=4.2u l=0.35u ng=2 ad=0.714p as=1.428p pd=4.88u
 XMM VCMFB2 DA VDD VDD sg13_lv_pmos w=14.7u l=0.35u ng=7 ad=2.856p as=2.856p pd=19.52u ps=19.52u $ 7 of MLA's 4 fingers, 41 uA into the replica
 
 * replica of M12/M14
-XMD VCMFB2 VCMFB2 VSS VSS sg13_lv_nmos w=10u l=0.35u ng=1 ad=3.4p as=3.4p pd=20.68u ps=20.68u $ one finger at 41 uA; M12f and M12d at the output carry about eight times it in their 8.5 um fingers
+XMD VCMFB2 VCMFB2 VSS VSS sg13_lv_nmos w=10u l=0.35u ng=1 ad=3.4p as=3.4p pd=20.68u ps=20.68u $ one finger at 41 uA; M12f and M12d at the output carry about eight times it in their 8.75 um fingers
 .ends cmfb2

@@ -40,19 +40,19 @@ XM19 VTC VPC VDD VDD sg13_lv_pmos w=0.8u l=1u ng=1 ad=0.272p as=0.272p pd=2.28u 
 XM20 VTC VTC VSS VSS sg13_lv_nmos w=1.2u l=4.5u ng=1 ad=0.408p as=0.408p pd=3.08u ps=3.08u $ 50 mV on M0 at ss_cold; longer starves M0C at ss_hot
 
 * second stage, class AB
-* Each sink is eight 8.5/0.35 um fingers, nearly eight times the cmfb2 replica. Five of them (M12d)
+* Each sink is eight 8.75/0.35 um fingers, nearly eight times the cmfb2 replica. Five of them (M12d)
 * take their gate from their own side's stage-1 output through Cls, so that their square law cancels
 * M11's when the outputs slew. Cls is refreshed to VCMFB2 in every phase 1 and floats in phase 2.
 XM11 OUTP O1P VDD VDD sg13_lv_pmos w=58u l=0.2u ng=20 ad=9.86p as=10.85p pd=64.8u ps=71.28u $ short for a small C1, VREF1 near 0.65 V
 XM13 OUTN O1N VDD VDD sg13_lv_pmos w=58u l=0.2u ng=20 ad=9.86p as=10.85p pd=64.8u ps=71.28u
-XM12f OUTP VCMFB2 VSS VSS sg13_lv_nmos w=25.5u l=0.35u ng=3 ad=5.78p as=5.78p pd=35.36u ps=35.36u $ 3 of 8 fingers stay on the stage-2 loop
-XM14f OUTN VCMFB2 VSS VSS sg13_lv_nmos w=25.5u l=0.35u ng=3 ad=5.78p as=5.78p pd=35.36u ps=35.36u
-XM12d OUTP DRVP VSS VSS sg13_lv_nmos w=42.5u l=0.35u ng=5 ad=8.67p as=8.67p pd=53.04u ps=53.04u $ 5 of 8, W/L near five times the old sink's, so that its square law cancels M11's at a = 0.7
-XM14d OUTN DRVN VSS VSS sg13_lv_nmos w=42.5u l=0.35u ng=5 ad=8.67p as=8.67p pd=53.04u ps=53.04u
+XM12f OUTP VCMFB2 VSS VSS sg13_lv_nmos w=26.25u l=0.35u ng=3 ad=5.95p as=5.95p pd=36.36u ps=36.36u $ 3 of 8 fingers stay on the stage-2 loop
+XM14f OUTN VCMFB2 VSS VSS sg13_lv_nmos w=26.25u l=0.35u ng=3 ad=5.95p as=5.95p pd=36.36u ps=36.36u
+XM12d OUTP DRVP VSS VSS sg13_lv_nmos w=43.75u l=0.35u ng=5 ad=8.925p as=8.925p pd=54.54u ps=54.54u $ 5 of 8, W/L near five times the old sink's, so that its square law cancels M11's at a = 0.7
+XM14d OUTN DRVN VSS VSS sg13_lv_nmos w=43.75u l=0.35u ng=5 ad=8.925p as=8.925p pd=54.54u ps=54.54u
 
 * At L = 0.35 um the drain voltage counts. With fingers as wide as the replica's, M12 at 0.6 V carried
 * 9.5 times the replica diode at its own VGS and pulled the static common mode 5 mV low, so its
-* fingers are 8.5 um against the replica's 10 um.
+* fingers are 8.75 um against the replica's 10 um.
 
 * level shift and its refresh in phase 1
 XClsp O1P DRVP cap_cmim w=16u l=16u $ 0.38 pF, four times the gate of M12d; with its overlap to the output, a = 0.7 in the settling bench
