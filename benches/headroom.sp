@@ -179,6 +179,19 @@ echo "cm1_mv = $&cm1"
 echo "cm_static_mv = $&cm2"
 echo "ota_power_mw = $&supply"
 
+* power of each block in mW, from the devices whose source is on VDD; the bias includes its 20 uA input
+let vsup = @VDD[dc]
+let opamp_mw = 1e3*vsup*abs(@n.xo.xamp.xm3.nsg13_lv_pmos[ids] + @n.xo.xamp.xm4.nsg13_lv_pmos[ids] + @n.xo.xamp.xm8.nsg13_lv_pmos[ids] + @n.xo.xamp.xm17.nsg13_lv_pmos[ids] + @n.xo.xamp.xm19.nsg13_lv_pmos[ids])
+let second_mw = 1e3*vsup*abs(@n.xo.xamp.xm11.nsg13_lv_pmos[ids] + @n.xo.xamp.xm13.nsg13_lv_pmos[ids])
+let cmfb1_mw = 1e3*vsup*abs(@n.xo.xcm1.xmx.nsg13_lv_pmos[ids] + @n.xo.xcm1.xmy.nsg13_lv_pmos[ids] + @n.xo.xcm1.xmd.nsg13_lv_pmos[ids] + @n.xo.xcm1.xmpp.nsg13_lv_pmos[ids] + @n.xo.xcm1.xmpq.nsg13_lv_pmos[ids])
+let cmfb2_mw = 1e3*vsup*abs(@n.xo.xcm2.xmla.nsg13_lv_pmos[ids] + @n.xo.xcm2.xmlb.nsg13_lv_pmos[ids] + @n.xo.xcm2.xmxa.nsg13_lv_pmos[ids] + @n.xo.xcm2.xmxb.nsg13_lv_pmos[ids] + @n.xo.xcm2.xmm.nsg13_lv_pmos[ids])
+let bias_mw = 1e3*vsup*(abs(@n.xb.xmp1.nsg13_lv_pmos[ids]) + 20e-6)
+echo "stage1_power_mw = $&opamp_mw"
+echo "stage2_power_mw = $&second_mw"
+echo "cmfb1_power_mw = $&cmfb1_mw"
+echo "cmfb2_power_mw = $&cmfb2_mw"
+echo "bias_power_mw = $&bias_mw"
+
 * square-law balance of the class-AB drive
 * The square law cancels for (VDSAT(M12d) / VDSAT(M11))^2 = a^2 I12d / I2, with a = 0.7 the
 * level shift's share of the gate swing in the settling bench. In moderate inversion PSP's VDSAT is not the square-law

@@ -57,7 +57,7 @@ XM14d OUTN DRVN VSS VSS sg13_lv_nmos w=43.75u l=0.35u ng=5 ad=8.925p as=8.925p p
 * level shift and its refresh in phase 1
 XClsp O1P DRVP cap_cmim w=16u l=16u $ 0.38 pF, four times the gate of M12d; with its overlap to the output, a = 0.7 in the settling bench
 XClsn O1N DRVN cap_cmim w=16u l=16u
-XMGp DRVP P1 VCMFB2 VSS sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u $ NMOS alone, VCMFB2 sits below the PMOS threshold; 3 kohm
+XMGp DRVP P1 VCMFB2 VSS sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u $ NMOS alone, since VCMFB2 sits below the PMOS threshold; 2.2 kohm at 0.42 V at ss_cold
 XMGn DRVN P1 VCMFB2 VSS sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 XMGpd DRVP P1B DRVP VSS sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ half-size dummies on the floating side
 XMGnd DRVN P1B DRVN VSS sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u

@@ -276,7 +276,7 @@ The landed stage was read by one reviewer (L1 to L5), our own runs of it under o
    * - H3
      - The transmission gate's dip scales with the gate, and the 94 ohm gate of the first review's H2 is eight times the gate that a 10-bit ADC needs on 1 pF.
      - serious
-     - The datasheet's front ends are the bootstrapped switch and a gate of 24 and 34.5 um (709 ohm at ss_cold). The outputs got 0.3 pF a side and the replica leg one more finger (Design failures, the datasheet's transmission gate). The 94 ohm gate is a listed miss out of reach, and the 376 ohm gate an aim.
+     - The datasheet's front ends are the bootstrapped switch and a gate of 24 and 34.5 um (709 ohm at ss_cold). The outputs got 0.45 pF a side in scnet and the replica leg one more finger (Design failures, the datasheet's transmission gate). The 94 ohm gate is a listed miss out of reach, and the 376 ohm gate an aim.
      - output_cm, output_cm_gate376 and output_cm_gate94 rows, the gate sweep of the datasheet
    * - H4
      - make settle stopped with make's error before its plot whenever a row was missed.
@@ -291,8 +291,8 @@ The landed stage was read by one reviewer (L1 to L5), our own runs of it under o
    * - P2
      - Class-AB drive from the opposite stage-1 output cancels the second stage.
      - serious
-     - Any class-AB drive takes M12 from its own side. Not built: its high-pass corner sits in the differential path and needs a resistor of several Mohm (Design failures, slewing bump and class-AB drive).
-     - the 40 MS/s version
+     - The class-AB drive takes M12d from its own side's stage-1 output, and its level shift is refreshed by switches in phase 1, so that no high-pass corner sits in the differential path (the review of the class-AB second stage below).
+     - pm_diff row, and the planted fault with the level shift on the other side
    * - P3
      - The output common-mode budget did not describe the row.
      - serious
@@ -333,6 +333,61 @@ The landed stage was read by one reviewer (L1 to L5), our own runs of it under o
      - minor
      - With the bias drawn. Not built yet.
      - signoff/pending (scnet and the bias drawing)
+
+Review of the class-AB second stage
+-----------------------------------
+
+Our runs of the landed stage at ff_hot added H5 and H6. The plan's answer, class-AB drive of the second stage with its level shift refreshed in phase 1, had a review of its own (C1 to C3 serious, c1 to c3 minor). The figures below are from single-bench runs on the extracted ota named in Design failures (class-AB second stage); the CI run's figures are in the README.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 30 20
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - H5
+     - At ff_hot, where no row ran it, 6 of the 30 cmstep samples exceeded 25 mV (27.5 mV worst, sample 15, the bootstrapped copy): the settled level plus the slewing bump of +18.6 to +19.5 mV.
+     - serious
+     - cm_mismatch runs at tt, ff_cold and ff_hot. The class-AB drive takes the bump to within -2.0 to +3.3 mV of the settled value at every corner, and the static level is centred between the two front ends' kicks.
+     - cm_mismatch row at three corners, the settling bench's cm_bump figures
+   * - H6
+     - The cmstep bench gave the ADC capacitors no start value, and at ff_hot the off gate's leakage left them at 0.86 V, which put 100 mV into the first phase 2.
+     - minor
+     - Each ADC capacitor starts at minus full scale, the previous sample, by .ic.
+     - cm_mismatch row
+   * - C1
+     - The square law cancels only if M12d runs at a lower overdrive than M11, and the built M12 ran at 1.1 to 1.25 times M11's VDSAT.
+     - serious
+     - M12f, M12d and the cmfb2 replica are 0.35 um long with W/L near five times the old sinks', M12d is 5 of 8 fingers, and the level shift gives a = 0.7 in the settling bench. The headroom bench prints VDSAT(M12d) / VDSAT(M11) beside a sqrt(I12d / I2). In moderate inversion PSP's VDSAT is not the square-law overdrive, and the ratio reads 0.74 at tt against a line of 0.55 while the square laws cancel, so the bump is the judge.
+     - settling bench's cm_bump figures, headroom bench
+   * - C2
+     - Every deck frozen in phase 2 left M12d's gate with no DC level.
+     - serious
+     - The loop-gain, open-loop, noise, headroom and model decks tie each driven gate to VCMFB2 and print its offset. The planned 1 Gohm left 24 mV at ff_hot, because the gate's tunnelling current is about 21 pA there, so the tie is 10 Mohm, whose corner at 35 kHz lies far below every loop's crossover.
+     - drive_offset, drive_offset_dc and drive_offset_noise rows (under 1 mV at every corner)
+   * - C3
+     - Two versions fit neither 12,000 core-seconds nor 30 minutes at the cost per run of the landed stage.
+     - serious
+     - The run cost of the benches was cut without cutting what they cover (the CI time page).
+     - the CI time page and the CI run's time
+   * - c1
+     - The edge kicks leave less than the planned margin once the bump is cured.
+     - minor
+     - With the bump gone, the sink fingers (8.75 um against the replica's 10 um) centre the static level between the bootstrapped switch's positive kick and the gate's dip. The stage is judged in every mismatch sample at three corners with both front ends.
+     - output_cm and cm_mismatch rows
+   * - c2
+     - Charge left by the refresh switch on M12d's gate lasts all of phase 2.
+     - minor
+     - The switch opens with the O1 reset on P1 and has a half-size dummy on P1B on the gate's side. The settling bench prints the gates' common mode against VCMFB2 1 ns into each phase 2 (drv_start).
+     - settling bench's drv_start figures, output_cm row
+   * - c3
+     - The refresh switch's resistance and charge pull against each other near the transmission-gate dead zone at ss_cold.
+     - minor
+     - VCMFB2 sits at 0.29 to 0.42 V, below the PMOS threshold, so the switch is an NMOS of 2/0.13 um alone, 2.2 kohm at 0.42 V at ss_cold in the switch sweep. Its pole with the gate's 0.46 pF is near 160 MHz, about three times the stage-2 loop's crossover in phase 1.
+     - switch sweep, pm_cm2 row in phase 1
 
 The stage-1 common-mode loop in phase 2
 ---------------------------------------

@@ -280,3 +280,26 @@ Hold register part empty in mismatch samples
 
 The flow's netlist under signoff's netlist key
    With phasegen given by the netlist key, signoff run stopped the settling, function, startup and output_cm rows with "phasegen has no schematic", though `signoff sim` ran those benches. The flow's netlist now leaves out the kit cells, as the hand netlist did, and is phasegen's schematic.
+
+Class-AB second stage
+---------------------
+
+The figures in these notes come from a copy of the settling deck run in ngspice on the schematic ota at the corner named, with the settling measure's own parts of the output common mode, unless a note names a ``signoff sim`` run.
+
+Bump, first attempt: the planned sizes
+   M12 and M14 were split into five driven fingers (M12d) and three fixed ones (M12f) of 10/0.35 um, with 0.38 pF level-shift capacitors and Cc at 0.88 pF. The slewing bump fell from +15.6 to +19.6 mV to within -2.2 to +3.3 mV of the settled value at every corner with both front ends, so the plan's 10 mV line was met at the first attempt. The square law was sized with a DC sweep of M11 and M12d alone, gates moved by v and 0.8 v, which put the net common-mode current within 12% of M11's own with 10 um fingers at every corner (within 19% with 9 um).
+
+Driven gates' level in the frozen decks
+   With 1 Gohm from each driven gate to VCMFB2, as planned, the open-loop bench read the gates 24 mV above VCMFB2 at ff_hot, and the loop-gain bench 3.8 mV at ff_cold. PSP gives M12d a gate tunnelling current of about 21 pA at ff_hot, twenty times the 1 pA that the tie was sized for. The 24 mV moved about 90 uA into M12d, the outputs 13 mV low, and dc_gain read 62.3 dB. The tie is now 10 Mohm, which leaves 0.3 mV at ff_hot. Its corner with the gate's 0.46 pF is at 35 kHz, far below every loop's crossover, and in the stage the gate floats for 25 ns, where 21 pA moves it by about 1 uV.
+
+Replica ratio at L = 0.35 um
+   With fingers as wide as the cmfb2 replica's, M12 at 0.6 V carried 9.5 times the replica diode at its own VGS instead of 8, because the drain voltage counts at this length, and the static common mode sat 3 to 7.6 mV low (phase 1 -4.6 to -10.2 mV over the corners). Fingers of 9.25 and 9 um were run at the operating point only (static level -2.6 to -0.8 mV and -0.8 to +1.4 mV over the corners), 8.5 um through the settling bench at every corner and the cmstep bench over its samples, and 8.75 um through both on the extracted ota. 8.75 um centres the static level between the bootstrapped switch's positive kick and the transmission gate's dip.
+
+Settling overdamped by the class-AB gm
+   With Cc at 0.88 pF the driven sinks nearly doubled the second stage's gm, pm_diff rose to 78 to 80 degrees and the step settled as a single pole with a time constant of 2.5 ns at ss_hot, in 19.0 ns there and 13.4 ns at tt (12.3 and 11.7 ns before). Cc is now 0.70 pF, which gives 13.9 ns at ss_hot and 9.0 ns at tt on the extracted ota, with pm_diff of 70 degrees or more.
+
+Open-loop gain with the shorter sinks
+   The sinks went from L = 0.7 to 0.35 um for their lower overdrive at a small gate, so the second stage's output conductance rose and dc_gain fell by about 4 dB, to 64.5 dB at ff_hot on the extracted ota. It is met with 4.5 dB to spare. Longer sinks of the same overdrive would have needed twice the gate and level-shift capacitance.
+
+Shorted Rz with the class-AB gm
+   The planted fault that shorts Rz moved pm_diff from 70 to 80 degrees to 53.7 degrees at ss_cold on the extracted ota (54.6 on the schematic), and to 55.8 to 58.1 degrees at the other corners. The class-AB gm moved the right-half-plane zero to about 1.5 GHz, so Rz now brings about 22 degrees where it brought more. The fault is still caught by pm_diff, at one corner and by 1.3 degrees.

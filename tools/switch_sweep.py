@@ -23,7 +23,7 @@ LEVELS = [0.55, 0.58, 0.60, 0.62]
 RANGE_ENDS = [0.35, 0.475, 0.725, 0.80, 0.85]
 LENGTHS = [0.13, 0.15, 0.18, 0.20, 0.25, 0.30, 0.40, 0.50, 0.75, 1.00]
 
-# Switches of cells/scnet.sp and the O1 reset of cells/opamp.sp: name, L, NMOS W, fingers,
+# Switches of cells/scnet.sp and the O1 reset and gate refresh of cells/opamp.sp: name, L, NMOS W, fingers,
 # PMOS W, fingers, budget (ohm), levels it must meet the budget at, and the range it sees in
 # operation. The ADC gates are the bench's transmission-gate front ends in fingers of about 12 um,
 # each budget its nominal on-resistance at 0.6 V. The output reset is two mirrored halves in the cell, taken here as one device of two
@@ -35,6 +35,7 @@ SWITCHES = [
     ("Input (P1D)", 0.30, 12.0, 2, 12.0, 2, 1000, LEVELS, [0.475, 0.725]),
     ("Summing node to VICM (P1)", 0.30, 2.0, 1, 12.0, 2, 1000, [0.80], []),
     ("O1 reset (P1)", 0.13, 4.0, 1, 4.0, 1, 10000, LEVELS, [0.65]),
+    ("M12d gate refresh (P1)", 0.13, 2.0, 1, 0.0, 0, 3500, [0.42], [0.30, 0.36, 0.45]),
     ("ADC gate, 1500 ohm copy (CK2)", 0.13, 12.0, 1, 17.25, 2, 1500, [0.60], [0.35, 0.85]),
     ("ADC gate, datasheet (CK2)", 0.13, 24.0, 2, 34.5, 3, 750, [0.60], [0.35, 0.85]),
     ("ADC gate, 376 ohm copy (CK2)", 0.13, 48.0, 4, 69.0, 6, 376, [0.60], [0.35, 0.85]),
