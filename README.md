@@ -2,7 +2,7 @@
 
 Umaveld is a fully differential switched-capacitor stage with a gain of two, on IHP SG13G2 at 1.2 V. It samples a differential input in phase 1 and amplifies it in phase 2, and drives the 1 pF sampling capacitor of a 10-bit column ADC that digitizes analog in-memory-compute tiles. A full-scale output step of 1.0 V differential must settle to 0.1% within 20 ns at 20 MS/s, over 1.14 to 1.26 V and 0 to 100 C.
 
-The opamp has two stages with Miller compensation, and each stage has its own common-mode loop. Stage 1 is an NMOS pair into a folded cascode, whose PMOS folding sources take their gates from the stage-1 loop. That loop merges detector and transconductor as split NMOS pairs at the gates of the stage-1 outputs, so no resistor loads those high-impedance nodes. Its reference VREF1 comes from a replica of the second-stage PMOS at a fifth of its width and current, so the second-stage current tracks process. The stage-2 loop has an rhigh and cap_cmim detector feeding a wide NMOS pair with cross-coupled loads, and a replica diode of the second-stage NMOS sources.
+The opamp has two stages with Miller compensation, and each stage has its own common-mode loop. Stage 1 is an NMOS pair into a folded cascode, whose PMOS folding sources take their gates from the stage-1 loop. That loop merges detector and transconductor as split NMOS pairs at the gates of the stage-1 outputs, so no resistor loads those high-impedance nodes. Its reference VREF1 comes from a replica of the second-stage PMOS at a fifth of its width and current, so the second-stage current tracks process. The stage-2 loop has an rhigh and cap_cmim detector feeding a wide NMOS pair with cross-coupled loads, and a replica diode of the second-stage NMOS sources. The second stage is class AB: five of the eight fingers of each NMOS sink take their gate from their own side's stage-1 output through a level-shift capacitor, which switches refresh to the stage-2 loop's level in every phase 1, so that their square law cancels that of the PMOS above them while the outputs slew.
 
 ```
              CK1 CK2 EN
@@ -102,10 +102,10 @@ Other targets:
 | Cell | Ports | Contents |
 |---|---|---|
 | umaveld | INP INN OUTP OUTN VOCM VICM IBIAS CK1 CK2 EN VDD VSS | ota, bias, scnet, phasegen, and 2 pF decoupling of VICM and VOCM to VSS and of VREF1 to VDD |
-| ota | SP SN OUTP OUTN VOCM VREF1 VBN P1 P1B VCMFB1 VCMFB1G VCMFB2 VCMFB2G VDD VSS | opamp, cmfb1 and cmfb2. Each common-mode loop closes outside the cell (VCMFB1 to VCMFB1G, VCMFB2 to VCMFB2G), so that the loop-gain bench can break it in the drawn ota too. Drawn: 132 by 133 um. |
-| opamp | SP SN OUTP OUTN O1P O1N VCMFB1 VCMFB2 VBN P1 P1B VDD VSS | NMOS input pair (four units a side, ABBA in the layout) into a folded cascode: 170 uA tail, PMOS folding sources of 200 uA on VCMFB1, 115 uA sinks. PMOS common-source M11/M13 at L = 0.2 um, NMOS sources M12/M14 on VCMFB2, about 350 uA a side. Cc 0.88 pF with a 125-square rsil Rz. O1 reset on P1 with half-size dummies. |
+| ota | SP SN OUTP OUTN VOCM VREF1 VBN P1 P1B VCMFB1 VCMFB1G VCMFB2 VCMFB2G DRVP DRVN VDD VSS | opamp, cmfb1 and cmfb2. Each common-mode loop closes outside the cell (VCMFB1 to VCMFB1G, VCMFB2 to VCMFB2G), so that the loop-gain bench can break it in the drawn ota too. DRVP and DRVN are the driven sink gates, which the decks frozen in phase 2 tie to VCMFB2 through 10 Mohm; the stage leaves them open. Drawn: 132.3 by 134.2 um. |
+| opamp | SP SN OUTP OUTN O1P O1N VCMFB1 VCMFB2 DRVP DRVN VBN P1 P1B VDD VSS | NMOS input pair (four units a side, ABBA in the layout) into a folded cascode: 170 uA tail, PMOS folding sources of 200 uA on VCMFB1, 115 uA sinks. PMOS common-source M11/M13 at L = 0.2 um, about 360 uA a side, over class-AB NMOS sinks of eight 8.75/0.35 um fingers: three (M12f/M14f) on VCMFB2 and five (M12d/M14d) on DRVP/DRVN, driven from their own side's stage-1 output through 0.38 pF level-shift capacitors that 2/0.13 um NMOS switches with half-size dummies refresh to VCMFB2 on P1. Cc 0.70 pF with a 125-square rsil Rz. O1 reset on P1 with half-size dummies. |
 | cmfb1 | O1P O1N VREF1 VCMFB1 VBN VDD VSS | split NMOS pairs at O1P and O1N against VREF1, their O1-side currents mirrored into VCMFB1 so that the tails cancel at balance, and a PMOS replica diode of the folding sources with a fixed cascoded current |
-| cmfb2 | OUTP OUTN VOCM VCMFB2 VBN VDD VSS | rhigh and cap_cmim detector with a 0.22 pF lag capacitor to VOCM, an undegenerated 96/1 um NMOS pair with diode and cross-coupled half-size PMOS loads, and an NMOS replica diode at one of M12's eight fingers |
+| cmfb2 | OUTP OUTN VOCM VCMFB2 VBN VDD VSS | rhigh and cap_cmim detector with a 0.22 pF lag capacitor to VOCM, an undegenerated 96/1 um NMOS pair with diode and cross-coupled half-size PMOS loads, and an NMOS replica diode of one 10/0.35 um finger at 41 uA |
 | bias | IBIAS VBN VREF1 VDD VSS | 20 uA NMOS diode and the replica of M11 at a fifth of its width and current (70 uA, 14 fingers) |
 | scnet | INP INN SP SN OUTP OUTN VICM P1 P1B P1D P1DB P2 P2B VDD VSS | Cs = Cf = 0.5 pF a side, flip-around with bottom-plate sampling, transmission gates at L = 0.3 um, each half with a half-size dummy on the complementary phase, and 0.45 pF from each output to VSS |
 | phasegen | CK1 CK2 EN P1 P1B P1D P1DB P2 P2B VDD VSS | SystemVerilog through the OpenROAD flow: sg13g2 cells kept as instances for P1D's delay cell, the two-way P1/P2 interlock and the driver chains that align each phase with its complement, and a four-stage start-up hold clocked by CK1 |
