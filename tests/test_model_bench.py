@@ -51,6 +51,27 @@ def test_fit_recovers_a_known_step(natural, damping):
     assert rms < 1e-3
 
 
+@pytest.mark.parametrize("natural, damping, slew", [(1.3, 0.9, 0.18), (0.7, 1.4, 0.3)])
+def test_large_step_fit_recovers_the_model_that_made_it(natural, damping, slew):
+    count = 2000
+    time = model_bench.MODEL_STEP_NS * np.arange(1, count + 1)
+    made = np.array([float(value) for value in
+                     model_bench.model_steps(count, np.array(natural), np.array(damping), slew, 0.5)])
+    found_natural, found_damping, rms = model_bench.fit_large_step(time, made, slew, 0.5, 1.0)
+    assert found_natural == pytest.approx(natural, rel=0.01)
+    assert found_damping == pytest.approx(damping, rel=0.01)
+    assert rms < 1e-3
+
+
+def test_large_step_fit_tells_a_slower_step_apart():
+    count = 2000
+    time = model_bench.MODEL_STEP_NS * np.arange(1, count + 1)
+    fast = np.array([float(v) for v in model_bench.model_steps(count, np.array(1.4), np.array(1.0), 0.18, 0.5)])
+    slow = np.array([float(v) for v in model_bench.model_steps(count, np.array(0.7), np.array(1.0), 0.18, 0.5)])
+    assert model_bench.fit_large_step(time, fast, 0.18, 0.5, 1.0)[0] == pytest.approx(1.4, rel=0.01)
+    assert model_bench.fit_large_step(time, slow, 0.18, 0.5, 1.0)[0] == pytest.approx(0.7, rel=0.01)
+
+
 def test_second_order_step_is_continuous_at_critical_damping():
     time = np.linspace(0, 10, 200)
     below = model_bench.second_order_step(time, 1.0, 0.999)

@@ -24,6 +24,7 @@ PARAMETER_FILE = "umaveld_model_params.svh"
 # Full scale is 0.5 V differential at the output, so the step runs from -0.5 to +0.5 V
 FULL_SCALE = 0.5
 SMALL_STEP = 0.02
+MODEL_STEP_NS = 0.01
 FEEDBACK_CAPACITOR = 0.5e-12
 
 # Clocks of every transient, 50% points in ns. CK1 falls 0.2 ns before CK2 rises and rises 0.2 ns
@@ -476,6 +477,44 @@ def fit_second_order(time, response):
     return best[1], best[2], rms
 
 
+def model_steps(count, naturals, dampings, slew, step):
+    """The model's phase-2 update (umaveld_model.sv, 10 ps steps) for a step from rest, for arrays of
+    natural frequencies and dampings at once; yields the differential output after each step."""
+    unity, pole = naturals / (2 * dampings), 2 * dampings * naturals
+    limit, share = slew / unity, 1 - np.exp(-pole * MODEL_STEP_NS)
+    integrator, output = np.zeros_like(unity), np.zeros_like(unity)
+    for _ in range(count):
+        integrator = integrator + MODEL_STEP_NS * unity * np.clip(step - output, -limit, limit)
+        output = output + (integrator - output) * share
+        yield output
+
+
+def fit_large_step(time, output, slew, step, start):
+    """Natural frequency (rad/ns) and damping with which the model's own update, at the given slew rate,
+    fits a large step best from the time where it first reaches start, by a refined grid search. The
+    rms error is in parts of the step."""
+    count = int(time[-1] / MODEL_STEP_NS)
+    grid = MODEL_STEP_NS * np.arange(1, count + 1)
+    reference = np.interp(grid, time, output)
+    judged = grid >= start
+    naturals, dampings = np.geomspace(0.05, 20, 40), np.geomspace(0.2, 5, 40)
+    best = None
+    for level in range(8):
+        natural, damping = np.meshgrid(naturals, dampings)
+        error = np.zeros_like(natural)
+        for index, modelled in enumerate(model_steps(count, natural, damping, slew, step)):
+            if judged[index]:
+                error += (modelled - reference[index]) ** 2
+        found = np.unravel_index(np.argmin(error), error.shape)
+        if best is None or error[found] < best[0]:
+            best = (float(error[found]), float(natural[found]), float(damping[found]))
+        span = 1.15 ** (0.5 ** level)
+        naturals = np.geomspace(best[1] / span, best[1] * span, 15)
+        dampings = np.geomspace(best[2] / span, best[2] * span, 15)
+    rms = math.sqrt(best[0] / np.count_nonzero(judged)) / abs(step)
+    return best[1], best[2], rms
+
+
 def step_figures(folder, text):
     """Slew rate from the large frozen step, closed-loop dynamics from the small one."""
     time, out = read_columns(folder / "frozen.dat", 2)
@@ -502,9 +541,17 @@ def step_figures(folder, text):
     half = np.flatnonzero(response >= 0.5)
     if not half.size:
         raise BenchError("the small frozen step never reaches half its final value")
-    natural, damping, rms = fit_second_order(elapsed[half[0]:], response[half[0]:])
+    small_natural, small_damping, _ = fit_second_order(elapsed[half[0]:], response[half[0]:])
+
+    # The model's dynamics come from the large step, with the slew rate above. The class-AB second stage
+    # recovers from slewing more slowly than a small step shows (a tail of about 1 ns against 0.8 ns at
+    # tt), and that tail sets the settling time.
+    before = (time >= LARGE_AT_NS) & (time < SMALL_AT_NS - 0.1)
+    natural, damping, rms = fit_large_step(time[before] - LARGE_AT_NS, out[before] - start, slew, top - start,
+                                           t_low - LARGE_AT_NS)
     noise = printed(text, ["noise_phase1_v"], "the frozen-step deck")["noise_phase1_v"]
     return {"slew_v_per_ns": slew, "natural_rad_per_ns": natural, "damping": damping, "fit_rms": rms,
+            "small_natural_rad_per_ns": small_natural, "small_damping": small_damping,
             "noise_phase1_v": noise, "large_start_v": start, "large_final_v": top}
 
 
@@ -672,6 +719,8 @@ def main():
     print(f"natural_rad_per_ns = {steps['natural_rad_per_ns']:.5f}")
     print(f"damping = {steps['damping']:.5f}")
     print(f"fit_rms_pct = {steps['fit_rms'] * 100:.4f}")
+    print(f"small_natural_rad_per_ns = {steps['small_natural_rad_per_ns']:.5f}")
+    print(f"small_damping = {steps['small_damping']:.5f}")
     print(f"phase_delay_ns = {delay:.4f}")
     print(f"cm_error_mv = {loop['common_mode_error_v'] * 1e3:.4f}")
     print(f"drv_offset_mv = {loop['drive_offset_mv']:.4f}")
