@@ -35,13 +35,15 @@ XCFP OUTP 0 cap_cmim w=17.3u l=17.3u
 XCFN OUTN 0 cap_cmim w=17.3u l=17.3u
 
 .control
-save OUTP OUTN DRVP DRVN VCMFB2
+save OUTP OUTN DRVP DRVN VCMFB2 VOCM
 op
 let drive = vector(2)
 let drive[0] = abs(v(DRVP) - v(VCMFB2))
 let drive[1] = abs(v(DRVN) - v(VCMFB2))
 let drv_offset_mv = 1e3*vecmax(drive)
 echo "drv_offset_mv = $&drv_offset_mv"
+let cm_static_mv = 1e3*abs((v(OUTP) + v(OUTN))/2 - v(VOCM))
+echo "cm_static_mv = $&cm_static_mv"
 ac dec 20 0.1 10g
 let a = v(OUTP)-v(OUTN)
 let adb = db(a)
