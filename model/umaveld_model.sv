@@ -8,14 +8,14 @@
 
 module umaveld_model #(
     // Defaults: make model at tt (1.20 V, 27 C), extracted ota
-    parameter real OPEN_LOOP_GAIN    = 4199.6,    // V/V
-    parameter real FEEDBACK_FACTOR   = 0.41328,
-    parameter real SLEW_RATE         = 0.14536,   // V/ns, differential
-    parameter real NATURAL_FREQUENCY = 1.1149,    // rad/ns, closed loop
-    parameter real DAMPING           = 0.90335,
-    parameter real PHASE_DELAY       = 0.6989,    // ns, CK2 to P2
-    parameter real COMMON_MODE_ERROR = -2.139e-3, // V
-    parameter real NOISE_RMS         = 424.0e-6,  // V, differential, one draw a sample
+    parameter real OPEN_LOOP_GAIN    = 2734.3,    // V/V
+    parameter real FEEDBACK_FACTOR   = 0.41309,
+    parameter real SLEW_RATE         = 0.18120,   // V/ns, differential
+    parameter real NATURAL_FREQUENCY = 1.3482,    // rad/ns, closed loop
+    parameter real DAMPING           = 1.0150,
+    parameter real PHASE_DELAY       = 0.7047,    // ns, CK2 to P2
+    parameter real COMMON_MODE_ERROR = 1.995e-3,  // V
+    parameter real NOISE_RMS         = 440.0e-6,  // V, differential, one draw a sample
     parameter int  SEED              = 1
 ) (
     input  real  inp, inn, vocm, vicm, ibias, vdd, vss,
