@@ -12,7 +12,7 @@ ROCM OCMS VOCM 100
 XB IBIAS VBN VREF1 VDD 0 bias
 XO SP SN OUTP OUTN VOCM VREF1 VBN 0 VDD VCMFB1 VCMFB1 VCMFB2 VCMFB2 DRVP DRVN VDD 0 ota
 
-* 1 Gohm to VCMFB2 stands for the refresh of the driven sink gates, which float in phase 2
+* 10 Mohm to VCMFB2 stands for the refresh of the driven sink gates, which float in phase 2
 RDP DRVP VCMFB2 10meg
 RDN DRVN VCMFB2 10meg
 
