@@ -58,8 +58,10 @@ Xadc outp outn ck2 adcp adcn adc_sampler
 save v(adcp) v(adcn) v(ck2) v(xdut.p1d) v(xdut.p2) i(vdd)
 
 * Against a 50 ps cap, error_pct at tt moved by 0.00002 and power_mw by 0.00001 in 0.7 of the run time.
-* A 500 ps cap moved error_pct by 0.0007.
-tran 20p 550n 0 100p
+* Against 100 ps, a 200 ps cap moved error_pct at tt by 0.00003, power_mw by under 0.00001 and the
+* printed CK2-to-P2 delay by 0.0003 ns, in 0.8 of the Newton iterations. A 500 ps cap moved
+* error_pct by 0.0007.
+tran 20p 550n 0 200p
 
 * Samples at the end of each phase 2, after the ADC switch has opened
 let vdiff = v(adcp) - v(adcn)
