@@ -44,8 +44,14 @@ Xdut inp inn outp outn vocm vicm ibias ck1 ck2 en vdd 0 umaveld
 * ADC sampler
 Xadc outp outn ck2 adcp adcn adc_sampler
 
-* The 50 ps cap resolves the kick at the CK2 edge. A 100 ps cap read the worst common mode 0.16 mV low.
-.tran 50p 130n 0 50p
+* Steps are capped at 200 ps. The kick at the CK2 edge lasts about 50 ps, and the edges set the steps
+* there. Against the 50 ps cap that this deck had, the worst common mode of the 30 samples at tt
+* moved by -0.08 to +0.09 mV (the worst sample, 15, by -0.01 mV), the offset by 0.00005 mV or less
+* and its sigma not at all, in 0.6 of the run time. Time points forced every 10 ps and every 2 ps
+* across the kick read it 0.15 and 0.19 mV above the 50 ps cap at tt nominal, so the reading of
+* this peak moves by about that much with where the time points land.
+* The run ends just after the last reading, ahead of the falling CK2 edge and its steps.
+.tran 50p 128.6n 0 200p
 .save v(outp) v(outn) v(vocm_src)
 
 * Last phase 2, from its CK2 edge at 105.05 ns to 0.5 ns before CK2 falls, ahead of the ADC switch kick
