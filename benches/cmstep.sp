@@ -70,14 +70,18 @@ Xadcgate outp_gate outn_gate ck2_adc ck2b_adc adcp_gate adcn_gate vdd adc_sample
 .control
 save v(vocm_src) v(ck2_boot) v(outp_boot) v(outn_boot) v(ck2_gate) v(outp_gate) v(outn_gate)
 
-* Steps are capped at 200 ps. Against a 50 ps cap the nominal figures at tt and ff_cold moved by
-* under 0.05 mV, in 0.7 of the time, since the edges set the steps where the common mode moves.
+* Steps are capped at 500 ps, since the edges set the steps where the common mode moves. Against a
+* 50 ps cap the nominal figures at tt and ff_cold moved by under 0.05 mV, and against 200 ps the
+* nominal cm_worst_mv at tt, ff_cold and ff_hot by 0.04 mV or less.
 * KLU solves this two-copy circuit about a sixth faster than the default solver, with the same figures.
+* The run ends before the second falling CK2 edge, whose time is the first one's plus a period, so
+* that the edges of the next phase 1, a seventh of the run, are not simulated.
 option klu
-tran 50p 81n 0 200p
+tran 50p 79.5n 0 500p
 
 * Amplification windows of the first and second periods, from the rising CK2 edge at the
-* cell's pin to 0.5 ns before its falling edge, as the settling measure takes them. The
+* cell's pin to 0.5 ns before its falling edge, as the settling measure takes them. The second
+* falling edge is not simulated: it comes one period after the first, as the clocks repeat. The
 * common mode is taken against the VOCM source, since the pin moves behind its 100 ohm.
 let half = vsup/2
 let worst = -1
@@ -93,7 +97,7 @@ foreach copy boot gate
   meas tran rise_hold when v(ck2_$copy)=half rise=1
   meas tran fall_hold when v(ck2_$copy)=half fall=1
   meas tran rise_step when v(ck2_$copy)=half rise=2
-  meas tran fall_step when v(ck2_$copy)=half fall=2
+  let fall_step = fall_hold + 50n
   if (rise_hold > 1n & fall_hold > rise_hold & rise_step > fall_hold & fall_step > rise_step)
     let end_hold = fall_hold - 0.5n
     let end_step = fall_step - 0.5n
