@@ -10,11 +10,11 @@ PYTHON ?= python3
 CONFIG := signoff/umaveld.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
-# signoff run gets twice the cores. Its faults check starts only after the spec check and gives each
-# of the three planted faults a third of -j, so at one job a core each circuit fault ran its five
-# loop-gain corners two at a time while cores stood idle. Every simulation is one thread, so in the
-# spec check the extra runs only share the cores.
-JOBS ?= $(shell echo $$((2 * $$(nproc))))
+# signoff run gets one job a core, so that each simulation (one thread) has its core and the run
+# times in its folders are each run's own. Its faults check gives each planted fault an equal share
+# of -j (two cores each for three or four faults on 8 cores), and each circuit fault reruns one
+# loop-gain corner (the pm_diff_ff_cold row), so a share of one core is enough.
+JOBS ?= $(shell nproc)
 
 .PHONY: setup test pytest rules signoff settle bench model sweep gatesweep headroom crossings layout layout-check layout-png flow logic datasheet fault-model clean
 
