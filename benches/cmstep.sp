@@ -71,8 +71,9 @@ Xadcgate outp_gate outn_gate ck2_adc ck2b_adc adcp_gate adcn_gate vdd adc_sample
 save v(vocm_src) v(ck2_boot) v(outp_boot) v(outn_boot) v(ck2_gate) v(outp_gate) v(outn_gate)
 
 * Steps are capped at 500 ps, since the edges set the steps where the common mode moves. Against a
-* 50 ps cap the nominal figures at tt and ff_cold moved by under 0.05 mV, and against 200 ps the
-* nominal cm_worst_mv at tt, ff_cold and ff_hot by 0.04 mV or less.
+* 50 ps cap the nominal figures at tt and ff_cold moved by under 0.05 mV, and against 200 ps
+* cm_worst_mv moved by 0.04 mV or less at tt, ff_cold and ff_hot and by 0.05 mV in sample 15 at
+* ff_hot, the worst sample there.
 * KLU solves this two-copy circuit about a sixth faster than the default solver, with the same figures.
 * The run ends before the second falling CK2 edge, whose time is the first one's plus a period, so
 * that the edges of the next phase 1, a seventh of the run, are not simulated.
