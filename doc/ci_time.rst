@@ -106,7 +106,7 @@ The runs were these. Startup at tt before, function at both corners before and a
 CI ordering
 -----------
 
-``make signoff`` now gives ``signoff run`` twice as many jobs as cores (``JOBS`` in the Makefile). signoff gives each planted fault a third of ``-j``, and the faults check starts only after the spec check has ended. At ``-j 8`` each circuit fault ran its five loop-gain corners two at a time, in three rounds, while the other cores stood idle. At ``-j 16`` each fault gets five, so both run all their corners at once, ten runs on eight cores. In the spec check the extra runs only share the cores, because every simulation is one thread. A run's time as ``tools/bench_times.py`` reads it then includes its share of the wait, so a CI run's table reads long, and the times above come from runs one to a core.
+``make signoff`` gave ``signoff run`` twice as many jobs as cores (``JOBS`` in the Makefile) until the circuit faults were aimed at one loop-gain corner, and one job a core since (Changes for the core-time budget, below). signoff gives each planted fault a third of ``-j``, and the faults check starts only after the spec check has ended. At ``-j 8`` each circuit fault ran its five loop-gain corners two at a time, in three rounds, while the other cores stood idle. At ``-j 16`` each fault got five, so both ran all their corners at once, ten runs on eight cores. In the spec check the extra runs only share the cores, because every simulation is one thread. A run's time as ``tools/bench_times.py`` reads it then includes its share of the wait, so a CI run's table reads long, and the times above come from runs one to a core.
 
 The configurations now run side by side, each into its own log, which ``make signoff`` prints in order once its run has ended. The ota configuration's 20 to 30 s then overlap the stage's spec check, and pytest, the rule measure, the layout and the flow run side by side before it (``make -j 4``).
 
@@ -145,8 +145,8 @@ Solvers and start of the operating point
 Bench      Change                                        Run (s)  Run (s)  Figure, corner       Before      After
                                                          before   after
 =========  ============================================  =======  =======  ===================  ==========  ==========
-loopgain   operating points start at gmin stepping       157      130      every pm_ and ugf_,  equal      equal
-           (``.options noopiter``)                                         ss_cold
+loopgain   operating points start at gmin stepping       157      130      every pm\_ and       equal       equal
+           (``.options noopiter``)                                         ugf\_, ss_cold
 cmstep     KLU in place of the default solver            49.6     41.0     cm_worst_mv, tt      18.29       18.29
 settling   KLU                                           133.4    120.7    settle_ns, tt        11.659      11.660
                                                                            cm_error_mv, tt      18.716      18.718
@@ -158,3 +158,90 @@ offset     two periods where there are three, not taken  37.8     26.7     offse
 Each pair ran side by side on the same machine with other runs, with the cells of commit 9c4b23a. The offset times are the means of 30 samples. The frontend's time before is a run at ff_cold and its time after a run at tt, so only its figures compare. KLU made the startup bench slower, so that bench keeps the default solver. Two periods of the offset bench left the offset sigma at 2.3603 mV but moved the worst common mode of sample 15 by 0.29 mV, so the bench keeps three. The noise deck cannot take KLU, because KLU breaks .noise.
 
 
+
+Changes for the core-time budget
+--------------------------------
+
+The plan's core-time budget (Steps) holds one CI run of ``signoff/umaveld.toml`` to 7,450 s of core time, bench by bench, with cm_mismatch also at ff_hot and one more planted fault to come (1,000 s for all faults). The changes below cut what a run costs, not what it covers. Each bench still simulates the whole stage, with both ADC front ends where it had them, at the 0.2 ns clock gap with 100 ps edges, at every corner and sample that its rows ask for, and prints every figure that the rows and the datasheet read.
+
+========  =============================================  =======  =======  ==============================  ==========  ==========
+Bench     Change                                         Run (s)  Run (s)  Figure, corner                  Before      After
+                                                         before   after
+========  =============================================  =======  =======  ==============================  ==========  ==========
+startup   relative tolerance 1e-3 where it was 1e-4,     309      136      error_pct, tt                   0.23707     0.23725
+          run to 1100 ns with two samples a case where   356      176      error_pct, ff_cold              0.26615     0.26527
+          it ran to 1150 ns with three                   340      156      error_pct, ff_hot               0.28549     0.28485
+                                                         337      167      error_pct, ss_cold              0.21000     0.21009
+                                                         336      162      error_pct, ss_hot               0.22032     0.22039
+function  step cap 200 ps where it was 100 ps            101      82       error_pct, tt                   0.23737     0.23740
+                                                                           power_mw, tt                    1.82876     1.82876
+                                                                           CK2 to P2 (ns), tt              0.7326      0.7323
+                                                         109      78       error_pct, ff_hot               0.28545     0.28539
+                                                                           power_mw, ff_hot                2.1924      2.1925
+offset    step cap 200 ps where it was 50 ps, run to     37       22       vos_mv, tt                      -0.0045496  -0.0045543
+          128.6 ns where it ran to 130 ns                                  cm_worst_mv, tt                 10.434      10.476
+                                                         1117     637      offset (sigma), tt, 30          2.360333    2.360333
+                                                                           offset_cm (worst), tt, 30       15.468      15.455
+cmstep    run to 79.5 ns, ahead of the second falling    35       29       cm_worst_mv, tt                 18.285      18.297
+          CK2 edge, where it ran to 81 ns, and step cap  39       29       cm_worst_mv, ff_cold            18.393      18.407
+          500 ps where it was 200 ps                     36       28       cm_worst_mv, ff_hot             22.654      22.689
+                                                                           cm_worst_mv, ff_hot, sample 15  27.501      27.550
+========  =============================================  =======  =======  ==============================  ==========  ==========
+
+The runs were ``signoff sim signoff/umaveld.toml BENCH --corner C`` (``--samples 0`` for the nominal offset and cmstep) on the benches of commit 17f11b7 (before) and as they stand (after), with the extracted ota and the flow's phasegen. At tt, each pair ran side by side on the same machine. The other corners of startup ran with ``--corner ff_cold,ff_hot,ss_cold,ss_hot -j 2`` before and ``--corner tt,ss_hot,ss_cold,ff_cold,ff_hot -j 3`` after, the function at ff_hot and the cmstep at ff_cold and ff_hot one after the other, while up to eight other simulations shared the machine, so those times compare only pair by pair. The 30 offset samples ran with ``--samples 30 -j 2``, and their run times are the sums over the samples. Sample 15 at ff_hot after is from ``signoff sim signoff/umaveld.toml cmstep --corner ff_hot --samples 30 -j 1`` (799 s for the 30 samples), and before from the same sample's deck with the bench's old tran line and measures, run in ngspice.
+
+- startup: the row reads samples held on the ADC capacitors of a stage that has long started, so its deck solves to a relative tolerance of 1e-3 in place of the configuration's 1e-4. With a 1 ns cap over 1150 ns that took the Newton iterations at tt from 37918 to 17225 and the time points from 10866 to 4836, and with the committed 500 ps cap it moved each sample by 9 uV or less at the five corners. At 1e-4 every sample from 1 us on read the same to 1 uV in each case, so the run ends after the second sample of each case, at 1100 ns. No corner stopped on a time step too small.
+- function: the 200 ps cap took the Newton iterations at tt from 29828 to 24134. The printed P1D-to-P2 gap moved by 0.0001 ns or less at both corners.
+- offset: the two changes took the Newton iterations of sample 15 from 10421 to 6115. Over the 30 samples the worst common mode moved by -0.08 to +0.09 mV a sample and the offset by 0.00005 mV or less. Time points forced every 10 ps and every 2 ps across the kick at the CK2 edge read the worst common mode at tt nominal 0.15 and 0.19 mV above the 50 ps cap, so the reading of that 50 ps peak moves by about as much with where the time points land, more than the 200 ps cap moved it. A 500 ps cap moved the worst common mode by -0.03 and -0.04 mV (nominal and sample 15) for 12 to 13% fewer iterations than 200 ps, and was not taken.
+- cmstep: the step window ends 0.5 ns before the second falling CK2 edge, which the deck now takes as the first falling edge plus one period instead of simulating it. The edges of the next phase 1 were a seventh of the run's time points. With both changes the Newton iterations at tt went from 4275 to 2995. A 1 ns cap took only 3% more off and moved sample 15 at ff_hot by -0.10 mV.
+
+Tried and not taken
+~~~~~~~~~~~~~~~~~~~
+
+- One deck a sample for offset and cmstep at tt. The zero-input common mode that offset_cm reads depends on what the ADC capacitor held and on how long the stage has run, and the step depends on a warm-up period before it. On the nominal tt circuit, with both front-end copies, the cmstep clocks and a 200 ps cap: a zero-input period after the plus full-scale step read the boot copy's worst common mode at 12.13 mV, where a third zero-input period reads 10.53 mV; a step in the first period, with no hold period before it, read 17.54 and 18.52 mV (boot, gate) where the step after the hold period reads 16.75 and 18.28 mV; and reading the zero-input common mode in the second period moved it by -0.26 mV (13.06, 10.27 and 10.53 mV in the three periods), as the three-period choice above found in sample 15. A deck that keeps all three conditions needs the offset copy beside both step copies for two and a half periods, where the two decks simulate one copy for two and a half periods and two copies for one and a half, so it costs more than the two decks. Offset and cmstep stay two decks at tt, and cmstep also runs at ff_cold and ff_hot.
+- A relative tolerance of 1e-3 in the cmstep deck moved cm_hold_boot_mv at tt from 15.59 to 14.98 mV and cm_worst_mv by +0.13 mV, in the function deck error_pct by -0.0004 and the CK2-to-P2 delay by +0.0085 ns, and in the offset deck (500 ps cap) the worst common mode by -0.08 mV. Those figures read fast edges, where the tolerance sets the steps.
+- A looser tolerance for the offset deck's two warm-up periods alone, through ngspice's ``stop``, ``option`` and ``resume``: the resumed run keeps the tolerance that it started with.
+- An iteration limit of 20 per time point (``itl4``) left the cmstep run's iterations as they were. No time point failed to converge; the rejected ones were rejected on truncation error.
+- A 2 ns cap on the startup deck at 1e-4 saved nothing against 1 ns and moved error_pct by -0.0012.
+- KLU left the offset deck's iterations as they were, and ``noopiter`` took 2% off them.
+
+Planted faults
+~~~~~~~~~~~~~~
+
+Both circuit faults reran the pm_diff row, which is the loop-gain bench at five corners, about 430 s of core time for the two in the CI run of 09aea72. They now fail the row pm_diff_ff_cold, which holds the same figure to the same 55 degrees at ff_cold alone, where the clean margin is least (65.04 degrees in the datasheet). The spec check's clean run serves the faults check, so each fault costs one loop-gain run at ff_cold, 75 to 79 s. The differential margin under each fault, from ``signoff sim signoff/umaveld.toml loopgain --corner ff_hot,ff_cold,tt,ss_hot,ss_cold -j 2`` in a copy of the project with the fault's patch applied and the layout rebuilt:
+
+==============  ======  =======  ======  =======  ======
+Fault           tt      ff_cold  ff_hot  ss_cold  ss_hot
+==============  ======  =======  ======  =======  ======
+short_rz        49.96   49.09    52.36   47.55    51.69
+replica_width   57.23   53.80    58.23   56.72    62.47
+==============  ======  =======  ======  =======  ======
+
+The replica fault fails at ff_cold alone, by 1.2 degrees. The row alone, run as the faults check runs it (``signoff run signoff/umaveld.toml --only =spec --items=pm_diff_ff_cold``), passed on the project with 65.04 degrees and failed on the copy with the wide replica with 53.80 degrees, in 70 and 67 s. The openloop bench also prints a margin (pm_beta_deg, the ota alone at the feedback factor of 0.42 with the phase-2 load), which runs in 2 s. It read 74.9 to 84.0 degrees clean, 55.9 to 59.3 with Rz shorted and 63.7 to 72.4 with the wide replica, 7 to 10 degrees above pm_diff at the same corner, so a row on it would need a limit of its own near 65 degrees; the faults stay on pm_diff's figure and limit.
+
+``JOBS`` in the Makefile is the number of cores again. Each fault gets ``8 // 3 = 2`` cores, and ``8 // 4 = 2`` once a fourth comes, which is enough for one run, and every run in the spec check has its own core, so a CI run's ``tools/bench_times.py`` table gives each run's own time.
+
+Core time of one CI run
+~~~~~~~~~~~~~~~~~~~~~~~
+
+Estimated bench by bench against the plan's budget. A run time is the tt time after the changes, from the pairs above or from a single ``signoff sim`` run at tt with two others beside it (settling 117 s, frontend 48 s, loopgain 85 s), and every corner is taken at it. The mismatch rows are the sums of their 30-sample runs, cmstep at ff_cold taken at its ff_hot sum. model, logic, flow, openloop and noise are from the CI run of 09aea72, halved, because its runs shared their cores.
+
+=============================  ============================================  ========  ========  ==========
+Bench                          Runs in one CI run                            Run (s)   Core (s)  Budget (s)
+=============================  ============================================  ========  ========  ==========
+settling and frontend          5 corners each                                117, 48   825       1,200
+startup                        5 corners                                     136       680       750
+function                       5 corners                                     82        410       500
+loopgain and openloop          5 corners each                                85, 1     430       500
+offset and cmstep at tt        30 samples each                               21, 29    1,507     1,200
+cmstep at ff_cold and ff_hot   30 samples each                               27        1,598     2,000
+planted faults                 loopgain at ff_cold twice, logic once         77, 2     156       1,000
+model, logic, flow, noise      1, 1, 1 and 5 corners                                   120       300
+All                                                                                    5,726     7,450
+=============================  ============================================  ========  ========  ==========
+
+The plan has no line of its own for the frontend bench, so it stands with settling, which runs the same measure. The ota configuration adds five openloop runs, its DRC, LVS and extraction, and its layout fault, and the short_rz fault rebuilds the layout and extracts it before its loop-gain run; none of these is in the table.
+
+Offset and cmstep at tt take 1,507 s against their 1,200, because they stay two decks (Tried and not taken), and the two mismatch lines together take 3,105 s against 3,200. Every other line is within its budget, and the whole run within 7,450 s with 844 s left in the faults' line for the fault still to come.
+
+cm_mismatch at ff_hot misses its row: in the 30-sample run above, 6 of 30 samples exceed 25 mV and the worst is 27.55 mV (sample 15, bootstrapped front end), as the plan records for the stage before its class-AB second stage. Until that stage meets it, the row fails ``signoff run`` unless it is listed as pending.
