@@ -208,7 +208,7 @@ Tried and not taken
 Planted faults
 ~~~~~~~~~~~~~~
 
-Both circuit faults reran the pm_diff row, which is the loop-gain bench at five corners, about 430 s of core time for the two in the CI run of 09aea72. They now fail the row pm_diff_ff_cold, which holds the same figure to the same 55 degrees at ff_cold alone, where the clean margin is least (65.04 degrees in the datasheet). The spec check's clean run serves the faults check, so each fault costs one loop-gain run at ff_cold, 75 to 79 s. The differential margin under each fault, from ``signoff sim signoff/umaveld.toml loopgain --corner ff_hot,ff_cold,tt,ss_hot,ss_cold -j 2`` in a copy of the project with the fault's patch applied and the layout rebuilt:
+Both circuit faults reran the pm_diff row, which is the loop-gain bench at five corners, about 430 s of core time for the two in the CI run of 09aea72. They now fail the row pm_diff_ff_cold, which holds the same figure to the same 55 degrees at ff_cold alone, where the clean margin is least (65.04 degrees in the datasheet). The spec check's clean run serves the faults check, so each fault costs one loop-gain run at ff_cold, 75 to 79 s. The differential margin under each fault, from ``signoff sim signoff/umaveld.toml loopgain --corner ff_hot,ff_cold,tt,ss_hot,ss_cold -j 2`` in a copy of the project with the fault's patch applied (and, for short_rz, the layout rebuilt):
 
 ==============  ======  =======  ======  =======  ======
 Fault           tt      ff_cold  ff_hot  ss_cold  ss_hot
@@ -217,14 +217,14 @@ short_rz        49.96   49.09    52.36   47.55    51.69
 replica_width   57.23   53.80    58.23   56.72    62.47
 ==============  ======  =======  ======  =======  ======
 
-The replica fault fails at ff_cold alone, by 1.2 degrees. The row alone, run as the faults check runs it (``signoff run signoff/umaveld.toml --only =spec --items=pm_diff_ff_cold``), passed on the project with 65.04 degrees and failed on the copy with the wide replica with 53.80 degrees, in 70 and 67 s. The openloop bench also prints a margin (pm_beta_deg, the ota alone at the feedback factor of 0.42 with the phase-2 load), which runs in 2 s. It read 74.9 to 84.0 degrees clean, 55.9 to 59.3 with Rz shorted and 63.7 to 72.4 with the wide replica, 7 to 10 degrees above pm_diff at the same corner, so a row on it would need a limit of its own near 65 degrees; the faults stay on pm_diff's figure and limit.
+The replica fault fails at ff_cold alone, by 1.2 degrees. The row alone, run as the faults check runs it (``signoff run signoff/umaveld.toml --only =spec --items=pm_diff_ff_cold``), passed on the project with 65.04 degrees and failed on the copy with the wide replica with 53.80 degrees, in 70 and 67 s. The openloop bench also prints a margin (pm_beta_deg, the ota alone at the feedback factor of 0.42 with the phase-2 load), which runs in 2 s. It read 74.9 to 84.0 degrees clean, 55.9 to 59.3 with Rz shorted and 63.7 to 72.4 with the wide replica, 6.9 to 10.3 degrees above pm_diff at the same corner, so a row on it would need a limit of its own near 65 degrees; the faults stay on pm_diff's figure and limit.
 
 ``JOBS`` in the Makefile is the number of cores again. Each fault gets ``8 // 3 = 2`` cores, and ``8 // 4 = 2`` once a fourth comes, which is enough for one run, and every run in the spec check has its own core, so a CI run's ``tools/bench_times.py`` table gives each run's own time.
 
 Core time of one CI run
 ~~~~~~~~~~~~~~~~~~~~~~~
 
-Estimated bench by bench against the plan's budget. A run time is the tt time after the changes, from the pairs above or from a single ``signoff sim`` run at tt with two others beside it (settling 117 s, frontend 48 s, loopgain 85 s), and every corner is taken at it. The mismatch rows are the sums of their 30-sample runs, cmstep at ff_cold taken at its ff_hot sum. model, logic, flow, openloop and noise are from the CI run of 09aea72, halved, because its runs shared their cores.
+Estimated bench by bench against the plan's budget. A run time is the tt time after the changes, from the pairs above or from a single ``signoff sim`` run at tt with two others beside it (settling 117 s, frontend 48 s, loopgain 85 s), and every corner is taken at it. Offset at tt and cmstep at ff_hot are the sums of their 30-sample runs, cmstep at tt is 30 times its nominal run, and cmstep at ff_cold is taken at its ff_hot sum. model, logic, flow, openloop and noise are from the CI run of 09aea72, halved, because its runs shared their cores.
 
 =============================  ============================================  ========  ========  ==========
 Bench                          Runs in one CI run                            Run (s)   Core (s)  Budget (s)
