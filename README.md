@@ -20,47 +20,66 @@ opamp, cmfb1 and cmfb2 together are the ota, which is drawn (`tools/ota_layout.p
 
 ## Results
 
-The figures below come from `bash .ci/run` on a clean clone of commit 9c4b23a, with an empty HOME and a copy of the lock beside it, which took 1216 s on 8 cores (its `build/signoff/umaveld/spec/table.md` and `values.csv`, and the run logs of the settling, function, frontend and model benches). `signoff run signoff/ota.toml` ended SIGNOFF PASS: DRC, LVS and extraction of the drawn ota pass, and dc_gain on the extracted ota is 68.7 dB at ff_hot to 73.4 dB at ff_cold. `signoff run signoff/umaveld.toml` ended SIGNOFF OPEN, with output_cm_gate94 as its one failure, which is on the pending list as a miss out of reach with three recorded attempts. Its three planted faults were caught: the shorted Rz and the replica PMOS at twice its width by pm_diff, and P2 no longer waiting for P1D by the logic bench. The configurations of the 40 MS/s version (`umaveld40`, `ota40`) and of the drawn scnet (`scnet`) hold the locked rows and end SIGNOFF OPEN, because nothing of them is built yet and every item stands in the pending list. The datasheet (`doc/datasheet.rst`) gives the same run's figures as minimum, typical and maximum.
+The figures below come from `bash .ci/run` on a clean clone of commit d19306d, with an empty HOME and a copy of the lock beside it, which took 1010 s on 8 cores (its `build/signoff/umaveld/spec/table.md` and `values.csv`, and the run logs of the settling and frontend benches). `signoff run signoff/ota.toml` ended SIGNOFF PASS: DRC, LVS and extraction of the drawn ota pass, dc_gain on the extracted ota is met at every corner, and its planted tie fault is caught. `signoff run signoff/umaveld.toml` ended SIGNOFF OPEN, with output_cm_gate94 as its one failure, which is on the pending list as a miss out of reach with three recorded attempts. Its four planted faults were caught: the shorted Rz and the cross-wired level-shift capacitors by pm_diff_ss_cold, the replica PMOS at twice its width by cm_static, and P2 no longer waiting for P1D by the logic bench. The configurations of the 40 MS/s version (`umaveld40`, `ota40`) and of the drawn scnet (`scnet`) hold the locked rows and end SIGNOFF OPEN, because nothing of them is built yet and every item stands in the pending list. The datasheet (`doc/datasheet.rst`) gives the same run's figures as minimum, typical and maximum.
 
 Every transistor bench simulated the extracted ota (the drawn opamp, cmfb1 and cmfb2 with their wiring capacitance), bias and scnet from their schematics, and phasegen from the flow's routed netlist with its wiring capacitance. signoff's table labels these runs "schematic", because bias, scnet and phasegen have no drawn layout. Typical is the tt corner. Where a bench prints a row several times (the loop states, both ADC front ends) the table gives the worst of them, and the margin is the worst figure's distance from the limit.
 
 | Row | Limit | Typical (tt) | Worst | Worst at | Margin | Status |
 |---|---|---|---|---|---|---|
-| settling | at most 20 ns | 11.66 | 13.36 | ss_cold | 6.6 ns | met |
-| dc_gain | at least 60 dB | 72.5 | 68.7 | ff_hot | 8.7 dB | met |
-| pm_diff | at least 55 deg | 69.1 | 65.0 | ff_cold | 10.0 deg | met |
-| pm_cm1 | at least 45 deg | 75.5 | 63.7 | ff_cold | 18.7 deg | met |
-| pm_cm2 | at least 45 deg | 71.5 | 63.7 | ff_cold | 18.7 deg | met |
-| output_cm | at most 25 mV | 18.7 | 22.5 | ff_hot | 2.5 mV | met |
-| offset | sigma at most 3 mV | 2.36 | 2.36 | tt, 30 samples | 0.64 mV | met |
+| settling | at most 20 ns | 9.02 | 13.90 | ss_hot | 6.1 ns | met |
+| dc_gain | at least 60 dB | 68.7 | 64.7 | ff_hot | 4.7 dB | met |
+| pm_diff | at least 55 deg | 72.9 | 69.4 | ff_cold | 14.4 deg | met |
+| pm_cm1 | at least 45 deg | 59.9 | 55.4 | ff_cold | 10.4 deg | met |
+| pm_cm2 | at least 45 deg | 62.0 | 56.8 | ff_cold | 11.8 deg | met |
+| output_cm | at most 25 mV | 14.3 | 14.3 | tt | 10.7 mV | met |
+| offset | sigma at most 3 mV | 2.67 | 2.67 | tt, 30 samples | 0.33 mV | met |
 | power | at most 2.0 mW | 1.83 | 1.83 | tt | 0.17 mW | met |
-| model_settling | at most 15 % | 7.8 | 7.8 | tt | 7.2 % | met (model) |
-| function_tt | at most 1.0 % | 0.237 | 0.237 | tt | 0.76 % | met |
-| function | at most 1.0 % | 0.237 | 0.285 | ff_hot | 0.71 % | met |
-| startup | at most 1.0 % | 0.237 | 0.285 | ff_hot | 0.71 % | met |
+| model_settling | at most 15 % | 5.6 | 5.6 | tt | 9.4 % | met (model) |
+| function_tt | at most 1.0 % | 0.245 | 0.245 | tt | 0.75 % | met |
+| function | at most 1.0 % | 0.245 | 0.302 | ff_hot | 0.70 % | met |
+| startup | at most 1.0 % | 0.243 | 0.302 | ff_hot | 0.70 % | met |
 | logic_bench | 0 failures | 0 | 0 | RTL and routed netlist, slow and fast SDF | | met |
 | logic_reset | 0 unknown bits | 0 | 0 | RTL and routed netlist, Icarus | | met |
 | flow_routed | 0 violations | 0 | 0 | routed phasegen | | met |
 | flow_setup | at least 0 ns | 0.386 | 0.386 | slow, CK1 to P1DB | 0.386 ns | met |
 | flow_hold | at least 0 ns | 0.119 | 0.119 | fast | 0.119 ns | met |
-| offset_cm | at most 25 mV in every sample | 15.5 (worst of 30) | 15.5 | tt sample 15 | 9.5 mV | met |
-| cm_mismatch | at most 25 mV in every sample | 23.1 (worst of 30) | 23.1 | tt sample 8 | 1.9 mV | met |
-| output_cm_gate376 | at most 25 mV | 20.6 | 23.9 | ff_cold | 1.1 mV | met |
-| output_cm_gate94 | at most 25 mV | 37.7 | 43.2 | ff_cold | -18.2 mV | missed, out of reach, pending |
+| offset_cm | at most 25 mV in every sample | 15.4 (worst of 30) | 15.4 | tt sample 23 | 9.6 mV | met |
+| cm_mismatch | at most 25 mV in every sample | 19.6 (worst of 30) | 19.6 | tt sample 4 (ff_cold 19.1, ff_hot 18.4) | 5.4 mV | met |
+| output_cm_gate376 | at most 25 mV | 16.6 | 20.8 | ff_cold | 4.2 mV | met |
+| output_cm_gate94 | at most 25 mV | 32.6 | 39.3 | ff_cold | -14.3 mV | missed, out of reach, pending |
+| drive_offset | at most 1 mV | 0.042 | 0.217 | ff_hot | 0.78 mV | met |
+| drive_offset_dc | at most 1 mV | 0.042 | 0.217 | ff_hot | 0.78 mV | met |
+| drive_offset_noise | at most 1 mV | 0.042 | 0.217 | ff_hot | 0.78 mV | met |
+| cm_static | at most 5 mV | 2.02 | 2.89 | ff_hot | 2.1 mV | met |
+| pm_diff_ss_cold | at least 55 deg | | 72.4 | ss_cold | 17.4 deg | met |
 | noise (stretch) | at most 12 nV/rtHz | 17.3 | 21.5 | ss_hot | -9.5 | missed (stretch) |
-| model_sndr (stretch) | at least 62 dB | 58.6 | 58.6 | tt | -3.4 dB | missed (stretch) |
+| model_sndr (stretch) | at least 62 dB | 58.1 | 58.1 | tt | -3.9 dB | missed (stretch) |
 
-The output common mode is measured against the 0.6 V VOCM source, not the VOCM pin. The settling bench loads one copy of the stage with each ADC front end of the datasheet, the bootstrapped switch and a transmission gate of 24 and 34.5 um (709 ohm at 0.6 V at ss_cold), and settling counts until both the outputs and the ADC capacitors are inside their band. It also prints the output common mode in four parts, in mV against VOCM: the phase-1 level before the CK2 edge, the edge kick within 1.5 ns of the edge (from the phase-1 level), the largest excursion while the outputs slew (from the settled level) and the settled level at the end of the held phase.
+The output common mode is measured against the 0.6 V VOCM source, not the VOCM pin. The settling bench loads one copy of the stage with each ADC front end of the datasheet, the bootstrapped switch and a transmission gate of 24 and 34.5 um (709 ohm at 0.6 V at ss_cold), and settling counts until both the outputs and the ADC capacitors are inside their band. It also prints the output common mode in four parts, in mV against VOCM: the phase-1 level before the CK2 edge, the edge kick within 1.5 ns of the edge (from the phase-1 level), the largest excursion while the outputs slew (from the settled level) and the settled level at the end of the held phase. It prints the driven sink gates' common mode against VCMFB2 1 ns into each phase 2 as well (drv_start).
 
-| Corner | Settling, boot / gate (ns) | output_cm, boot / gate (mV) | Phase 1 | Edge kick, boot / gate | Slewing, boot / gate | Settled | Least folding node |
-|---|---|---|---|---|---|---|---|
-| tt | 11.52 / 11.66 | 17.2 / 18.7 | +1.3 | +12.5 / -18.3 | +17.0 / +18.5 | +0.2 | 0.89 V |
-| ss_hot | 12.32 / 10.27 | 17.4 / 18.7 | -1.7 | +9.9 / -13.7 | +18.4 / +19.6 | -1.0 | 0.79 V |
-| ss_cold | 13.17 / 13.36 | 14.5 / 16.5 | -3.6 | +11.3 / -12.9 | +16.6 / +18.1 | -2.2 | 0.85 V |
-| ff_cold | 9.48 / 9.50 | 17.2 / 18.2 | +2.7 | +13.5 / -19.0 | +15.6 / +16.6 | +1.6 | 0.96 V |
-| ff_hot | 10.87 / 11.06 | 21.6 / 22.5 | +3.9 | +12.3 / -15.0 | +18.6 / +19.5 | +3.1 | 0.91 V |
+| Corner | Settling, boot / gate (ns) | output_cm, boot / gate (mV) | Phase 1 | Edge kick, boot / gate | Slewing, boot / gate | Settled | drv_start, boot / gate (mV) | Least folding node |
+|---|---|---|---|---|---|---|---|---|
+| tt | 9.02 / 8.46 | 10.2 / 14.3 | +2.7 | +7.5 / -16.2 | +2.5 / +2.6 | +2.9 | -2.3 / -1.5 | 0.89 V |
+| ss_hot | 13.90 / 13.50 | 7.5 / 12.9 | +1.3 | +6.2 / -11.8 | +3.3 / +3.2 | +1.0 | +0.9 / +5.5 | 0.79 V |
+| ss_cold | 10.35 / 9.40 | 7.6 / 11.6 | -1.6 | +6.2 / -10.1 | -2.0 / -1.9 | +1.4 | -1.6 / -1.2 | 0.85 V |
+| ff_cold | 6.88 / 7.42 | 12.9 / 14.2 | +3.6 | +9.3 / -17.3 | +2.2 / +1.8 | +4.0 | -1.9 / -1.3 | 0.96 V |
+| ff_hot | 8.69 / 8.22 | 13.6 / 10.5 | +3.5 | +10.1 / -13.7 | +3.2 / +2.6 | +4.3 | -0.9 / -0.5 | 0.91 V |
 
-The row is met at every corner with both front ends. The plan's finer lines are not all met: the phase-1 and settled levels are within 5 mV everywhere, but the edge kick reaches 13.5 mV with the bootstrapped switch and -19.0 mV with the gate (the gate's own dip, 10 mV in the plan), and the slewing bump 15.6 to 19.6 mV (10 mV in the plan). Design failures records each attempt. The frontend bench runs the same step into gates of 376 and 94 ohm, and the gate sweep (`make gatesweep`, `doc/gate_sweep.csv`) gives the worst output common mode against the gate's on-resistance. The 94 ohm gate's dip of 33 to 45 mV is out of reach for any switch or loop of the stage. The model bench's transistors settle in 11.42 ns at tt against 10.53 ns in the model, the same in Icarus and Verilator (`doc/model.rst`). The noise stretch row misses at every corner, mostly from the flicker noise of the PMOS folding sources, and the model's SNDR stretch row misses at 58.6 dB because the sampled noise is 415 uV rms. `signoff/pending` lists each open item with its reason, and `doc/crossings.rst` the crossings of supply, temperature, passives and input common mode that the locked corners leave out, which were run on an earlier design and not since.
+Before the class-AB second stage (CI run of commit f98aae1, the same bench and front ends) the same parts read:
+
+| Corner | output_cm, boot / gate (mV) | Phase 1 | Edge kick, boot / gate | Slewing, boot / gate | Settled |
+|---|---|---|---|---|---|
+| tt | 17.2 / 18.7 | +1.3 | +12.5 / -18.3 | +17.0 / +18.5 | +0.2 |
+| ss_hot | 17.4 / 18.7 | -1.7 | +9.9 / -13.7 | +18.4 / +19.6 | -1.0 |
+| ss_cold | 14.5 / 16.5 | -3.6 | +11.3 / -12.9 | +16.6 / +18.1 | -2.2 |
+| ff_cold | 17.2 / 18.2 | +2.7 | +13.5 / -19.0 | +15.6 / +16.6 | +1.6 |
+| ff_hot | 21.6 / 22.5 | +3.9 | +12.3 / -15.0 | +18.6 / +19.5 | +3.1 |
+
+The class-AB drive took the slewing bump from +15.6 to +19.6 mV down to -2.0 to +3.3 mV at every corner, inside the plan's 10 mV line. The static levels (phase 1 and settled) stay within 5 mV everywhere. The edge kick is still over the plan's 10 mV line with the transmission gate (-10.1 to -17.3 mV) and at ff_hot with the bootstrapped switch (+10.1 mV), so the worst instant is now the gate's dip at tt and ff_cold. The frontend bench runs the same step into gates of 376 and 94 ohm, and the gate sweep (`make gatesweep`, `doc/gate_sweep.csv`) gives the worst output common mode against the gate's on-resistance; the sweep was made before the class-AB stage and not run since. The 94 ohm gate's dip of 25 to 42 mV is out of reach for any switch or loop of the stage.
+
+The power of each block, from the headroom bench at tt (its operating point, frozen in phase 2), is 0.49 mW for stage 1 (tail, folding sources and cascode biases), 0.87 mW for the second stage (M11 and M13 at 361 uA each), 0.14 mW each for cmfb1 and cmfb2, and 0.11 mW for the bias with its 20 uA input, 1.75 mW together. The function bench's 1.83 mW while converting leaves about 0.08 mW for the phase generator and the switches' drivers.
+
+The model bench's transistors settle in 8.96 ns at tt against 8.46 ns in the model, the same in Icarus and Verilator (`doc/model.rst`). The noise stretch row misses at every corner, mostly from the flicker noise of the PMOS folding sources, and the model's SNDR stretch row misses at 58.1 dB because the sampled noise is 440 uV rms. `signoff/pending` lists each open item with its reason, and `doc/crossings.rst` the crossings of supply, temperature, passives and input common mode that the locked corners leave out, run on this design (commit 8186370, the same cells).
 
 ## Getting started
 
