@@ -23,7 +23,6 @@ noise                          5     4        3       5        4                
 logic                          5                                                       5
 logic, fault p2_interlock      3                                                       3
 flow                           0                                                       0
-=============================  ====  =======  ======  =======  ======  ==============  =====
 All benches                    1796  1502     1320    1689     1526    7186 (90)       15020
 =============================  ====  =======  ======  =======  ======  ==============  =====
 
@@ -36,6 +35,7 @@ Commit        Change                                                            
 9c4b23a       the benches below, cmstep with both front ends at two corners               1216
 8393643       configurations and builds side by side                                      1332
 09aea72       KLU in the cmstep, settling and frontend decks, gmin stepping in loopgain   1095
+d19306d       class-AB second stage, cm_mismatch at ff_hot, the shorter runs below        1010
 ============  ==========================================================================  ========
 
 The run of 8393643 changed no bench, but every bench ran about 10% longer than in the run of 9c4b23a (``tools/bench_times.py`` on both), so the machine's own speed moves a whole run by about 100 s.
@@ -244,4 +244,51 @@ The plan has no line of its own for the frontend bench, so it stands with settli
 
 Offset and cmstep at tt take 1,507 s against their 1,200, because they stay two decks (Tried and not taken), and the two mismatch lines together take 3,105 s against 3,200. Every other line is within its budget, and the whole run within 7,450 s with 844 s left in the faults' line for the fault still to come.
 
-cm_mismatch at ff_hot misses its row: in the 30-sample run above, 6 of 30 samples exceed 25 mV and the worst is 27.55 mV (sample 15, bootstrapped front end), as the plan records for the stage before its class-AB second stage. Until that stage meets it, the row fails ``signoff run`` unless it is listed as pending.
+These figures were taken on the stage before its class-AB second stage, where cm_mismatch missed at ff_hot (6 of 30 samples over 25 mV, worst 27.55 mV at sample 15, bootstrapped front end). The class-AB stage meets it in every sample (below).
+
+The class-AB stage in CI
+------------------------
+
+The class-AB second stage changed what the planted circuit faults do. With its larger second-stage gm, the shorted Rz leaves pm_diff under 55 degrees at ss_cold alone (53.7 degrees on the extracted ota, 55.8 to 58.1 at the other corners on the schematic), and the replica at twice its width no longer moves pm_diff under 55 degrees anywhere (59.4 at ff_cold). The fault rows are therefore pm_diff_ss_cold, the same figure and limit at ss_cold alone, for the shorted Rz and for the new fault with the level-shift capacitors on the other side's stage-1 output (38.0 degrees at ss_cold), and cm_static, the static output common mode at the open-loop bench's operating point within the plan's 5 mV, for the replica (15.6 to 23.8 mV off over the corners, about 3 s a run).
+
+Run time of each bench in the CI run of commit d19306d, which took 1010 s on 8 cores, read by ``python3 tools/bench_times.py build/signoff/umaveld`` from that run's folders. signoff ran one job a core, so each time is the run's own. The spec check took 827 s and the faults check 126 s.
+
+=============================  ===  =======  ======  =======  ======  ==============  =====
+Bench                          tt   ff_cold  ff_hot  ss_cold  ss_hot  Samples (runs)  Total
+=============================  ===  =======  ======  =======  ======  ==============  =====
+cmstep                                                                2795 (90)       2795
+startup                        166  165      157     164      173                     826
+settling                       141  145      143     153      147                     729
+offset                                                                725 (30)        725
+function                       99   105      99      106      99                      508
+loopgain                       109  81       52      140      83                      464
+frontend                       47   48       44      48       46                      233
+loopgain, fault cls_cross                            120                              120
+loopgain, fault short_rz                             118                              118
+model                          110                                                    110
+openloop                       9    4        3       8        5                       28
+noise                          4    3        4       6        3                       21
+openloop, fault replica_width  3    3        2       4        2                       14
+logic                          3                                                      3
+logic, fault p2_interlock      3                                                      3
+flow                           0                                                      0
+All benches                    693  554      504     867      557     3520 (120)      6695
+=============================  ===  =======  ======  =======  ======  ==============  =====
+
+The cmstep runs took 951 s at tt, 957 s at ff_cold and 887 s at ff_hot, summed over each corner's 30 samples. Against the plan's budget, line by line:
+
+=============================  ========  ==========  ============
+Line                           Core (s)  Budget (s)  Left (s)
+=============================  ========  ==========  ============
+settling and frontend          962       1,200       238
+startup                        826       750         -76
+function                       508       500         -8
+loopgain and openloop          492       500         8
+offset and cmstep at tt        1,676     1,200       -476
+cmstep at ff_cold and ff_hot   1,844     2,000       156
+planted faults                 255       1,000       745
+model, logic, flow, noise      134       300         166
+All                            6,695     7,450       755
+=============================  ========  ==========  ============
+
+The whole run is within 7,450 s, and three lines are over their own budget. Offset and cmstep at tt stay two decks (Tried and not taken), and with the class-AB stage the runs of the transient benches take a tenth to a quarter longer than in the estimate above, which was taken on the stage before it (settling 141 to 153 s against 117 s, startup 157 to 173 s against 136 s, cmstep about 31 s a sample against 27 to 29 s). The faults' line leaves out the layout rebuild and extraction of the two faults that patch the ota, which ran inside the faults check's 126 s. The other configurations added the ota's five openloop runs and its DRC, LVS, extraction and layout fault, 29 s of wall time in all.

@@ -276,7 +276,7 @@ Kit cells missing from the flow's netlist
    signoff includes a cell's `netlist` file as it is, so the first run stopped with "unknown subckt sg13g2_tiehi". tools/flow_netlist.py now copies the kit cells that the netlist uses from the kit's SPICE into the file.
 
 Hold register part empty in mismatch samples
-   The first whole CI run with the flow's phasegen lost 10 of the 60 common-mode step samples (tt and ss_hot): the output never stepped, because the hold register started with a stage at zero and three periods were not enough to fill it. The benches had started the register full with a nodeset on its latch nodes, and with mismatch the operating point settled one latch the other way (tt sample 1 came up with hold_1_ at 0 V). The benches now give those nodes as .ic, which holds them through the operating point. tt sample 1 then stepped to 0.502 V.
+   The first whole CI run with the flow's phasegen lost 10 of the 60 common-mode step samples (tt and ss_hot): the output never stepped, because the hold register started with a stage at zero and three periods were not enough to fill it. The benches had started the register full with a nodeset on its latch nodes, and with mismatch the operating point settled one latch the other way (tt sample 1 came up with ``hold_1_`` at 0 V). The benches now give those nodes as .ic, which holds them through the operating point. tt sample 1 then stepped to 0.502 V.
 
 The flow's netlist under signoff's netlist key
    With phasegen given by the netlist key, signoff run stopped the settling, function, startup and output_cm rows with "phasegen has no schematic", though `signoff sim` ran those benches. The flow's netlist now leaves out the kit cells, as the hand netlist did, and is phasegen's schematic.
@@ -293,7 +293,7 @@ Driven gates' level in the frozen decks
    With 1 Gohm from each driven gate to VCMFB2, as planned, the open-loop bench read the gates 24 mV above VCMFB2 at ff_hot, and the loop-gain bench 3.8 mV at ff_cold. PSP gives M12d a gate tunnelling current of about 21 pA at ff_hot, twenty times the 1 pA that the tie was sized for. The 24 mV moved about 90 uA into M12d, the outputs 13 mV low, and dc_gain read 62.3 dB. The tie is now 10 Mohm, which leaves 0.3 mV at ff_hot. Its corner with the gate's 0.46 pF is at 35 kHz, far below every loop's crossover, and in the stage the gate floats for 25 ns, where 21 pA moves it by about 1 uV.
 
 Replica ratio at L = 0.35 um
-   With fingers as wide as the cmfb2 replica's, M12 at 0.6 V carried 9.5 times the replica diode at its own VGS instead of 8, because the drain voltage counts at this length, and the static common mode sat 3 to 7.6 mV low (phase 1 -4.6 to -10.2 mV over the corners). Fingers of 9.25 and 9 um were run at the operating point only (static level -2.6 to -0.8 mV and -0.8 to +1.4 mV over the corners), 8.5 um through the settling bench at every corner and the cmstep bench over its samples, and 8.75 um through both on the extracted ota. 8.75 um centres the static level between the bootstrapped switch's positive kick and the transmission gate's dip.
+   With fingers as wide as the cmfb2 replica's, M12 at 0.6 V carried 9.5 times the replica diode at its own VGS instead of 8, because the drain voltage counts at this length, and the static common mode sat 3 to 7.6 mV low (phase 1 -4.6 to -10.2 mV over the corners). Fingers of 9.25 and 9 um were run at the operating point only (static level -2.6 to -0.8 mV and -0.8 to +1.4 mV over the corners). With 8.5 um fingers the static level rose to +1.6 to +4.2 mV in phase 1 and the cmstep bench on the schematic ota read 18.5, 20.6 and 23.6 mV at tt, ff_cold and ff_hot (worst of 30 samples each), set every time by the bootstrapped copy's positive kick on top of a high sample. With 8.75 um fingers the same bench on the extracted ota read 19.5, 19.1 and 18.4 mV, and the settling bench 11.6 to 14.3 mV over the corners, so 8.75 um centres the static level between the bootstrapped switch's positive kick and the transmission gate's dip.
 
 Settling overdamped by the class-AB gm
    With Cc at 0.88 pF the driven sinks nearly doubled the second stage's gm, pm_diff rose to 78 to 80 degrees and the step settled as a single pole with a time constant of 2.5 ns at ss_hot, in 19.0 ns there and 13.4 ns at tt (12.3 and 11.7 ns before). Cc is now 0.70 pF, which gives 13.9 ns at ss_hot and 9.0 ns at tt on the extracted ota, with pm_diff of 70 degrees or more.
@@ -303,3 +303,6 @@ Open-loop gain with the shorter sinks
 
 Shorted Rz with the class-AB gm
    The planted fault that shorts Rz moved pm_diff from 70 to 80 degrees to 53.7 degrees at ss_cold on the extracted ota (54.6 on the schematic), and to 55.8 to 58.1 degrees at the other corners. The class-AB gm moved the right-half-plane zero to about 1.5 GHz, so Rz now brings about 22 degrees where it brought more. The fault is still caught by pm_diff, at one corner and by 1.3 degrees.
+
+The model's fit with the class-AB stage
+   The model bench took the model's natural frequency and damping from a second-order fit to a 20 mV frozen step, which gave 1.495 rad/ns and 0.997 at tt. The model then settled in 7.60 ns against the transistors' 8.96 ns, 15.2% apart, which missed the model_settling row (at most 15%). The transistors' large step, and the large frozen step with it, decays with a time constant of about 1 ns after slewing, where the small step decays with about 0.8 ns. The bench now fits the model's own update, at the measured slew rate, to the large frozen step from 20% of it on (1.348 rad/ns, damping 1.015, 0.13% rms), and the model settles in 8.46 ns, 5.6% from the transistors.

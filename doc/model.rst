@@ -44,18 +44,18 @@ The defaults are the figures of ``make model`` at tt (1.20 V, 27 C) on the extra
 =====================  ===========  =========  ===========================================================
 Parameter              Default      Unit       Measured by
 =====================  ===========  =========  ===========================================================
-OPEN_LOOP_GAIN         4199.6       V/V        open-loop AC of the ota with bias, loaded as in phase 2, at 1 Hz
-FEEDBACK_FACTOR        0.41328                 loop gain (double injection) over open-loop gain, 1 to 10 MHz
-SLEW_RATE              0.14536      V/ns       large charge step in the frozen phase-2 stage, 20 to 60% of the step
-NATURAL_FREQUENCY      1.1149       rad/ns     second-order fit to a 20 mV step near plus full scale
-DAMPING                0.90335                 the same fit
-PHASE_DELAY            0.6989       ns         phase generator driving the network's switches, CK2 to P2 at 50%
-COMMON_MODE_ERROR      -2.139e-3    V          operating point of the frozen phase-2 stage, outputs' mean less VOCM
-NOISE_RMS              424.0e-6     V          .noise in phase 1 (charge left on the summing nodes) and phase 2 (outputs)
+OPEN_LOOP_GAIN         2734.3       V/V        open-loop AC of the ota with bias, loaded as in phase 2, at 1 Hz
+FEEDBACK_FACTOR        0.41309                 loop gain (double injection) over open-loop gain, 1 to 10 MHz
+SLEW_RATE              0.18120      V/ns       large charge step in the frozen phase-2 stage, 20 to 60% of the step
+NATURAL_FREQUENCY      1.3482       rad/ns     the model's own update fit to the large step from 20% of it on
+DAMPING                1.0150                  the same fit
+PHASE_DELAY            0.7047       ns         phase generator driving the network's switches, CK2 to P2 at 50%
+COMMON_MODE_ERROR      1.995e-3     V          operating point of the frozen phase-2 stage, outputs' mean less VOCM
+NOISE_RMS              440.0e-6     V          .noise in phase 1 (charge left on the summing nodes) and phase 2 (outputs)
 SEED                   1                       seed of the noise
 =====================  ===========  =========  ===========================================================
 
-The frozen stage is the one of the loop-gain testbench, with the bootstrapped ADC front end closed on the outputs. The steps are charge put into the summing nodes over 10 ps, so the loop stays whole and the summing nodes jump as they do when P2 closes. The fit of the small step starts where the output first reaches half the step, because before that the injected charge couples through Cf straight to the outputs. The phase-1 noise is weighed as output volts: the summing-node voltage over the feedback factor less the two bottom plates at the gain of two. The bench's 200 ohm input resistors are noiseless there, because they stand for the driver.
+The frozen stage is the one of the loop-gain testbench, with the bootstrapped ADC front end closed on the outputs. The steps are charge put into the summing nodes over 10 ps, so the loop stays whole and the summing nodes jump as they do when P2 closes. The natural frequency and damping come from the large step: the bench runs the model's own phase-2 update (10 ps steps, the integrator's error clipped at the measured slew rate) over a grid of both and keeps the pair that fits the step best from 20% of it on, before which the injected charge couples through Cf straight to the outputs. With the class-AB second stage the tail after slewing is slower than a small step shows (about 1 ns against 0.8 ns at tt), and that tail sets the settling time. The bench still fits a second-order step to the 20 mV step near plus full scale and prints it (small_natural_rad_per_ns, small_damping) for comparison. The phase-1 noise is weighed as output volts: the summing-node voltage over the feedback factor less the two bottom plates at the gain of two. The bench's 200 ohm input resistors are noiseless there, because they stand for the driver.
 
 The bench
 ---------
@@ -78,39 +78,41 @@ The whole bench took 75.0 s of one core at tt (its ``cpu_s``), and 87 to 90 s in
 Results
 -------
 
-From ``signoff sim signoff/umaveld.toml model --corner tt`` (``make model``), on the extracted ota with bias, scnet and phasegen from their schematics:
+From the model bench at tt in the CI run of commit d19306d, on the extracted ota with bias and scnet from their schematics and phasegen from the flow's netlist:
 
-===========================  ==========
-Figure                       tt
-===========================  ==========
-gain_db                      72.464
-feedback_factor              0.41328
-crossover_mhz                87.269
-phase_margin_deg             71.897
-slew_v_per_ns                0.14535
-natural_rad_per_ns           1.1149
-damping                      0.90335
-phase_delay_ns               0.6989
-cm_error_mv                  -2.1387
-noise_phase1_uv              254.87
-noise_phase2_uv              338.88
-noise_uv                     424.02
-settle_transistor_ns         7.8767
-settle_icarus_ns             7.4349
-settle_verilator_ns          7.4349
-settle_error_pct             5.608
-sndr_db                      58.450
-===========================  ==========
+============================  ==========
+Figure                        tt
+============================  ==========
+gain_db                       68.737
+feedback_factor               0.41309
+crossover_mhz                 105.73
+phase_margin_deg              73.257
+slew_v_per_ns                 0.18120
+natural_rad_per_ns            1.34819
+damping                       1.01500
+fit_rms_pct                   0.1335
+small_natural_rad_per_ns      1.49490
+small_damping                 0.99723
+phase_delay_ns                0.7047
+cm_error_mv                   1.9948
+drv_offset_mv                 0.0419
+noise_phase1_uv               255.00
+noise_phase2_uv               358.57
+noise_uv                      440.00
+settle_transistor_ns          8.9603
+settle_icarus_ns              8.4561
+settle_verilator_ns           8.4561
+settle_error_pct              5.627
+sndr_db                       58.127
+============================  ==========
 
-The model_settling row (at most 15%) is met at 5.6%. In the CI run of commit 8205bed, with phasegen from the flow's netlist, the same bench gave 7.90 ns on the transistors and 7.43 ns in both simulators (5.9%), a CK2-to-P2 delay of 0.705 ns, and every other figure above unchanged to the digits shown. The same command at ss_hot, outside CI, gave 14.58 ns on the transistors and 13.71 ns in both simulators (6.0%), with 0.124 V/ns, 1.177 rad/ns, a damping of 1.23, a CK2-to-P2 delay of 1.04 ns and 57.5 dB of SNDR. The model_sndr stretch row (at least 62 dB) is missed at 58.5 dB, because the sampled noise is 424 uV rms against 354 mV rms of the full-scale tone. The opamp's share (339 uV in phase 2) is above the plan's 170 to 200 uV, and the phase-1 share (255 uV) is above the 200 uV that kT (Cs + Cf + Cp) / Cf^2 gives at the measured feedback factor. We have not traced the phase-1 difference.
+The model_settling row (at most 15%) is met at 5.6%. The whole bench took 108.9 s of one core (its ``cpu_s``). With the class-AB second stage the natural frequency and damping of the small-step fit (1.495 rad/ns, 0.997) put the model at 7.60 ns against the transistors' 8.96 ns, 15.2% apart, which missed the row (Design failures, the model's fit with the class-AB stage). The model_sndr stretch row (at least 62 dB) is missed at 58.1 dB, because the sampled noise is 440 uV rms against 354 mV rms of the full-scale tone. The phase-1 share (255 uV) is above the 200 uV that kT (Cs + Cf + Cp) / Cf^2 gives at the measured feedback factor, and we have not traced the difference.
 
-In the CI run of commit 9c4b23a, with 0.45 pF on each output and the replica leg at 14 fingers (I2 of 350 uA), the same bench at tt gave 11.42 ns on the transistors and 10.53 ns in both simulators (7.8%), a slew rate of 0.141 V/ns, a natural frequency of 0.989 rad/ns, a damping of 0.81, 415 uV of sampled noise and 58.6 dB of SNDR. The error rose from 5.9 to 7.8% with these changes, and we have not traced which part of the fit moved it.
-
-With the replica PMOS of bias at twice its width (8 fingers, 23.2 um, in a copy that is not committed) the same command at tt gave a slew rate of 0.127 V/ns, a natural frequency of 0.763 rad/ns, a damping of 0.612, 60.3 degrees of margin and -19.9 mV of common-mode error. The transistors then settled in 15.60 ns and the model in 15.73 ns in both simulators (0.89%).
+Earlier runs, on the stage before its class-AB second stage: in the CI run of commit 8205bed the transistors settled in 7.90 ns and the model in 7.43 ns (5.9%), and in the CI run of commit 9c4b23a, with 0.45 pF on each output and I2 of 350 uA, in 11.42 and 10.53 ns (7.8%), with the natural frequency and damping from the small step. With the replica PMOS of bias at twice its width, on that earlier stage (8 fingers, 23.2 um, in a copy that is not committed), the same command at tt gave a slew rate of 0.127 V/ns against 0.145, and the transistors settled in 15.60 ns and the model in 15.73 ns. That fault was not run through the model bench on the class-AB stage.
 
 Limits of the model
 -------------------
 
 The parameters hold for the load they were measured with, the bootstrapped ADC front end of 1 pF a side. The slew rate and the loop's poles move with the load, so a different sampler needs the bench run again with that load. The input is taken without the bandwidth of the input switches. The clocks are ideal edges at their 50% points.
 
-The settling time is a sensitive figure. The transistor step overshoots by about 0.09% and decays slowly, just inside the 0.1% band, and the model's damping sets whether its own overshoot clears the band. In a Python run of the same equations, a fit over the whole small step (1.068 rad/ns, damping 0.868) put the model at 9.85 ns against the transistors' 7.88 ns. Design failures keeps that attempt.
+The settling time is a sensitive figure. On the stage before its class-AB second stage the transistor step overshot by about 0.09% and decayed slowly, just inside the 0.1% band, and a fit over the whole small step (1.068 rad/ns, damping 0.868) put the model at 9.85 ns against the transistors' 7.88 ns in a Python run of the same equations. The class-AB stage settles without overshoot, and the model's form (two poles and a slew limit) fits its large step to 0.13% rms.
