@@ -293,7 +293,7 @@ Driven gates' level in the frozen decks
    With 1 Gohm from each driven gate to VCMFB2, as planned, the open-loop bench read the gates 24 mV above VCMFB2 at ff_hot, and the loop-gain bench 3.8 mV at ff_cold. PSP gives M12d a gate tunnelling current of about 21 pA at ff_hot, twenty times the 1 pA that the tie was sized for. The 24 mV moved about 90 uA into M12d, the outputs 13 mV low, and dc_gain read 62.3 dB. The tie is now 10 Mohm, which leaves 0.3 mV at ff_hot. Its corner with the gate's 0.46 pF is at 35 kHz, far below every loop's crossover, and in the stage the gate floats for 25 ns, where 21 pA moves it by about 1 uV.
 
 Replica ratio at L = 0.35 um
-   With fingers as wide as the cmfb2 replica's, M12 at 0.6 V carried 9.5 times the replica diode at its own VGS instead of 8, because the drain voltage counts at this length, and the static common mode sat 3 to 7.6 mV low (phase 1 -4.6 to -10.2 mV over the corners). Fingers of 9.25 and 9 um were run at the operating point only (static level -2.6 to -0.8 mV and -0.8 to +1.4 mV over the corners). With 8.5 um fingers the static level rose to +1.6 to +4.2 mV in phase 1 and the cmstep bench on the schematic ota read 18.5, 20.6 and 23.6 mV at tt, ff_cold and ff_hot (worst of 30 samples each), set every time by the bootstrapped copy's positive kick on top of a high sample. With 8.75 um fingers the same bench on the extracted ota read 19.5, 19.1 and 18.4 mV, and the settling bench 11.6 to 14.3 mV over the corners, so 8.75 um centres the static level between the bootstrapped switch's positive kick and the transmission gate's dip.
+   With fingers as wide as the cmfb2 replica's, M12 at 0.6 V carried 9.5 times the replica diode at its own VGS instead of 8, because the drain voltage counts at this length, and the static common mode sat 3 to 7.6 mV low (phase 1 -4.6 to -10.2 mV over the corners). Fingers of 9.25 and 9 um were run at the operating point only (static level -2.6 to -0.8 mV and -0.8 to +1.4 mV over the corners). With 8.5 um fingers the phase-1 level sat at -0.3 to +4.2 mV over the corners and the cmstep bench on the schematic ota read 18.5, 20.6 and 23.6 mV at tt, ff_cold and ff_hot (worst of 30 samples each), set every time by the bootstrapped copy's positive kick on top of a high sample. With 8.75 um fingers the same bench on the extracted ota read 19.5, 19.1 and 18.4 mV, and the settling bench 11.6 to 14.3 mV over the corners, so 8.75 um centres the static level between the bootstrapped switch's positive kick and the transmission gate's dip.
 
 Settling overdamped by the class-AB gm
    With Cc at 0.88 pF the driven sinks nearly doubled the second stage's gm, pm_diff rose to 78 to 80 degrees and the step settled as a single pole with a time constant of 2.5 ns at ss_hot, in 19.0 ns there and 13.4 ns at tt (12.3 and 11.7 ns before). Cc is now 0.70 pF, which gives 13.9 ns at ss_hot and 9.0 ns at tt on the extracted ota, with pm_diff of 70 degrees or more.
