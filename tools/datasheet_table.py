@@ -20,6 +20,8 @@ SOURCES = {
     "flow_setup": "flow",
     "flow_hold": "flow",
     "dc_gain": "extracted ota",
+    "drive_offset_dc": "extracted ota",
+    "cm_static": "extracted ota",
     "pm_diff": "stage, extracted ota",
     "pm_cm1": "stage, extracted ota",
     "pm_cm2": "stage, extracted ota",
