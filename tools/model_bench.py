@@ -516,7 +516,7 @@ def fit_large_step(time, output, slew, step, start):
 
 
 def step_figures(folder, text):
-    """Slew rate from the large frozen step, closed-loop dynamics from the small one."""
+    """Slew rate and the model's dynamics from the large frozen step, and the small step's second-order fit for comparison."""
     time, out = read_columns(folder / "frozen.dat", 2)
     time = time * 1e9
     start = float(np.interp(LARGE_AT_NS - 0.1, time, out))

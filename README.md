@@ -77,7 +77,7 @@ Before the class-AB second stage (CI run of commit f98aae1, the same bench and f
 
 The class-AB drive took the slewing bump from +15.6 to +19.6 mV down to -2.0 to +3.3 mV at every corner, inside the plan's 10 mV line. The static levels (phase 1 and settled) stay within 5 mV everywhere. The edge kick is still over the plan's 10 mV line with the transmission gate (-10.1 to -17.3 mV) and at ff_hot with the bootstrapped switch (+10.1 mV), so the worst instant is now the gate's dip at tt and ff_cold. The frontend bench runs the same step into gates of 376 and 94 ohm, and the gate sweep (`make gatesweep`, `doc/gate_sweep.csv`) gives the worst output common mode against the gate's on-resistance; the sweep was made before the class-AB stage and not run since. The 94 ohm gate's dip of 25 to 42 mV is out of reach for any switch or loop of the stage.
 
-The power of each block, from the headroom bench at tt (its operating point, frozen in phase 2), is 0.49 mW for stage 1 (tail, folding sources and cascode biases), 0.87 mW for the second stage (M11 and M13 at 361 uA each), 0.14 mW each for cmfb1 and cmfb2, and 0.11 mW for the bias with its 20 uA input, 1.75 mW together. The function bench's 1.83 mW while converting leaves about 0.08 mW for the phase generator and the switches' drivers.
+The power of each block, from the headroom bench at tt on commit 8186370, the same cells (its operating point, frozen in phase 2, `doc/headroom.rst`), is 0.49 mW for stage 1 (tail, folding sources and cascode biases), 0.87 mW for the second stage (M11 and M13 at 361 uA each), 0.14 mW each for cmfb1 and cmfb2, and 0.11 mW for the bias with its 20 uA input, 1.75 mW together. The function bench's 1.83 mW while converting leaves about 0.08 mW for the phase generator and the switches' drivers.
 
 The model bench's transistors settle in 8.96 ns at tt against 8.46 ns in the model, the same in Icarus and Verilator (`doc/model.rst`). The noise stretch row misses at every corner, mostly from the flicker noise of the PMOS folding sources, and the model's SNDR stretch row misses at 58.1 dB because the sampled noise is 440 uV rms. `signoff/pending` lists each open item with its reason, and `doc/crossings.rst` the crossings of supply, temperature, passives and input common mode that the locked corners leave out, run on this design (commit 8186370, the same cells).
 
@@ -121,7 +121,7 @@ Other targets:
 | Cell | Ports | Contents |
 |---|---|---|
 | umaveld | INP INN OUTP OUTN VOCM VICM IBIAS CK1 CK2 EN VDD VSS | ota, bias, scnet, phasegen, and 2 pF decoupling of VICM and VOCM to VSS and of VREF1 to VDD |
-| ota | SP SN OUTP OUTN VOCM VREF1 VBN P1 P1B VCMFB1 VCMFB1G VCMFB2 VCMFB2G DRVP DRVN VDD VSS | opamp, cmfb1 and cmfb2. Each common-mode loop closes outside the cell (VCMFB1 to VCMFB1G, VCMFB2 to VCMFB2G), so that the loop-gain bench can break it in the drawn ota too. DRVP and DRVN are the driven sink gates, which the decks frozen in phase 2 tie to VCMFB2 through 10 Mohm; the stage leaves them open. Drawn: 132.3 by 134.2 um. |
+| ota | SP SN OUTP OUTN VOCM VREF1 VBN P1 P1B VCMFB1 VCMFB1G VCMFB2 VCMFB2G DRVP DRVN VDD VSS | opamp, cmfb1 and cmfb2. Each common-mode loop closes outside the cell (VCMFB1 to VCMFB1G, VCMFB2 to VCMFB2G), so that the loop-gain bench can break it in the drawn ota too. DRVP and DRVN are the driven sink gates, which the decks frozen in phase 2 tie to VCMFB2 through 10 Mohm; the stage leaves them open. Drawn: 132.6 by 134.2 um. |
 | opamp | SP SN OUTP OUTN O1P O1N VCMFB1 VCMFB2 DRVP DRVN VBN P1 P1B VDD VSS | NMOS input pair (four units a side, ABBA in the layout) into a folded cascode: 170 uA tail, PMOS folding sources of 200 uA on VCMFB1, 115 uA sinks. PMOS common-source M11/M13 at L = 0.2 um, about 360 uA a side, over class-AB NMOS sinks of eight 8.75/0.35 um fingers: three (M12f/M14f) on VCMFB2 and five (M12d/M14d) on DRVP/DRVN, driven from their own side's stage-1 output through 0.38 pF level-shift capacitors that 2/0.13 um NMOS switches with half-size dummies refresh to VCMFB2 on P1. Cc 0.70 pF with a 125-square rsil Rz. O1 reset on P1 with half-size dummies. |
 | cmfb1 | O1P O1N VREF1 VCMFB1 VBN VDD VSS | split NMOS pairs at O1P and O1N against VREF1, their O1-side currents mirrored into VCMFB1 so that the tails cancel at balance, and a PMOS replica diode of the folding sources with a fixed cascoded current |
 | cmfb2 | OUTP OUTN VOCM VCMFB2 VBN VDD VSS | rhigh and cap_cmim detector with a 0.22 pF lag capacitor to VOCM, an undegenerated 96/1 um NMOS pair with diode and cross-coupled half-size PMOS loads, and an NMOS replica diode of one 10/0.35 um finger at 41 uA |
@@ -143,7 +143,7 @@ The stage takes two non-overlapping clocks. Every transient bench runs the small
 |---|---|
 | CK1 falling to CK2 rising, smallest gap | 0.2 ns |
 | CK2 falling to CK1 rising, smallest gap | 0.2 ns |
-| CK2 rising to P2 closing | 0.73 ns at tt, 0.49 ns at ff_cold to 1.09 ns at ss_hot (function bench); inside every settling time |
+| CK2 rising to P2 closing | 0.74 ns at tt, 0.50 ns at ff_cold to 1.09 ns at ss_hot (function bench, CI run of commit d19306d); inside every settling time |
 | P1D falling to P2 rising | 0.29 ns at tt, 0.21 ns at ff_cold to 0.40 ns at ss_hot |
 | Start-up hold | P2 stays low and P1 high for four CK1 rising edges after EN rises |
 | Amplification begins | at the 50% point of CK2 rising at the pin; the settling time counts from there |
