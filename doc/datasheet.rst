@@ -331,7 +331,7 @@ Application notes
 
 **ADC sampling switch.** The stage is specified with two front ends for the ADC, each holding 1 pF a side (1.1 pF at the worst-case capacitor corner): a bootstrapped NMOS switch of at most 200 ohm, and a plain kit transmission gate of 24 um of NMOS in two fingers beside 34.5 um of PMOS in three at L = 0.13 um, driven by CK2 and its complement, which reads 709 ohm at 0.6 V at ss, 1.14 V, 0 C. With either, the output common mode stays within 25 mV of VOCM throughout amplification at every corner (7.5 to 14.3 mV). The common-mode step testbench runs a full-scale step from minus to plus full scale into both front ends for 30 mismatch samples at each of tt, ff_cold and ff_hot, and the worst samples reach 19.6, 19.1 and 18.4 mV. The offset testbench's 30 samples at tt reach 15.4 mV.
 
-A transmission gate dips the output common mode when it closes, because the ADC capacitors come back holding the previous sample while the outputs sit at VOCM, and the half on the low side conducts first. The dip lasts about 0.2 ns (at tt) and grows with the gate. The outputs carry 0.45 pF a side to hold it. The curve below gives the worst output common mode against the gate's on-resistance, for gates with the same finger width: a gate of 376 ohm or more holds the 25 mV at tt, ss_cold and ff_cold, and a 94 ohm gate reaches 37.5 to 43.2 mV. A gate of less than about 350 ohm (at 0.6 V at ss_cold) is therefore not supported, and a bootstrapped switch leaves the most margin. The curve was made before the class-AB second stage and has not been run since. In the run of this datasheet the frontend testbench gave 16.1 to 20.8 mV with the 376 ohm gate and 31.4 to 39.3 mV with the 94 ohm gate over the five corners.
+A transmission gate dips the output common mode when it closes, because the ADC capacitors come back holding the previous sample while the outputs sit at VOCM, and the half on the low side conducts first. The dip lasts about 0.2 ns (at tt) and grows with the gate. The outputs carry 0.45 pF a side to hold it. The curve below gives the worst output common mode against the gate's on-resistance, for gates with the same finger width: a gate of 355 ohm or more holds the 25 mV at tt, ss_cold and ff_cold (20.9 mV at ff_cold), a 177 ohm gate reaches 29.7 mV at ff_cold, and a 89 ohm gate 31.7 to 39.3 mV. A gate of less than about 350 ohm (at 0.6 V at ss_cold) is therefore not supported, and a bootstrapped switch leaves the most margin. The curve was run by ``make gatesweep`` on commit 844b6e3, whose cells and benches are those of commit d19306d. In the CI run of this datasheet the frontend testbench gave 16.1 to 20.8 mV with the 376 ohm gate and 31.4 to 39.3 mV with the 94 ohm gate over the five corners.
 
 **VOCM.** It sets the output common mode through the stage-2 loop, and the full-scale output swings 0.25 V either way of it. It is decoupled by 2 pF on chip. The benches drive it from 100 ohm, and a higher source impedance was not simulated. The output common mode sits 2.0 mV above VOCM at tt in the frozen phase 2 (model bench) and 2.9 mV above it at the end of a held phase 2 (settling bench), and within 25 mV of it throughout amplification with either front end. Its static level in the open-loop testbench is 0.8 to 2.9 mV above VOCM over the five corners (cm_static).
 
@@ -358,7 +358,7 @@ Output common mode against VOCM through a full-scale step at tt, with each front
 
 .. image:: datasheet_output_cm.png
 
-Worst output common mode against VOCM through a full-scale step, against the on-resistance at 0.6 V at ss_cold of a transmission gate as the ADC's switch, at tt, ss_cold and ff_cold (``make gatesweep``, results in ``doc/gate_sweep.csv``), run before the class-AB second stage.
+Worst output common mode against VOCM through a full-scale step, against the on-resistance at 0.6 V at ss_cold of a transmission gate as the ADC's switch, at tt, ss_cold and ff_cold (``make gatesweep``, results in ``doc/gate_sweep.csv``), run on commit 844b6e3 with the cells and benches of commit d19306d.
 
 .. image:: datasheet_gate.png
 

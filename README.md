@@ -75,7 +75,7 @@ Before the class-AB second stage (CI run of commit f98aae1, the same bench and f
 | ff_cold | 17.2 / 18.2 | +2.7 | +13.5 / -19.0 | +15.6 / +16.6 | +1.6 |
 | ff_hot | 21.6 / 22.5 | +3.9 | +12.3 / -15.0 | +18.6 / +19.5 | +3.1 |
 
-The class-AB drive took the slewing bump from +15.6 to +19.6 mV down to -2.0 to +3.3 mV at every corner, inside the plan's 10 mV line. The static levels (phase 1 and settled) stay within 5 mV everywhere. The edge kick is still over the plan's 10 mV line with the transmission gate (-10.1 to -17.3 mV) and at ff_hot with the bootstrapped switch (+10.1 mV), so the worst instant is now the gate's dip at tt and ff_cold. The frontend bench runs the same step into gates of 376 and 94 ohm, and the gate sweep (`make gatesweep`, `doc/gate_sweep.csv`) gives the worst output common mode against the gate's on-resistance; the sweep was made before the class-AB stage and not run since. The 94 ohm gate's dip of 25 to 42 mV is out of reach for any switch or loop of the stage.
+The class-AB drive took the slewing bump from +15.6 to +19.6 mV down to -2.0 to +3.3 mV at every corner, inside the plan's 10 mV line. The static levels (phase 1 and settled) stay within 5 mV everywhere. The edge kick is still over the plan's 10 mV line with the transmission gate (-10.1 to -17.3 mV) and at ff_hot with the bootstrapped switch (+10.1 mV), so the worst instant is now the gate's dip at tt and ff_cold. The frontend bench runs the same step into gates of 376 and 94 ohm, and the gate sweep (`make gatesweep`, `doc/gate_sweep.csv`) gives the worst output common mode against the gate's on-resistance, run on commit 844b6e3 with the cells and benches of commit d19306d (14.4 mV at tt with the datasheet's 709 ohm gate, and 20.9 mV at ff_cold with a 355 ohm gate). The 94 ohm gate's dip of 25 to 42 mV is out of reach for any switch or loop of the stage.
 
 The power of each block, from the headroom bench at tt on commit 8186370, the same cells (its operating point, frozen in phase 2, `doc/headroom.rst`), is 0.49 mW for stage 1 (tail, folding sources and cascode biases), 0.87 mW for the second stage (M11 and M13 at 361 uA each), 0.14 mW each for cmfb1 and cmfb2, and 0.11 mW for the bias with its 20 uA input, 1.75 mW together. The function bench's 1.83 mW while converting leaves about 0.08 mW for the phase generator and the switches' drivers.
 
