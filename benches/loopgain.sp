@@ -36,7 +36,7 @@ XBboot IBIASboot VBNboot VREF1boot VDD 0 bias
 XOboot SPboot SNboot OUTPboot OUTNboot VOCMboot VREF1boot VBNboot P1 P1B CM1Aboot CM1Bboot CM2Aboot CM2Bboot DRVPboot DRVNboot VDD 0 ota
 XSboot INPboot INNboot SAPboot SANboot OUTPboot OUTNboot VICMboot P1 P1B P1D P1DB P2 P2B VDD 0 scnet
 
-* The driven sink gates float in a frozen phase 2. 1 Gohm to VCMFB2 stands for their refresh in
+* The driven sink gates float in a frozen phase 2. 10 Mohm to VCMFB2 stands for their refresh in
 * phase 1 and sets their DC level, and is an open circuit at every frequency of the loops.
 RDPboot DRVPboot CM2Bboot 10meg noisy=0
 RDNboot DRVNboot CM2Bboot 10meg noisy=0
@@ -79,7 +79,7 @@ XBgate IBIASgate VBNgate VREF1gate VDD 0 bias
 XOgate SPgate SNgate OUTPgate OUTNgate VOCMgate VREF1gate VBNgate P1 P1B CM1Agate CM1Bgate CM2Agate CM2Bgate DRVPgate DRVNgate VDD 0 ota
 XSgate INPgate INNgate SAPgate SANgate OUTPgate OUTNgate VICMgate P1 P1B P1D P1DB P2 P2B VDD 0 scnet
 
-* The driven sink gates float in a frozen phase 2. 1 Gohm to VCMFB2 stands for their refresh in
+* The driven sink gates float in a frozen phase 2. 10 Mohm to VCMFB2 stands for their refresh in
 * phase 1 and sets their DC level, and is an open circuit at every frequency of the loops.
 RDPgate DRVPgate CM2Bgate 10meg noisy=0
 RDNgate DRVNgate CM2Bgate 10meg noisy=0

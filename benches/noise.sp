@@ -36,7 +36,7 @@ XBboot IBIASboot VBNboot VREF1boot VDD 0 bias
 XOboot SPIboot SNboot OUTPboot OUTNboot VOCMboot VREF1boot VBNboot P1 P1B CM1boot CM1boot CM2boot CM2boot DRVPboot DRVNboot VDD 0 ota
 XSboot INPboot INNboot SPboot SNboot OUTPboot OUTNboot VICMboot P1 P1B P1D P1DB P2 P2B VDD 0 scnet
 
-* The driven sink gates float in a frozen phase 2. 1 Gohm to VCMFB2 stands for their refresh in
+* The driven sink gates float in a frozen phase 2. 10 Mohm to VCMFB2 stands for their refresh in
 * phase 1 and sets their DC level, and is an open circuit at every frequency of the loops.
 RDPboot DRVPboot CM2boot 10meg noisy=0
 RDNboot DRVNboot CM2boot 10meg noisy=0

@@ -52,7 +52,7 @@ XB{t} IBIAS{t} VBN{t} VREF1{t} VDD 0 bias
 XO{t} {opamp_plus} SN{t} OUTP{t} OUTN{t} VOCM{t} VREF1{t} VBN{t} P1 P1B {cm1_cmfb} {cm1_opamp} {cm2_cmfb} {cm2_opamp} DRVP{t} DRVN{t} VDD 0 ota
 XS{t} INP{t} INN{t} {network_plus} {network_minus} OUTP{t} OUTN{t} VICM{t} P1 P1B P1D P1DB P2 P2B VDD 0 scnet
 
-* The driven sink gates float in a frozen phase 2. 1 Gohm to VCMFB2 stands for their refresh in
+* The driven sink gates float in a frozen phase 2. 10 Mohm to VCMFB2 stands for their refresh in
 * phase 1 and sets their DC level, and is an open circuit at every frequency of the loops.
 RDP{t} DRVP{t} {cm2_opamp} 10meg noisy=0
 RDN{t} DRVN{t} {cm2_opamp} 10meg noisy=0
@@ -239,8 +239,8 @@ echo "{crossing_name}_{t}_mhz = $&fmhz"
 
 
 def drive_offset(copies):
-    """Control lines that print the largest offset of a driven sink gate from VCMFB2 at the operating point."""
-    text = "op\nlet drive = vector(%d)\n" % (2 * len(copies))
+    """Control lines that print the largest offset of a driven sink gate from VCMFB2, after an operating point."""
+    text = "let drive = vector(%d)\n" % (2 * len(copies))
     for index, (t, vcmfb2) in enumerate(copies):
         text += f"let drive[{2 * index}] = abs(v(DRVP{t}) - v({vcmfb2}))\n"
         text += f"let drive[{2 * index + 1}] = abs(v(DRVN{t}) - v({vcmfb2}))\n"
@@ -261,7 +261,7 @@ def loopgain():
 save {saved}
 let vddv = @VDD[dc]
 """
-    control += drive_offset([(t, f"CM2B{t}") for t in SAMPLERS])
+    control += "op\n" + drive_offset([(t, f"CM2B{t}") for t in SAMPLERS])
     for run_index, run in enumerate(RUNS):
         control += measurement(run_index, *run)
     control += ".endc\n.end\n"
@@ -319,7 +319,7 @@ def noise():
         + f"\n* noise input, in series with the opamp's SP input\nVNI{t} SPI{t} SP{t} dc 0 ac 0\n"
         + "\n" + HOLD_NOTE + NOISE_HOLD_NOTE + hold(t, f"SP{t}", f"SN{t}")
         + SAMPLERS[t].format(t=t) + "\n"
-        + NOISE_CONTROL.format(offset=drive_offset([(t, f"CM2{t}")]))
+        + NOISE_CONTROL.format(offset="op\n" + drive_offset([(t, f"CM2{t}")]))
     )
 
 

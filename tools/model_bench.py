@@ -16,7 +16,7 @@ ROOT = TOOLS.parent
 sys.path.insert(0, str(TOOLS))
 
 import settling  # noqa: E402
-from loop_decks import SAMPLERS, SHARED, hold, stage  # noqa: E402
+from loop_decks import SAMPLERS, SHARED, drive_offset, hold, stage  # noqa: E402
 
 MODEL_SOURCES = [ROOT / "model" / "umaveld_model.sv", ROOT / "model" / "umaveld_model_tb.sv"]
 PARAMETER_FILE = "umaveld_model_params.svh"
@@ -199,14 +199,7 @@ let vddv = @VDD[dc]
 op
 let cm_error = (v(OUTP{t})+v(OUTN{t}))/2 - v(VOCM{t})
 echo "cm_error_v = $&cm_error"
-let drive = vector(4)
-let drive[0] = abs(v(DRVP{t}) - v(CM2{t}))
-let drive[1] = abs(v(DRVN{t}) - v(CM2{t}))
-let drive[2] = abs(v(DRVPol) - v(CM2ol))
-let drive[3] = abs(v(DRVNol) - v(CM2ol))
-let drv_offset = 1e3*vecmax(drive)
-echo "drv_offset_mv = $&drv_offset"
-
+{drive_offset([(t, f"CM2{t}"), ("ol", "CM2ol")])}
 * open-loop gain, and Middlebrook's double injection into the differential loop
 alter VIPol ac=0.5
 alter VINol ac=-0.5
