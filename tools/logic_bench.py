@@ -3,9 +3,11 @@
 
 Each design runs with the flow's SDF at its slow corner (late delays) and at its fast corner
 (early delays): the logic bench once at each, the reset test twice at each (EN low first, and EN
-high from power-up), so twelve runs in all. On the routed netlist (6_final.v, with the kit's
-Verilog models) every cell is annotated but the keepers' inverters, and so is every wire but the
-six phase lines. On the RTL only its kit cell instances are annotated. Prints logic.failures and
+high from power-up), so twelve runs in all. The RTL runs compile rtl/phasegen.sv and
+rtl/phasegen_keeper.sv as they ship, with the kit's Verilog models and nothing in place of any
+module, and only phasegen's own kit cell instances are annotated. On the routed netlist (6_final.v,
+with the kit's Verilog models) each keeper inverter is the bench's weak inverter, every other cell
+is annotated, and so is every wire but the six phase lines. Prints logic.failures and
 logic.reset_unknowns, summed over every run, and exits non-zero when a run cannot be built,
 annotated or read.
 """
@@ -194,7 +196,7 @@ def main():
     routed = work / "phasegen_routed.v"
     cells = netlist_for_bench(routed)
     designs = {
-        "rtl": ([RTL / "phasegen.sv", BENCHES / "keeper_model.sv"], []),
+        "rtl": ([RTL / "phasegen.sv", RTL / "phasegen_keeper.sv"], []),
         "routed": ([routed, BENCHES / "keeper_model.sv"], ["-ginterconnect"]),
     }
     for corner in CORNERS:
