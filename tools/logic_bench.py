@@ -86,9 +86,10 @@ def sdf_cells(source, corner):
 def sdf_for_rtl(source, target, corner, instances):
     """Writes the flow's SDF for the RTL's kit cells.
 
-    Cells that the RTL does not hold as instances (the hold register, the clock tree, and the
-    keepers, which the bench models) are left out, and so are the wires. Icarus cannot annotate a
-    wire on a line that a keeper also drives, and gives up on the file after a few such errors.
+    Cells that phasegen does not hold as instances of its own (the hold register, the clock tree,
+    and the keepers' inverters, which keep their models' zero delays) are left out, and so are the
+    wires. Icarus cannot annotate a wire on a line that a keeper also drives, and gives up on the
+    file after a few such errors.
     """
     header, cells = sdf_cells(source, corner)
     kept = [cell for name, cell in cells if name in instances]
