@@ -172,14 +172,14 @@ Every figure below comes from the CI run of commit d19306d (``bash .ci/run`` on 
      - 0
      - at most 0
      - 
-     - RTL and routed netlist with the model, Icarus
+     - shipped RTL, and routed netlist with weak keeper inverters, with the model, Icarus
    * - Unknown output bits after reset, in Icarus [logic_reset]
      - 0
      - 0
      - 0
      - at most 0
      - 
-     - RTL and routed netlist, Icarus
+     - shipped RTL, and routed netlist with weak keeper inverters, Icarus
    * - Violations of the routed logic block [flow_routed]
      - 0
      - 0
@@ -280,6 +280,8 @@ Every figure below comes from the CI run of commit d19306d (``bash .ci/run`` on 
      - stage, extracted ota
 
 Made by tools/datasheet_table.py from the CI run of commit d19306d.
+
+The logic_bench and logic_reset figures, 0 and 0, are also those of `signoff sim signoff/umaveld.toml logic --corner tt` on commit f7398da, whose two designs the source column names.
 
 Every binding row is met with both ADC front ends of this datasheet (Application notes). output_cm_gate376 and output_cm_gate94 hold the output common mode with larger transmission gates than the datasheet's (376 and 94 ohm). The 94 ohm gate misses, and its miss is recorded as out of reach. The driven sink gates float in phase 2, so the testbenches frozen in phase 2 tie them to VCMFB2 through 10 Mohm, and the three drive_offset rows check that the tie leaves them within 1 mV of VCMFB2. cm_static holds the static output common mode within 5 mV of VOCM, which leaves the edge kicks and mismatch their room under the 25 mV of output_cm. pm_diff_ss_cold repeats pm_diff at ss_cold. The two stretch rows, noise and model_sndr, are printed and gate nothing.
 

@@ -337,7 +337,7 @@ The landed stage was read by one reviewer (L1 to L5), our own runs of it under o
 Review of the class-AB second stage
 -----------------------------------
 
-Our runs of the landed stage at ff_hot added H5 and H6. The plan's answer, class-AB drive of the second stage with its level shift refreshed in phase 1, had a review of its own (C1 to C3 serious, c1 to c3 minor). The figures below are from single-bench runs on the extracted ota named in Design failures (class-AB second stage); the CI run's figures are in the README.
+Our runs of the landed stage at ff_hot added H5 and H6, and a logic run of the shipped phasegen RTL added H7. The plan's answer, class-AB drive of the second stage with its level shift refreshed in phase 1, had a review of its own (C1 to C3 serious, c1 to c3 minor). The figures below are from single-bench runs on the extracted ota named in Design failures (class-AB second stage); the CI run's figures are in the README.
 
 .. list-table::
    :header-rows: 1
@@ -358,6 +358,11 @@ Our runs of the landed stage at ff_hot added H5 and H6. The plan's answer, class
      - minor
      - Each ADC capacitor starts at minus full scale, the previous sample, by .ic.
      - cm_mismatch row
+   * - H7
+     - The shipped RTL, simulated with the kit's cell models, held every phase line at x, because the keeper's inv_4 drives as strongly as the line's driver.
+     - serious
+     - The keeper drives weakly in simulation.
+     - logic_reset row
    * - C1
      - The square law cancels only if M12d runs at a lower overdrive than M11, and the built M12 ran at 1.1 to 1.25 times M11's VDSAT.
      - serious

@@ -255,7 +255,10 @@ Zero delays from the flow's SDF in Icarus
    OpenSTA writes each delay as (min::max) with no typical value, and Icarus annotates the typical one, so every cell kept its zero delay and the bench ran with no timing at all. The bench now writes its own copy with the late value at the slow corner and the early value at the fast corner, and it fails when the least P1D-to-P2 gap is under 0.05 ns.
 
 Phase lines stuck at x in Icarus
-   In the kit's Verilog the keeper inverters drive as strongly as the line drivers, so from power-up the x on each keeper held its line at x for good, and every output stayed unknown (3840 unknown bits over the reset tests). The benches model the keeper as a weak pair (benches/logic/keeper_model.sv), as it is on silicon against the line's own driver, while the flow builds the kit cells of rtl/phasegen_keeper.sv.
+   In the kit's Verilog the keeper inverters drive as strongly as the line drivers, so from power-up the x on each keeper held its line at x for good, and every output stayed unknown (3840 unknown bits over the reset tests). The benches then compiled a weak pair of their own (benches/logic/keeper_model.sv) in place of the keeper module, as it is on silicon against the line's own driver, while the flow built the kit cells of rtl/phasegen_keeper.sv.
+
+Shipped RTL at x with the kit's models
+   Because the bench's weak pair stood in for rtl/phasegen_keeper.sv, the RTL as it ships was never simulated. Compiled as it ships, with the kit's models and the flow's SDF, it held every phase line at x from the first sample on, which gave 1920 unknown output bits over the four RTL reset runs and 59 failed checks in each RTL logic run. The RTL runs now compile the shipped files, and rtl/phasegen_keeper.sv drives its lines through weak assigns wherever SYNTHESIS is not defined, while synthesis still sees the two kept inv_4. On commit f7398da both RTL figures read 0. The flow's 6_final.v, its DEF and build/flow/phasegen.sp came out equal byte for byte, so no transistor figure moved.
 
 Wire delays on the keeper lines
    Icarus cannot annotate a wire on a net that a keeper also drives, and after three such errors it gave up on the rest of the SDF without failing. The bench's copy of the SDF now holds the cell delays only, and the bench fails on any SDF error in the simulator's log.

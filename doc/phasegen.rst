@@ -27,7 +27,7 @@ Logic
 
 P1 is CK1 or not ready, and it waits for the driven P2 line to fall. P1D is the driven P1 line through the kit's delay cell (sg13g2_dlygate4sd1_1). P2 is CK2 and ready, and it waits for the driven P1D line to fall. The interlock works both ways, so neither a narrow or overlapping clock nor EN falling in phase 2 can close P2 while P1 or P1D is still high.
 
-Each phase reaches its line through an inverter chain, and its complement through one more inverter whose first stage is sized so that both paths take the same time. A keeper (two cross-coupled inv_4) sits across each line and its complement and pulls the two edges closer. The switches cancel their charge between the NMOS and PMOS halves, so the complement must switch with its phase. Every gate on these paths is a kit cell instance in the RTL, and the flow keeps each one as it is.
+Each phase reaches its line through an inverter chain, and its complement through one more inverter whose first stage is sized so that both paths take the same time. A keeper (two cross-coupled inv_4) sits across each line and its complement and pulls the two edges closer. On silicon the line's inv_16 overrides the inv_4. The kit's Verilog models drive every output strongly, so in simulation (anywhere SYNTHESIS is not defined) the keeper's two inverters reach the lines through weak assigns. Synthesis sees the two kept inv_4 alone. The switches cancel their charge between the NMOS and PMOS halves, so the complement must switch with its phase. Every gate on these paths is a kit cell instance in the RTL, and the flow keeps each one as it is.
 
 Start-up hold
 -------------
@@ -88,9 +88,11 @@ The netlist holds every placed cell that has devices (the fillers have none), wi
 Logic bench and reset test
 --------------------------
 
-`make logic` (signoff's command bench logic, tools/logic_bench.py) runs the RTL and the flow's routed netlist (6_final.v with the kit's Verilog models) in Icarus 13 with the flow's SDF, once with the slow corner's late delays and once with the fast corner's early ones. The logic bench runs once for each design and corner and the reset test twice, so there are twelve runs, and the figures are summed over all of them. A run that cannot be built, annotated or read stops the bench with an error.
+`make logic` (signoff's command bench logic, tools/logic_bench.py) runs the RTL and the flow's routed netlist (6_final.v) in Icarus 13 with the kit's Verilog cell models and the flow's SDF, once with the slow corner's late delays and once with the fast corner's early ones. The logic bench runs once for each design and corner and the reset test twice, so there are twelve runs, and the figures are summed over all of them. A run that cannot be built, annotated or read stops the bench with an error.
 
-On the RTL only its kit cell instances are annotated. On the routed netlist every cell is annotated, with the hold register and its clock tree, and so is every wire except the six phase lines. Each phase line is driven by its inverter and by a keeper, and Icarus cannot annotate a wire with two drivers. Those wires take at most 0.077 ns at the slow corner. The keepers are modelled as weak inverters (benches/logic/keeper_model.sv), because two kit inverters drive a line as strongly as its driver and Verilog then keeps it at x. The routed netlist's keeper inverters get the same model and no delay, because Icarus drives an output with a path delay at full strength. Icarus runs no timing checks, so the register's setup and hold are judged by the flow alone.
+The RTL runs compile rtl/phasegen.sv and rtl/phasegen_keeper.sv as they ship, with nothing in place of any module. Only phasegen's own kit cell instances are annotated, and the keepers' inverters keep their models' zero delays.
+
+The routed netlist does not pass as the flow writes it. It holds each keeper as two flat kit inverters, which the kit's models drive as strongly as the line's driver, so every phase line would stay at x. The bench gives each keeper inverter a weak model of its own (benches/logic/keeper_model.sv) with no delay, because Icarus drives an output with a path delay at full strength. The netlist runs therefore stand in for the routed block's connections and its cell and wire delays, with weak keepers as in the RTL's simulation view. Every other cell is annotated, with the hold register and its clock tree, and so is every wire except the six phase lines. Each phase line is driven by its inverter and by a keeper, and Icarus cannot annotate a wire with two drivers. Those wires take at most 0.077 ns at the slow corner. Icarus runs no timing checks, so the register's setup and hold are judged by the flow alone.
 
 The logic bench (benches/logic/logic_bench.sv) drives the clocks with 0.2 ns gaps, then CK2 rising 0.1 ns after CK1 falls, then CK2 overlapping CK1 by 1 ns at both ends, and EN falling inside phase 2 with both. EN rises once in phase 1 and once in phase 2, and each time the bench expects P2 low until four CK1 clocks have passed. It counts every time P2 is high while P1 or P1D is high (and the same for the complements), every phase level that is wrong in the middle of a phase, every P2 before the hold is full, and every output of the real-number model that is off twice the input by more than 3 mV at the end of phase 2. It fails if the least P1D-to-P2 gap is under 0.05 ns, which means that the delays never reached the cells. The reset test (benches/logic/reset_test.sv) counts unknown output bits, sampled at least 1 ns from any clock edge, once EN low has reset the block and once four clocks have flushed it with EN high from power-up.
 
@@ -108,7 +110,7 @@ Hold slack              0.281 ns   0.119 ns
 
 The worst setup path at the slow corner is CK1 to P1DB (1.314 ns against 1.7 ns), then CK1 to P1D, and CK2 to P2 (0.687 ns against 1.2 ns). CK1 falling to P2 closing takes 1.926 ns against 2.5 ns. At the fast corner it is CK2 to P2B. The worst hold path is the hold register's at both corners, and the P1D minimum follows at the fast corner with 0.133 ns.
 
-Logic, from `signoff sim signoff/umaveld.toml logic --corner tt`:
+Logic, from `signoff sim signoff/umaveld.toml logic --corner tt` on commit f7398da:
 
 =============================== ========== ========== ========== ==========
 Figure                          RTL, slow  RTL, fast  routed,    routed,
@@ -116,7 +118,7 @@ Figure                          RTL, slow  RTL, fast  routed,    routed,
 =============================== ========== ========== ========== ==========
 Failed checks                   0          0          0          0
 Least P1D-to-P2 gap             0.640 ns   0.190 ns   0.643 ns   0.193 ns
-Worst model error at phase end  0.659 mV   0.659 mV   0.659 mV   0.659 mV
+Worst model error at phase end  0.798 mV   0.798 mV   0.798 mV   0.798 mV
 Unknown bits after EN low       0          0          0          0
 Unknown bits from power-up      0          0          0          0
 =============================== ========== ========== ========== ==========

@@ -14,8 +14,8 @@ CONFIG = Path("signoff/umaveld.toml")
 SOURCES = {
     "model_settling": "model against transistors",
     "model_sndr": "model",
-    "logic_bench": "RTL and routed netlist with the model, Icarus",
-    "logic_reset": "RTL and routed netlist, Icarus",
+    "logic_bench": "shipped RTL, and routed netlist with weak keeper inverters, with the model, Icarus",
+    "logic_reset": "shipped RTL, and routed netlist with weak keeper inverters, Icarus",
     "flow_routed": "flow",
     "flow_setup": "flow",
     "flow_hold": "flow",

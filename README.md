@@ -22,7 +22,7 @@ opamp, cmfb1 and cmfb2 together are the ota, which is drawn (`tools/ota_layout.p
 
 The figures below come from `bash .ci/run` on a clean clone of commit d19306d, with an empty HOME and a copy of the lock beside it, which took 1010 s on 8 cores (its `build/signoff/umaveld/spec/table.md` and `values.csv`, and the run logs of the settling and frontend benches). `signoff run signoff/ota.toml` ended SIGNOFF PASS: DRC, LVS and extraction of the drawn ota pass, dc_gain on the extracted ota is met at every corner, and its planted tie fault is caught. `signoff run signoff/umaveld.toml` ended SIGNOFF OPEN, with output_cm_gate94 as its one failure, which is on the pending list as a miss out of reach with three recorded attempts. Its four planted faults were caught: the shorted Rz and the cross-wired level-shift capacitors by pm_diff_ss_cold, the replica PMOS at twice its width by cm_static, and P2 no longer waiting for P1D by the logic bench. The configurations of the 40 MS/s version (`umaveld40`, `ota40`) and of the drawn scnet (`scnet`) hold the locked rows and end SIGNOFF OPEN, because nothing of them is built yet and every item stands in the pending list. The datasheet (`doc/datasheet.rst`) gives the same run's figures as minimum, typical and maximum.
 
-Every transistor bench simulated the extracted ota (the drawn opamp, cmfb1 and cmfb2 with their wiring capacitance), bias and scnet from their schematics, and phasegen from the flow's routed netlist with its wiring capacitance. signoff's table labels these runs "schematic", because bias, scnet and phasegen have no drawn layout. Typical is the tt corner. Where a bench prints a row several times (the loop states, both ADC front ends) the table gives the worst of them, and the margin is the worst figure's distance from the limit.
+Every transistor bench simulated the extracted ota (the drawn opamp, cmfb1 and cmfb2 with their wiring capacitance), bias and scnet from their schematics, and phasegen from the flow's routed netlist with its wiring capacitance. signoff's table labels these runs "schematic", because bias, scnet and phasegen have no drawn layout. The two logic rows come from `signoff sim signoff/umaveld.toml logic --corner tt` on commit f7398da, which runs the RTL as it ships with the kit's cell models. Typical is the tt corner. Where a bench prints a row several times (the loop states, both ADC front ends) the table gives the worst of them, and the margin is the worst figure's distance from the limit.
 
 | Row | Limit | Typical (tt) | Worst | Worst at | Margin | Status |
 |---|---|---|---|---|---|---|
@@ -38,8 +38,8 @@ Every transistor bench simulated the extracted ota (the drawn opamp, cmfb1 and c
 | function_tt | at most 1.0 % | 0.245 | 0.245 | tt | 0.75 % | met |
 | function | at most 1.0 % | 0.245 | 0.302 | ff_hot | 0.70 % | met |
 | startup | at most 1.0 % | 0.243 | 0.302 | ff_hot | 0.70 % | met |
-| logic_bench | 0 failures | 0 | 0 | RTL and routed netlist, slow and fast SDF | | met |
-| logic_reset | 0 unknown bits | 0 | 0 | RTL and routed netlist, Icarus | | met |
+| logic_bench | 0 failures | 0 | 0 | shipped RTL, and routed netlist with weak keeper inverters, slow and fast SDF (commit f7398da) | | met |
+| logic_reset | 0 unknown bits | 0 | 0 | shipped RTL, and routed netlist with weak keeper inverters, Icarus (commit f7398da) | | met |
 | flow_routed | 0 violations | 0 | 0 | routed phasegen | | met |
 | flow_setup | at least 0 ns | 0.386 | 0.386 | slow, CK1 to P1DB | 0.386 ns | met |
 | flow_hold | at least 0 ns | 0.119 | 0.119 | fast | 0.119 ns | met |
